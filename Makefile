@@ -1,0 +1,33 @@
+# cunning-pair build: netlists, logic library, benches and tests
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := cells/xschemrc
+CONFIG := signoff/cunning_pair.toml
+
+LEAVES := bias ota1 ota2 integ1 integ2 comparator quantizer ladder clkgen
+NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
+
+.PHONY: all netlists logic sine test clean
+
+all: netlists logic
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 now and then without a .xschem folder in HOME
+build/%.spice: cells/%.sch | build
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build -N $*.spice $<
+	@test -s $@
+
+build:
+	mkdir -p build
+
+sine: all
+	signoff sim $(CONFIG) sine --corner tt
+
+test:
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build
