@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := cells/xschemrc
 CONFIG := signoff/cunning_pair.toml
 
-LEAVES := bias ota1 ota2 integ1 integ2 comparator quantizer ladder clkgen
+LEAVES := bias ota1 ota2 integ1 dacunit integ2 comparator quantizer ladder clkgen
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
 .PHONY: all netlists logic sine test clean
@@ -22,6 +22,17 @@ build/%.spice: cells/%.sch | build
 
 build:
 	mkdir -p build
+
+LOGIC_SOURCES := $(wildcard rtl/*.sv)
+
+logic: build/logic/cunning_pair_logic.so
+
+# vlnggen names its library after a .v source, so a .sv build leaves a bare .so
+build/logic/cunning_pair_logic.so: $(LOGIC_SOURCES) | build
+	rm -rf build/logic && mkdir -p build/logic
+	cd build/logic && ngspice -b vlnggen -- -Wall --top-module cunning_pair_logic $(abspath $(LOGIC_SOURCES))
+	mv build/logic/.so $@
+	@test -s $@
 
 sine: all
 	signoff sim $(CONFIG) sine --corner tt

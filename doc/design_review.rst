@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases
+through it. A second review of the plan and the specification followed. Each
+fault below has its failing case, the fix taken, and the test or run that covers
+it. "Not yet" marks a test that belongs to a part that is not built, and every
+such part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At -3 dBFS about 1 % of decisions overload the quantizer and the loop
+       diverges between -2.7 and -2.2 dBFS. A 10 mV comparator offset puts 9 of
+       20 mismatch draws below 63 dB, and the model row without mismatch does
+       not see it.
+     - serious
+     - Comparator offset sigma budgeted at 2 mV at its input (preamplifier,
+       large pair). The logic clears both integrators after eight extreme
+       codes in both paths. The model clips the OTA outputs.
+     - Row comparator_offset (20 mismatch samples). The model sweep from -6 to
+       0 dBFS: not yet.
+   * - R2
+     - Summing capacitors A and C shared by the seven comparators join their
+       inputs, so the codes are only 0 or 7 and y1 runs to the rail.
+     - serious
+     - Every comparator has its own A, B and C on each side. Only the
+       bottom-plate switches of A and C are shared.
+     - Rows quantizer_codes and quantizer_transitions (slow ramp of v over
+       0.5 V each way).
+   * - R3
+     - Phase margin benched at the integrating feedback factor only. In hold
+       the factor rises to about 0.9 (ota1) and 0.8 (ota2) and the margin can
+       fall to 34 to 47 degrees.
+     - serious
+     - Both phases benched at their own feedback factor and load, and each
+       row takes the lower phase.
+     - Rows ota1_pm, ota2_pm, ota1_cm_pm and ota2_cm_pm at every corner. The
+       integ2 hold transient: not yet.
+   * - R4
+     - An unweighted sine fit over 512 codes reads an ideal 72 dB loop at a
+       median of 58.8 dB.
+     - serious
+     - Window-weighted least-squares fit at the known frequency, with the
+       in-band residual taken from a windowed DFT.
+     - Tests sndr_shaped_noise and sndr_ideal_loop_short_records (512-code
+       windows of the ideal loop against its long record).
+   * - R5
+     - The whole-circuit runs take about 45 to 50 minutes of CI on 8 cores,
+       and the sine run sits at the default 30-minute limit.
+     - serious
+     - MOSFET count and timepoints per path period measured and recorded, and
+       ``minutes`` set on dc and sine with margin.
+     - Figures recorded in the README from the signoff run.
+   * - R6
+     - Only the models configuration is locked, so settling on an extracted
+       core would rest on an unchecked netlist.
+     - serious
+     - A locked limits file of kind analog for the drawn first integrator.
+     - Not yet (the drawn integrator is not built).
+   * - R7
+     - DAC1 driven by the newest code puts a pole at -1.618 and the loop
+       diverges.
+     - minor
+     - A code register per path, so DAC1 takes the code two decisions old.
+     - The whole-circuit runs at tt (sine and dc). The logic bench: not yet.
+   * - R8
+     - Integrators starting at a rail bias the first 256 codes by up to
+       23.6 mV.
+     - minor
+     - Code registers reset to mid-scale, and valid rises 24 codes after a
+       clear. Every mean starts at valid.
+     - The dc bench prints the mean of the first 256 codes beside the mean
+       from valid.
+   * - R9
+     - One pole at tau 4 us leaves 0.055 % at 30 us, and the largest step
+       slews.
+     - minor
+     - tau at most 2.5 us at ss 0 C with high C.
+     - Row settling (the settle bench, 0.68 V step, every corner).
+   * - R10
+     - DAC2 error is shaped only by (1 - z^-2), so ladder sigma of 1 % limits
+       SFDR to 74 to 88 dBc.
+     - minor
+     - Ladder segments sized for sigma at most 0.2 %.
+     - Not yet (model with ladder mismatch).
+   * - R11
+     - A kit inverter after a slow starved ramp conducts for about 2 us.
+     - minor
+     - Each starved delay drives a Schmitt trigger or a second starved stage.
+     - The power bench prints the clock generator's supply current.
+   * - R12
+     - The chop toggle can lead the other path's top-plate opening, and up to
+       142 fC reaches the chopper integrator.
+     - minor
+     - Chop toggles after every top-plate switch of both paths has opened.
+     - Row chop_gap (clkgen bench, every corner).
+   * - R13
+     - The noise sum leaves 1.2 dB of margin, and the ideal SQNR is 71 to
+       72 dB, not 66.5 dB.
+     - minor
+     - Budget restated against both figures.
+     - Not yet (the model prints SQNR and SNDR with the noise estimates).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The overload clear zeroes y1 and y2 but leaves DAC2 following the
+       newest extreme codes, so the loop restarts overloaded, clears again, and
+       valid never returns.
+     - serious
+     - While clr is asserted, the code registers and both DAC selects are held
+       at mid-scale (codes 4 and 3) and the overload count at zero.
+     - Logic as built. The model test that overloads the loop and requires
+       valid to return: not yet.
+   * - S2
+     - The DWA pointer advanced by the newest code while DAC1 applied the
+       delayed one, so units are not used in turn and mismatch is not shaped.
+     - serious
+     - The pointer advances by the same delayed code that selects the DAC1
+       units. Only DAC2 takes the newest code.
+     - Logic as built. The logic bench check that successive DAC1 selections
+       are contiguous modulo 8: not yet.
+   * - S3
+     - The binding model row runs without comparator offset or DAC mismatch,
+       so the offset budget and the DWA are held by no row.
+     - serious
+     - The model bench must apply fixed-seed comparator offsets and DAC1 and
+       ladder mismatch taken from the corner's block benches, and report the
+       lowest SNDR of the draws as model.sndr_db.
+     - Not yet (the model is not built; the rule stands with its pending
+       row).
+   * - S4
+     - The extracted first integrator is never simulated in the whole circuit,
+       so a routing capacitance that skews the DAC1 units against Cs is not
+       seen by any row.
+     - serious
+     - The drawn block's configuration runs the dc bench on the whole circuit
+       with the extracted even-path integ1, at plus and minus 0.2 V and every
+       corner, held to the same 8 mV.
+     - Not yet (the drawn integrator is not built).

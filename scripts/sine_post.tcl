@@ -1,0 +1,9 @@
+source [file join [file dirname [info script]] codes.tcl]
+
+set folder $env(SIGNOFF_DIR)
+set stream [codes::read_stream [file join $folder codes.txt] $env(SIGNOFF_VDD)]
+set levels [codes::valid_levels $stream 512]
+set fit [codes::sine_fit $levels 200.0]
+puts "sndr_db = [format %.3f [codes::sndr_db $levels 200.0]]"
+puts "amplitude_v = [format %.6f [dict get $fit amplitude]]"
+puts "offset_mv = [format %.4f [expr {1000.0 * [dict get $fit offset]}]]"
