@@ -1,10 +1,15 @@
 * clock generator: delays, chop gap and supply current
 
 .include ../build/clkgen.spice
+.include ../spice/logic.sp
 
 .param tclk=62.5u
-* supply ramp, so the chopper flops start from a decided state
+* supply ramp from zero, as in the whole circuit; the logic that toggles the
+* chops on lclk has its own supply, so that idd is the clock generator's
 Vdd vdd 0 pwl(0 0 5u {vdd})
+Vddl vddl 0 pwl(0 0 5u {vdd})
+Vrst rst_source 0 pwl(0 0 8u 0 8.1u {vdd})
+Rrst rst_source rst_n 100
 
 * bench clock with 10 ns edges through its source resistance
 Vclk clks 0 pulse(0 {vdd} 10u 10n 10n {tclk/2-10n} {tclk})
@@ -18,9 +23,15 @@ XMout ibias nref 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.5
 cwbias ibias 0 10f
 
 xdut clk ibias half lclk strobe_e strobe_o
-+ pa_e pab_e pat_e pb_e pbb_e pbt_e chop_e chopb_e rst_e rstb_e rstt_e evl_e evlb_e
-+ pa_o pab_o pat_o pb_o pbb_o pbt_o chop_o chopb_o rst_o rstb_o rstt_o evl_o evlb_o
++ pa_e pab_e pat_e pb_e pbb_e pbt_e rst_e rstb_e rstt_e evl_e evlb_e
++ pa_o pab_o pat_o pb_o pbb_o pbt_o rst_o rstb_o rstt_o evl_o evlb_o
 + vdd 0 clkgen
+
+* logic with the quantizer inputs held low
+xlogic lclk half rst_n 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ s1e0 s1e1 s1e2 s1e3 s1e4 s1e5 s1e6 s1e7 s1o0 s1o1 s1o2 s1o3 s1o4 s1o5 s1o6 s1o7
++ s2e0 s2e1 s2e2 s2e3 s2e4 s2e5 s2e6 s2e7 s2o0 s2o1 s2o2 s2o3 s2o4 s2o5 s2o6 s2o7
++ clr chop_e chop_o code0 code1 code2 path valid vddl 0 logic
 
 * switch gates, estimated
 cpa_e pa_e 0 50f
@@ -29,8 +40,7 @@ cpat_e pat_e 0 50f
 cpb_e pb_e 0 50f
 cpbb_e pbb_e 0 50f
 cpbt_e pbt_e 0 50f
-cchop_e chop_e 0 50f
-cchopb_e chopb_e 0 50f
+cchop_e chop_e 0 20f
 crst_e rst_e 0 50f
 crstb_e rstb_e 0 50f
 crstt_e rstt_e 0 50f
@@ -42,8 +52,7 @@ cpat_o pat_o 0 50f
 cpb_o pb_o 0 50f
 cpbb_o pbb_o 0 50f
 cpbt_o pbt_o 0 50f
-cchop_o chop_o 0 50f
-cchopb_o chopb_o 0 50f
+cchop_o chop_o 0 20f
 crst_o rst_o 0 50f
 crstb_o rstb_o 0 50f
 crstt_o rstt_o 0 50f
@@ -59,7 +68,7 @@ chalf half 0 5f
 
 .control
 save v(vdd) v(clk) v(lclk) v(half) v(strobe_e) v(strobe_o) v(pa_e) v(pat_e) v(pb_e) v(pbt_e)
-+ v(pa_o) v(pat_o) v(pb_o) v(pbt_o) v(chop_e) v(chopb_e) v(chop_o) v(chopb_o)
++ v(pa_o) v(pat_o) v(pb_o) v(pbt_o) v(chop_e) v(chop_o)
 + v(rst_e) v(rstt_e) v(evl_e) v(rst_o) v(rstt_o) v(evl_o) i(Vdd)
 run
 let vh = v(vdd)[length(v(vdd))-1]/2
@@ -70,7 +79,6 @@ meas tran tr_pbte when v(pbt_e)=$&vh fall=1 from=$&tr
 meas tran tr_pato when v(pat_o)=$&vh fall=1 from=$&tr
 meas tran tr_pbe when v(pb_e)=$&vh fall=1 from=$&tr
 meas tran tr_chop when v(chop_e)=$&vh cross=1 from=$&tr
-meas tran tr_chopb when v(chopb_e)=$&vh cross=1 from=$&tr
 meas tran tr_lclk when v(lclk)=$&vh rise=1 from=$&tr
 meas tran tr_pae when v(pa_e)=$&vh rise=1 from=$&tr
 meas tran tr_pate when v(pat_e)=$&vh rise=1 from=$&tr
@@ -88,7 +96,6 @@ meas tran tf when v(clk)=$&vh fall=2
 meas tran tf_pate when v(pat_e)=$&vh fall=1 from=$&tf
 meas tran tf_pbto when v(pbt_o)=$&vh fall=1 from=$&tf
 meas tran tf_chop when v(chop_o)=$&vh cross=1 from=$&tf
-meas tran tf_chopb when v(chopb_o)=$&vh cross=1 from=$&tf
 meas tran tf_lclk when v(lclk)=$&vh rise=1 from=$&tf
 meas tran tf_pao when v(pa_o)=$&vh rise=1 from=$&tf
 meas tran tf_pbe when v(pb_e)=$&vh rise=1 from=$&tf
@@ -120,8 +127,8 @@ let gap_slot = min(min(r_rste_on - r_evle_off, r_evlo_on - r_rsto_off), min(f_rs
 let tbegin = tf - 62.5e-6
 meas tran idd avg i(Vdd) from=$&tbegin to=$&tf
 
-let chop_r = min(tr_chop, tr_chopb) - max(tr_pbte, tr_pato)
-let chop_f = min(tf_chop, tf_chopb) - max(tf_pate, tf_pbto)
+let chop_r = tr_chop - max(tr_pbte, tr_pato)
+let chop_f = tf_chop - max(tf_pate, tf_pbto)
 let chop_gap_ns = min(chop_r, chop_f)*1e9
 let d1_ns = (max(tr_pbte, tr_pato) - tr)*1e9
 let d2_ns = (tr_lclk - tr)*1e9

@@ -45,10 +45,8 @@ T {pbb_e} 55 156 0 1 0.12 0.12 {}
 B 5 77.5 177.5 82.5 182.5 {name=pbt_e dir=out}
 L 4 80 180 60 180 {}
 T {pbt_e} 55 176 0 1 0.12 0.12 {}
-B 5 77.5 197.5 82.5 202.5 {name=chop_e dir=out}
 L 4 80 200 60 200 {}
 T {chop_e} 55 196 0 1 0.12 0.12 {}
-B 5 77.5 217.5 82.5 222.5 {name=chopb_e dir=out}
 L 4 80 220 60 220 {}
 T {chopb_e} 55 216 0 1 0.12 0.12 {}
 B 5 77.5 237.5 82.5 242.5 {name=rst_e dir=out}
@@ -84,10 +82,8 @@ T {pbb_o} 55 416 0 1 0.12 0.12 {}
 B 5 77.5 437.5 82.5 442.5 {name=pbt_o dir=out}
 L 4 80 440 60 440 {}
 T {pbt_o} 55 436 0 1 0.12 0.12 {}
-B 5 77.5 457.5 82.5 462.5 {name=chop_o dir=out}
 L 4 80 460 60 460 {}
 T {chop_o} 55 456 0 1 0.12 0.12 {}
-B 5 77.5 477.5 82.5 482.5 {name=chopb_o dir=out}
 L 4 80 480 60 480 {}
 T {chopb_o} 55 476 0 1 0.12 0.12 {}
 B 5 77.5 497.5 82.5 502.5 {name=rst_o dir=out}

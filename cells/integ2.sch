@@ -21,7 +21,6 @@ C {ipin.sym} -400 210 0 0 {name=p12 lab=pb}
 C {ipin.sym} -400 240 0 0 {name=p13 lab=pbb}
 C {ipin.sym} -400 270 0 0 {name=p14 lab=pbt}
 C {ipin.sym} -400 300 0 0 {name=p15 lab=chop}
-C {ipin.sym} -400 330 0 0 {name=p16 lab=chopb}
 C {ipin.sym} -400 360 0 0 {name=p17 lab=clr}
 C {opin.sym} -400 390 0 0 {name=p18 lab=outp}
 C {opin.sym} -400 420 0 0 {name=p19 lab=outn}
@@ -147,7 +146,7 @@ C {lab_pin.sym} 470 880 0 0 {name=l33s lab=sp}
 C {lab_pin.sym} 470 850 0 0 {name=l33b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 850 0 0 {name=M34 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 620 820 0 0 {name=l34d lab=f1i}
-C {lab_pin.sym} 580 850 0 0 {name=l34g lab=chop}
+C {lab_pin.sym} 580 850 0 0 {name=l34g lab=chopa}
 C {lab_pin.sym} 620 880 0 0 {name=l34s lab=sn}
 C {lab_pin.sym} 620 850 0 0 {name=l34b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 750 850 0 0 {name=M35 W=0.42 L=0.15 model=nfet_01v8}
@@ -157,7 +156,7 @@ C {lab_pin.sym} 770 880 0 0 {name=l35s lab=sp}
 C {lab_pin.sym} 770 850 0 0 {name=l35b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 850 0 0 {name=M36 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 920 820 0 0 {name=l36d lab=f2i}
-C {lab_pin.sym} 880 850 0 0 {name=l36g lab=chop}
+C {lab_pin.sym} 880 850 0 0 {name=l36g lab=chopa}
 C {lab_pin.sym} 920 880 0 0 {name=l36s lab=sp}
 C {lab_pin.sym} 920 850 0 0 {name=l36b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 850 0 0 {name=M37 W=0.42 L=0.15 model=nfet_01v8}
@@ -167,7 +166,7 @@ C {lab_pin.sym} 1070 880 0 0 {name=l37s lab=sn}
 C {lab_pin.sym} 1070 850 0 0 {name=l37b lab=vss}
 T {min size, small charge injection at the summing nodes} 0 900 0 0 0.2 0.2 {}
 
-T {chopped feedback pair, break before make from the non-overlapping chop and chopb} 0 980 0 0 0.25 0.25 {}
+T {chopped feedback pair} 0 980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 850 0 0 {name=Cf1 W=9.85 L=9.85 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 1300 820 0 0 {name=l50 lab=f1i}
 C {lab_pin.sym} 1300 880 0 0 {name=l51 lab=f1o}
@@ -177,12 +176,12 @@ C {lab_pin.sym} 1450 820 0 0 {name=l52 lab=f2i}
 C {lab_pin.sym} 1450 880 0 0 {name=l53 lab=f2o}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=M40 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 20 1020 0 0 {name=l40d lab=f1o}
-C {lab_pin.sym} -20 1050 0 0 {name=l40g lab=chop}
+C {lab_pin.sym} -20 1050 0 0 {name=l40g lab=chopa}
 C {lab_pin.sym} 20 1080 0 0 {name=l40s lab=outp}
 C {lab_pin.sym} 20 1050 0 0 {name=l40b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 150 1050 0 0 {name=M41 W=0.42 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 170 1080 0 0 {name=l41d lab=f1o}
-C {lab_pin.sym} 130 1050 0 0 {name=l41g lab=chopn}
+C {lab_pin.sym} 130 1050 0 0 {name=l41g lab=chopan}
 C {lab_pin.sym} 170 1020 0 0 {name=l41s lab=outp}
 C {lab_pin.sym} 170 1050 0 0 {name=l41b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1050 0 0 {name=M42 W=0.42 L=0.15 model=nfet_01v8}
@@ -197,12 +196,12 @@ C {lab_pin.sym} 470 1020 0 0 {name=l43s lab=outn}
 C {lab_pin.sym} 470 1050 0 0 {name=l43b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1050 0 0 {name=M44 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 620 1020 0 0 {name=l44d lab=f2o}
-C {lab_pin.sym} 580 1050 0 0 {name=l44g lab=chop}
+C {lab_pin.sym} 580 1050 0 0 {name=l44g lab=chopa}
 C {lab_pin.sym} 620 1080 0 0 {name=l44s lab=outn}
 C {lab_pin.sym} 620 1050 0 0 {name=l44b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 750 1050 0 0 {name=M45 W=0.42 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 770 1080 0 0 {name=l45d lab=f2o}
-C {lab_pin.sym} 730 1050 0 0 {name=l45g lab=chopn}
+C {lab_pin.sym} 730 1050 0 0 {name=l45g lab=chopan}
 C {lab_pin.sym} 770 1020 0 0 {name=l45s lab=outn}
 C {lab_pin.sym} 770 1050 0 0 {name=l45b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1050 0 0 {name=M46 W=0.42 L=0.15 model=nfet_01v8}
@@ -236,13 +235,7 @@ C {lab_pin.sym} 430 1250 0 0 {name=l51g lab=clrb}
 C {lab_pin.sym} 470 1220 0 0 {name=l51s lab=outn}
 C {lab_pin.sym} 470 1250 0 0 {name=l51b lab=vdd}
 T {clear across cf} 600 1180 0 0 0.25 0.25 {}
-C {sky130_stdcells/inv_1.sym} 0 1450 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 1450 0 0 {name=l61a lab=chop}
-C {lab_pin.sym} 40 1450 0 0 {name=l61y lab=chopn}
-C {sky130_stdcells/inv_1.sym} 200 1450 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 160 1450 0 0 {name=l62a lab=chopb}
-C {lab_pin.sym} 240 1450 0 0 {name=l62y lab=chopbn}
-C {sky130_stdcells/inv_1.sym} 400 1450 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 400 1450 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 360 1450 0 0 {name=l63a lab=clr}
 C {lab_pin.sym} 440 1450 0 0 {name=l63y lab=clrb}
 
@@ -280,3 +273,40 @@ C {lab_pin.sym} 1700 1450 0 0 {name=lo9 lab=pb}
 C {lab_pin.sym} 1700 1470 0 0 {name=lo10 lab=pbb}
 C {lab_pin.sym} 1800 1290 0 0 {name=lo11 lab=vdd}
 C {lab_pin.sym} 1800 1510 0 0 {name=lo12 lab=vss}
+
+T {non-overlapping chop phases: a cross-coupled nor pair with four-inverter delays, so that the pair of feedback capacitors is never on both sides at once} 1300 1180 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 1300 1250 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1260 1250 0 0 {name=l_x1a lab=chop}
+C {lab_pin.sym} 1340 1250 0 0 {name=l_x1y lab=chopx}
+C {sky130_stdcells/nor2_1.sym} 1500 1250 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1440 1230 0 0 {name=l_x2a lab=chopx}
+C {lab_pin.sym} 1440 1270 0 0 {name=l_x2b lab=chopbd}
+C {lab_pin.sym} 1560 1250 0 0 {name=l_x2y lab=chopa}
+C {sky130_stdcells/nor2_1.sym} 1500 1400 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1440 1380 0 0 {name=l_x3a lab=chop}
+C {lab_pin.sym} 1440 1420 0 0 {name=l_x3b lab=chopad}
+C {lab_pin.sym} 1560 1400 0 0 {name=l_x3y lab=chopb}
+C {sky130_stdcells/inv_1.sym} 1700 1250 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1660 1250 0 0 {name=l_x4a lab=chopa}
+C {lab_pin.sym} 1740 1250 0 0 {name=l_x4y lab=chopan}
+C {sky130_stdcells/inv_1.sym} 1850 1250 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1810 1250 0 0 {name=l_x5a lab=chopan}
+C {lab_pin.sym} 1890 1250 0 0 {name=l_x5y lab=chopa1}
+C {sky130_stdcells/inv_1.sym} 2000 1250 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1960 1250 0 0 {name=l_x6a lab=chopa1}
+C {lab_pin.sym} 2040 1250 0 0 {name=l_x6y lab=chopa2}
+C {sky130_stdcells/inv_1.sym} 2150 1250 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2110 1250 0 0 {name=l_x7a lab=chopa2}
+C {lab_pin.sym} 2190 1250 0 0 {name=l_x7y lab=chopad}
+C {sky130_stdcells/inv_1.sym} 1700 1400 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1660 1400 0 0 {name=l_x8a lab=chopb}
+C {lab_pin.sym} 1740 1400 0 0 {name=l_x8y lab=chopbn}
+C {sky130_stdcells/inv_1.sym} 1850 1400 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1810 1400 0 0 {name=l_x9a lab=chopbn}
+C {lab_pin.sym} 1890 1400 0 0 {name=l_x9y lab=chopb1}
+C {sky130_stdcells/inv_1.sym} 2000 1400 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1960 1400 0 0 {name=l_x10a lab=chopb1}
+C {lab_pin.sym} 2040 1400 0 0 {name=l_x10y lab=chopb2}
+C {sky130_stdcells/inv_1.sym} 2150 1400 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2110 1400 0 0 {name=l_x11a lab=chopb2}
+C {lab_pin.sym} 2190 1400 0 0 {name=l_x11y lab=chopbd}

@@ -1,17 +1,17 @@
 // vlnggen maps the first bridge pin of a vector to its most significant bit,
 // and its shim reads outputs through an int shift, so no vector may pass 32 bits.
 // The generated model lists 8-bit ports ahead of 32-bit ones, so dout is declared first
-// and comes first in the bridge. The switch selects leave inverted, because a
-// kit inverter follows each bridge.
+// and comes first in the bridge. The switch selects, clr and the chops leave
+// inverted, because a kit inverter follows each bridge.
 module cunning_pair_logic (
   input  logic [16:0] din,
-  output logic [5:0]  dout,
+  output logic [7:0]  dout,
   output logic [31:0] dsel
 );
 
   logic [6:0] q_e, q_o;
   logic [7:0] s1e, s1o, s2e, s2o;
-  logic       clr, path, valid;
+  logic       clr, path, valid, chop_e, chop_o;
   logic [2:0] code;
 
   for (genvar k = 0; k < 7; k++) begin : g_therm
@@ -23,7 +23,7 @@ module cunning_pair_logic (
     .lclk (din[16]),
     .half (din[15]),
     .rst_n(din[14]),
-    .q_e, .q_o, .s1e, .s1o, .s2e, .s2o, .clr, .code, .path, .valid
+    .q_e, .q_o, .s1e, .s1o, .s2e, .s2o, .clr, .chop_e, .chop_o, .code, .path, .valid
   );
 
   for (genvar k = 0; k < 8; k++) begin : g_select
@@ -33,6 +33,6 @@ module cunning_pair_logic (
     assign dsel[7-k]  = !s2o[k];
   end
 
-  assign dout = {!clr, code[0], code[1], code[2], path, valid};
+  assign dout = {!clr, !chop_e, !chop_o, code[0], code[1], code[2], path, valid};
 
 endmodule

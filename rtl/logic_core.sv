@@ -11,6 +11,8 @@ module logic_core #(
   output logic [7:0] s2e,
   output logic [7:0] s2o,
   output logic       clr,
+  output logic       chop_e,
+  output logic       chop_o,
   output logic [2:0] code,
   output logic       path,
   output logic       valid
@@ -96,6 +98,19 @@ module logic_core #(
       s1o       <= dwa_units(pointer_o, last_o);
       pointer_o <= pointer_o + last_o;
       last_o    <= taken;
+    end
+  end
+
+  // chopper integrator: the feedback pair of the path entering phase A
+  // changes sides at every lclk of that path, clear or not
+  always_ff @(posedge lclk or negedge rst_n) begin
+    if (!rst_n) begin
+      chop_e <= 1'b0;
+      chop_o <= 1'b0;
+    end else if (half) begin
+      chop_e <= !chop_e;
+    end else begin
+      chop_o <= !chop_o;
     end
   end
 

@@ -20,28 +20,29 @@ xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap
 + s2e0 s2e1 s2e2 s2e3 s2e4 s2e5 s2e6 s2e7 s2o0 s2o1 s2o2 s2o3 s2o4 s2o5 s2o6 s2o7 vdd_ladder vss ladder
 
 xclkgen clk ibd half lclk strobe_e strobe_o
-+ pa_e pab_e pat_e pb_e pbb_e pbt_e chop_e chopb_e rst_e rstb_e rstt_e evl_e evlb_e
-+ pa_o pab_o pat_o pb_o pbb_o pbt_o chop_o chopb_o rst_o rstb_o rstt_o evl_o evlb_o vdd_clkgen vss clkgen
++ pa_e pab_e pat_e pb_e pbb_e pbt_e rst_e rstb_e rstt_e evl_e evlb_e
++ pa_o pab_o pat_o pb_o pbb_o pbt_o rst_o rstb_o rstt_o evl_o evlb_o vdd_clkgen vss clkgen
 
-* thresholds t_k from taps k+3 and 11-k; vcmi is tap 3, vcm tap 7
-xeven vinp vinn vrefp vrefn tap7 tap3 VCMQ_TAP
+* thresholds t_k from taps k+3 and 11-k; vcmi is tap 3, vcm tap 7, and the
+* comparator inputs reset to tap 5 to suit their nmos preamplifiers
+xeven vinp vinn vrefp vrefn tap7 tap3 tap5
 + tap4 tap10 tap5 tap9 tap6 tap8 tap7 tap7 tap8 tap6 tap9 tap5 tap10 tap4
 + s1e0 s1e1 s1e2 s1e3 s1e4 s1e5 s1e6 s1e7
-+ pa_e pab_e pat_e pb_e pbb_e pbt_e chop_e chopb_e clr rst_e rstb_e rstt_e evl_e evlb_e strobe_e
++ pa_e pab_e pat_e pb_e pbb_e pbt_e chop_e clr rst_e rstb_e rstt_e evl_e evlb_e strobe_e
 + ib1e ib2e ibqe y2op y2on dac2op dac2on
 + y2ep y2en qe1 qe2 qe3 qe4 qe5 qe6 qe7 vdd_integ1 vdd_integ2 vdd_quantizer vss path
 
-xodd vinp vinn vrefp vrefn tap7 tap3 VCMQ_TAP
+xodd vinp vinn vrefp vrefn tap7 tap3 tap5
 + tap4 tap10 tap5 tap9 tap6 tap8 tap7 tap7 tap8 tap6 tap9 tap5 tap10 tap4
 + s1o0 s1o1 s1o2 s1o3 s1o4 s1o5 s1o6 s1o7
-+ pa_o pab_o pat_o pb_o pbb_o pbt_o chop_o chopb_o clr rst_o rstb_o rstt_o evl_o evlb_o strobe_o
++ pa_o pab_o pat_o pb_o pbb_o pbt_o chop_o clr rst_o rstb_o rstt_o evl_o evlb_o strobe_o
 + ib1o ib2o ibqo y2ep y2en dac2ep dac2en
 + y2op y2on qo1 qo2 qo3 qo4 qo5 qo6 qo7 vdd_integ1 vdd_integ2 vdd_quantizer vss path
 
 xlogic lclk half rst_n qe1 qe2 qe3 qe4 qe5 qe6 qe7 qo1 qo2 qo3 qo4 qo5 qo6 qo7
 + s1e0 s1e1 s1e2 s1e3 s1e4 s1e5 s1e6 s1e7 s1o0 s1o1 s1o2 s1o3 s1o4 s1o5 s1o6 s1o7
 + s2e0 s2e1 s2e2 s2e3 s2e4 s2e5 s2e6 s2e7 s2o0 s2o1 s2o2 s2o3 s2o4 s2o5 s2o6 s2o7
-+ clr code0 code1 code2 path valid vdd_logic vss logic
++ clr chop_e chop_o code0 code1 code2 path valid vdd_logic vss logic
 
 * cross-coupling routes between the paths
 cw_y2ep y2ep vss 15f

@@ -2,7 +2,7 @@
 + qo3 qo4 qo5 qo6 qo7 s1e0 s1e1 s1e2 s1e3 s1e4 s1e5 s1e6
 + s1e7 s1o0 s1o1 s1o2 s1o3 s1o4 s1o5 s1o6 s1o7 s2e0 s2e1 s2e2
 + s2e3 s2e4 s2e5 s2e6 s2e7 s2o0 s2o1 s2o2 s2o3 s2o4 s2o5 s2o6
-+ s2o7 clr code0 code1 code2 path valid vdd vss
++ s2o7 clr chop_e chop_o code0 code1 code2 path valid vdd vss
 
 * input pins
 ain [lclk half rst_n qe1 qe2 qe3 qe4 qe5 qe6 qe7 qo1 qo2 qo3 qo4 qo5 qo6 qo7
@@ -13,7 +13,7 @@ ain [lclk half rst_n qe1 qe2 qe3 qe4 qe5 qe6 qe7 qo1 qo2 qo3 qo4 qo5 qo6 qo7
 * the verilated model sees no reset edge at time zero, so rst_n must stay low
 * across at least one rising lclk edge
 acore [ d_lclk d_half d_rst_n d_qe1 d_qe2 d_qe3 d_qe4 d_qe5 d_qe6 d_qe7 d_qo1 d_qo2 d_qo3 d_qo4 d_qo5 d_qo6 d_qo7 ]
-+ [ d_clrb d_code0 d_code1 d_code2 d_path d_valid d_s1e0b d_s1e1b d_s1e2b d_s1e3b d_s1e4b d_s1e5b
++ [ d_clrb d_chopeb d_chopob d_code0 d_code1 d_code2 d_path d_valid d_s1e0b d_s1e1b d_s1e2b d_s1e3b d_s1e4b d_s1e5b
 + d_s1e6b d_s1e7b d_s1o0b d_s1o1b d_s1o2b d_s1o3b d_s1o4b d_s1o5b d_s1o6b d_s1o7b d_s2e0b d_s2e1b
 + d_s2e2b d_s2e3b d_s2e4b d_s2e5b d_s2e6b d_s2e7b d_s2o0b d_s2o1b d_s2o2b d_s2o3b d_s2o4b d_s2o5b
 + d_s2o6b d_s2o7b
@@ -21,8 +21,8 @@ acore [ d_lclk d_half d_rst_n d_qe1 d_qe2 d_qe3 d_qe4 d_qe5 d_qe6 d_qe7 d_qo1 d_
 .model logic_core d_cosim simulation="$ROOT/build/logic/cunning_pair_logic.so" delay=400p
 
 * bridges
-aout [ d_clrb d_code0 d_code1 d_code2 d_path d_valid ]
-+ [ clrb code0 code1 code2 path valid ] logic_out
+aout [ d_clrb d_chopeb d_chopob d_code0 d_code1 d_code2 d_path d_valid ]
++ [ clrb chopeb chopob code0 code1 code2 path valid ] logic_out
 asel [ d_s1e0b d_s1e1b d_s1e2b d_s1e3b d_s1e4b d_s1e5b d_s1e6b d_s1e7b d_s1o0b d_s1o1b d_s1o2b d_s1o3b d_s1o4b d_s1o5b d_s1o6b d_s1o7b
 + d_s2e0b d_s2e1b d_s2e2b d_s2e3b d_s2e4b d_s2e5b d_s2e6b d_s2e7b d_s2o0b d_s2o1b d_s2o2b d_s2o3b d_s2o4b d_s2o5b d_s2o6b d_s2o7b ]
 + [ s1e0b s1e1b s1e2b s1e3b s1e4b s1e5b s1e6b s1e7b s1o0b s1o1b s1o2b s1o3b s1o4b s1o5b s1o6b s1o7b
@@ -65,6 +65,8 @@ xs2o5 s2o5b vss vss vdd vdd s2o5 sky130_fd_sc_hd__inv_1
 xs2o6 s2o6b vss vss vdd vdd s2o6 sky130_fd_sc_hd__inv_1
 xs2o7 s2o7b vss vss vdd vdd s2o7 sky130_fd_sc_hd__inv_1
 xclr clrb vss vss vdd vdd clr sky130_fd_sc_hd__inv_1
+xchope chopeb vss vss vdd vdd chop_e sky130_fd_sc_hd__inv_1
+xchopo chopob vss vss vdd vdd chop_o sky130_fd_sc_hd__inv_1
 
 * route from the drivers to the analog blocks
 cws1e0 s1e0 vss 5f
