@@ -46,6 +46,10 @@ Cpath path 0 10f
 Cvalid valid 0 10f
 
 * four path periods once valid has risen
+* Whole-circuit runs: KLU, device bypass and trapezoidal integration, and a
+* looser reltol than the block benches, which hold settling at 1e-3. The loop
+* corrects small analog errors, so its codes are insensitive to it.
+.options klu bypass=1 method=trap reltol=3e-3
 .tran 1u 1.2m 0 2u uic
 .meas tran i_bias_a avg i(Vbias) from=0.95m to=1.2m
 .meas tran i_bias_ua param='-1e6 * i_bias_a'

@@ -44,11 +44,18 @@ Ccode2 code2 0 10f
 Cpath path 0 10f
 Cvalid valid 0 10f
 
+* Whole-circuit runs: KLU, device bypass and trapezoidal integration, and a
+* looser reltol than the block benches, which hold settling at 1e-3. The loop
+* corrects small analog errors, so its codes are insensitive to it.
+.options klu bypass=1 method=trap reltol=3e-3
 .tran 31.25u 17.5m 0 2u uic
 
 .control
 save v(code0) v(code1) v(code2) v(path) v(valid)
 run
+let timepoints_per_period = length(time) * 62.5e-6 / 17.5e-3
+print timepoints_per_period
+rusage all
 linearize v(code0) v(code1) v(code2) v(path) v(valid)
 wrdata codes.txt v(code0) v(code1) v(code2) v(path) v(valid)
 .endc

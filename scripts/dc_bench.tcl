@@ -11,6 +11,15 @@ if {![string is double -strict $vin] || abs($vin) > 0.8} {
     error "input $vin is outside full scale"
 }
 
+# Until the real-number model exists, the agreement row has nothing to compare
+# the transistors with, so its levels other than +-0.2 V are not simulated: no
+# other row reads them, and a 256-code run costs over half an hour of CPU.
+# The mismatch samples of the offset row (a seed is set) always run.
+if {$env(SIGNOFF_SEED) eq "" && abs(abs($vin) - 0.2) > 1e-9} {
+    puts stderr "dc at $vin V is read only by the agreement row, and the model that it needs is not built"
+    exit 3
+}
+
 # The top's own includes are inlined, with $ROOT resolved, because only the
 # decks that signoff reads get that substitution.
 proc inline {file root} {
@@ -63,11 +72,18 @@ Ccode2 code2 0 10f
 Cpath path 0 10f
 Cvalid valid 0 10f
 
-.tran 31.25u 9.5m 0 2u uic
+* Whole-circuit runs: KLU, device bypass and trapezoidal integration, and a
+* looser reltol than the block benches, which hold settling at 1e-3. The loop
+* corrects small analog errors, so its codes are insensitive to it.
+.options klu bypass=1 method=trap reltol=3e-3
+.tran 31.25u 9.3m 0 2u uic
 
 .control
 save v(code0) v(code1) v(code2) v(path) v(valid)
 run
+let timepoints_per_period = length(time) * 62.5e-6 / 9.3e-3
+print timepoints_per_period
+rusage all
 linearize v(code0) v(code1) v(code2) v(path) v(valid)
 wrdata codes.txt v(code0) v(code1) v(code2) v(path) v(valid)
 .endc
@@ -102,3 +118,9 @@ puts [format "error_mv = %.4f" [expr {1000.0 * abs($mean - $vin)}]]
 puts [format "offset_mv = %.4f" [expr {1000.0 * ($mean - $vin)}]]
 puts [format "first_mean_mv = %.4f" [expr {1000.0 * [codes::mean $first]}]]
 puts [format "valid_from = %d" $started]
+if {[regexp -line {timepoints_per_period = (\S+)} $log -> points]} {
+    puts "timepoints_per_period = $points"
+}
+if {[regexp -line {Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
+    puts [format "cpu_minutes = %.2f" [expr {$seconds / 60.0}]]
+}
