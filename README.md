@@ -18,7 +18,30 @@ cunning-pair is the biopotential ADC of a wearable patch chip: a two-path, third
 
 ## Results
 
-RESULTS
+Every figure below comes from one run of `.ci/run` in a clean clone of commit 2587c2d, which ran `signoff run signoff/cunning_pair.toml` on the schematics (no layout is extracted yet). A figure is the worst over the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 70 C, low R and C), and the corner that gave it is named. That run ended SIGNOFF FAIL, because dc_error and sine_sndr had no pending rows yet. Both rows now stand in `signoff/pending` with these figures.
+
+| row | limit | figure, schematic | corner | status |
+|---|---|---|---|---|
+| ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ss | met |
+| ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.7 deg, 69.1 deg | ff | met |
+| ota1_cm_pm, ota2_cm_pm | at least 45 deg | 103.4 deg, 103.5 deg | ss, ff | met |
+| settling | at most 0.05 % | 0.0197 % | ss | met |
+| startup | at most 100 us | 9.70 us | ss | met |
+| power | at most 20 uW | 12.75 uW | tt | met |
+| dc_error | at most 8 mV | 1.8 mV (-0.2 V) and 2.7 mV (+0.2 V) at tt, 0.9 mV at ss -0.2 V, 13.4 mV at ff -0.2 V, no value at ss and ff +0.2 V | all | pending |
+| sine_sndr | at least 60 dB | no value: the loop overloads and clears during the record | tt | pending |
+| offset (stretch, not bound) | reported | -14.3 mV and -15.2 mV, two mismatch samples at 0 V | tt | reported |
+| quantizer_codes (project) | 8 codes | 8 | tt | met |
+| quantizer_transitions (project) | at most 0.1 LSB | 0.029 LSB | tt | met |
+| comparator_offset (project) | sigma at most 2 mV | 1.48 mV over 20 samples | tt | met |
+| chop_gap (project) | positive | 29.1 ns | tt | met |
+| model_sndr, agreement, logic_bench, logic_reset, flow rows | | not built | | pending |
+
+The power at typical splits into 3.19 uA for both quantizers, 1.29 uA for both first integrators, 1.28 uA for both chopper integrators, 0.43 uA for the bias, 0.38 uA for the clock generator and 0.92 uW from the references (power bench, same run).
+
+The loop is not yet stable enough at tt and ff: it overloads at -3 dBFS at typical and at DC at the fast corner, so the whole-circuit rows are open. The design failure notes in doc/failures give what was measured and what is suspected.
+
+Simulation cost, from the same run: the whole circuit has 1,289 MOSFETs, a whole-circuit run takes 331 to 350 timepoints per path period, a 256-code dc run at tt takes 30.8 CPU minutes and the 512-code sine run at tt 58.9 CPU minutes (over the 15 minutes planned for a 256-code run), and `.ci/run` took 62 minutes of wall time on 8 cores. Until the model exists, the dc bench simulates only the levels that a row reads (plus and minus 0.2 V, and the mismatch samples at 0 V); its runs at the other agreement levels end at once as not built.
 
 ## Use
 
