@@ -1,7 +1,6 @@
 # cunning-pair build: netlists, logic library, benches and tests
 
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
 XSCHEMRC := cells/xschemrc
 CONFIG := signoff/cunning_pair.toml
 
