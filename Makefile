@@ -4,10 +4,10 @@ SHELL := /bin/bash
 XSCHEMRC := cells/xschemrc
 CONFIG := signoff/cunning_pair.toml
 
-LEAVES := bias ota1 ota2 integ1 dacunit integ2 comparator quantizer ladder clkgen
+LEAVES := bias ota1 ota2 integ1 dacunit integ2 comparator qslice quantizer ladder clkgen
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists logic sine test clean
+.PHONY: all netlists logic sine solver test clean
 
 all: netlists logic
 
@@ -35,6 +35,12 @@ build/logic/cunning_pair_logic.so: $(LOGIC_SOURCES) | build
 
 sine: all
 	signoff sim $(CONFIG) sine --corner tt
+
+# decisions off Q(v) at the whole-circuit solver settings and at a tight
+# reference, with the CPU time of each run
+solver: all
+	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) loop_reference --corner tt
 
 test:
 	tclsh tests/run.tcl

@@ -24,7 +24,7 @@ cwbias ibias 0 10f
 
 xdut clk ibias half lclk strobe_e strobe_o
 + pa_e pab_e pat_e pb_e pbb_e pbt_e rst_e rstb_e rstt_e evl_e evlb_e
-+ pa_o pab_o pat_o pb_o pbb_o pbt_o rst_o rstb_o rstt_o evl_o evlb_o
++ pa_o pab_o pat_o pb_o pbb_o pbt_o rst_o rstb_o rstt_o evl_o evlb_o pre_e pre_o
 + vdd 0 clkgen
 
 * logic with the quantizer inputs held low
@@ -61,13 +61,16 @@ cevlb_o evlb_o 0 50f
 * seven comparator strobes each, logic clock tree, one logic input
 cstrobe_e strobe_e 0 50f
 cstrobe_o strobe_o 0 50f
+* seven preamplifier tail switches each
+cpre_e pre_e 0 20f
+cpre_o pre_o 0 20f
 clclk lclk 0 60f
 chalf half 0 5f
 
 .tran 1n 110u 0 2n
 
 .control
-save v(vdd) v(clk) v(lclk) v(half) v(strobe_e) v(strobe_o) v(pa_e) v(pat_e) v(pb_e) v(pbt_e)
+save v(vdd) v(clk) v(lclk) v(half) v(strobe_e) v(strobe_o) v(pre_e) v(pre_o) v(pa_e) v(pat_e) v(pb_e) v(pbt_e)
 + v(pa_o) v(pat_o) v(pb_o) v(pbt_o) v(chop_e) v(chop_o)
 + v(rst_e) v(rstt_e) v(evl_e) v(rst_o) v(rstt_o) v(evl_o) i(Vdd)
 run
@@ -103,6 +106,13 @@ meas tran tf_rstte when v(rstt_e)=$&vh fall=1 from=$&tf
 meas tran tf_rste when v(rst_e)=$&vh fall=1 from=$&tf
 meas tran tf_evle when v(evl_e)=$&vh rise=1 from=$&tf
 meas tran tf_strobe when v(strobe_o)=$&vh rise=1 from=$&tf
+meas tran tf_strobe_end when v(strobe_o)=$&vh fall=1 from=$&tf
+
+* preamplifier enables around the strobes
+meas tran tr_pree_off when v(pre_e)=$&vh fall=1 from=$&tr
+meas tran tf_preo_off when v(pre_o)=$&vh fall=1 from=$&tf
+meas tran tf_pree_on when v(pre_e)=$&vh rise=1 from=$&tf
+meas tran tr_preo_on when v(pre_o)=$&vh rise=1 from=$&tr
 
 * non-overlap at 10 % of the supply, after each edge
 let vl = v(vdd)[length(v(vdd))-1]/10
@@ -148,7 +158,11 @@ let lclk_width_us = (tr_strobe_end - tr_lclk)*1e6
 let phase_gap_ns = gap_phase*1e9
 let slot_gap_ns = gap_slot*1e9
 let idd_ua = -idd*1e6
+let strobe_lead_ns = min(min(tr_pbte, tr_pato) - tr_strobe_end, min(tf_pate, tf_pbto) - tf_strobe_end)*1e9
+let pre_hold_ns = min(tr_pree_off - tr_strobe_end, tf_preo_off - tf_strobe_end)*1e9
+let pre_lead_us = min(tf_rstte - tf_pree_on, tr_rstto - tr_preo_on)*1e6
 print chop_gap_ns d1_ns d2_ns d3_ns dr_us d1_fall_ns d2_fall_ns d3_fall_ns dr_fall_us
+print strobe_lead_ns pre_hold_ns pre_lead_us
 print bottom_lag_ns strobe_delay_ns strobe_width_us evl_to_rst_ns rstt_to_rst_ns rst_to_evl_ns lclk_width_us phase_gap_ns slot_gap_ns idd_ua
 .endc
 .end

@@ -33,6 +33,8 @@ C {opin.sym} -600 620 0 0 {name=p29 lab=rstb_o}
 C {opin.sym} -600 650 0 0 {name=p30 lab=rstt_o}
 C {opin.sym} -600 680 0 0 {name=p31 lab=evl_o}
 C {opin.sym} -600 710 0 0 {name=p32 lab=evlb_o}
+C {opin.sym} -600 800 0 0 {name=p35 lab=pre_e}
+C {opin.sym} -600 830 0 0 {name=p36 lab=pre_o}
 C {iopin.sym} -600 740 0 0 {name=p33 lab=vdd}
 C {iopin.sym} -600 770 0 0 {name=p34 lab=vss}
 
@@ -369,14 +371,14 @@ C {lab_pin.sym} 1040 1900 0 0 {name=l_xpatoy lab=pat_o}
 C {sky130_stdcells/inv_1.sym} 1200 1900 0 0 {name=xpbte VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1160 1900 0 0 {name=l_xpbtea lab=nbt}
 C {lab_pin.sym} 1240 1900 0 0 {name=l_xpbtey lab=pbt_e}
-T {strobes from the edge to d_r, lclk from d2 to d_r} 0 2000 0 0 0.25 0.25 {}
+T {strobes from the edge to ds, well before d1; lclk from d2 to d_r} 0 2000 0 0 0.25 0.25 {}
 C {sky130_stdcells/nor2_1.sym} 0 2100 0 0 {name=xse VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -60 2080 0 0 {name=l_xsea lab=ckb}
-C {lab_pin.sym} -60 2120 0 0 {name=l_xseb lab=cr}
+C {lab_pin.sym} -60 2120 0 0 {name=l_xseb lab=cs}
 C {lab_pin.sym} 60 2100 0 0 {name=l_xsey lab=strobe_e}
 C {sky130_stdcells/nor2_1.sym} 200 2100 0 0 {name=xso VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 140 2080 0 0 {name=l_xsoa lab=ck}
-C {lab_pin.sym} 140 2120 0 0 {name=l_xsob lab=crb}
+C {lab_pin.sym} 140 2120 0 0 {name=l_xsob lab=csb}
 C {lab_pin.sym} 260 2100 0 0 {name=l_xsoy lab=strobe_o}
 C {sky130_stdcells/xor2_1.sym} 400 2100 0 0 {name=xlclk VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 340 2080 0 0 {name=l_xlclka lab=c2}
@@ -419,3 +421,68 @@ C {lab_pin.sym} 640 2500 0 0 {name=l_xrboy lab=rstb_o}
 C {sky130_stdcells/inv_1.sym} 800 2500 0 0 {name=xebo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 760 2500 0 0 {name=l_xeboa lab=evl_o}
 C {lab_pin.sym} 840 2500 0 0 {name=l_xeboy lab=evlb_o}
+T {preamplifiers: on from d3 into the reset slot until d1 after their strobe} 1400 1800 0 0 0.25 0.25 {}
+C {sky130_stdcells/inv_1.sym} 1400 1900 0 0 {name=xpree VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1360 1900 0 0 {name=l_xpreea lab=nbt}
+C {lab_pin.sym} 1440 1900 0 0 {name=l_xpreey lab=pre_e}
+C {sky130_stdcells/inv_1.sym} 1400 1700 0 0 {name=xpreo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1360 1700 0 0 {name=l_xpreoa lab=nat}
+C {lab_pin.sym} 1440 1700 0 0 {name=l_xpreoy lab=pre_o}
+T {starved delay ds, the strobe width, about 150 ns at 100 na} 0 2950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 3050 0 0 {name=Mdsps W=1 L=4 model=pfet_01v8}
+C {lab_pin.sym} 20 3080 0 0 {name=l_Mdspsd lab=sp_ds}
+C {lab_pin.sym} -20 3050 0 0 {name=l_Mdspsg lab=ibias}
+C {lab_pin.sym} 20 3020 0 0 {name=l_Mdspss lab=vdd}
+C {lab_pin.sym} 20 3050 0 0 {name=l_Mdspsb lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 150 3050 0 0 {name=Mdspw W=0.42 L=0.15 model=pfet_01v8}
+C {lab_pin.sym} 170 3080 0 0 {name=l_Mdspwd lab=rs}
+C {lab_pin.sym} 130 3050 0 0 {name=l_Mdspwg lab=ck}
+C {lab_pin.sym} 170 3020 0 0 {name=l_Mdspws lab=sp_ds}
+C {lab_pin.sym} 170 3050 0 0 {name=l_Mdspwb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 300 3050 0 0 {name=Mdsnw W=0.42 L=0.15 model=nfet_01v8}
+C {lab_pin.sym} 320 3020 0 0 {name=l_Mdsnwd lab=rs}
+C {lab_pin.sym} 280 3050 0 0 {name=l_Mdsnwg lab=ck}
+C {lab_pin.sym} 320 3080 0 0 {name=l_Mdsnws lab=sn_ds}
+C {lab_pin.sym} 320 3050 0 0 {name=l_Mdsnwb lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 450 3050 0 0 {name=Mdsns W=1 L=4 model=nfet_01v8}
+C {lab_pin.sym} 470 3020 0 0 {name=l_Mdsnsd lab=sn_ds}
+C {lab_pin.sym} 430 3050 0 0 {name=l_Mdsnsg lab=vbn}
+C {lab_pin.sym} 470 3080 0 0 {name=l_Mdsnss lab=vss}
+C {lab_pin.sym} 470 3050 0 0 {name=l_Mdsnsb lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 3050 0 0 {name=Cds W=2 L=2 MF=1 model=cap_mim_m3_1}
+C {lab_pin.sym} 600 3020 0 0 {name=l_Cdst lab=rs}
+C {lab_pin.sym} 600 3080 0 0 {name=l_Cdsb lab=vss}
+T {schmitt trigger} 750 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 3050 0 0 {name=Mdss1 W=0.42 L=0.5 model=nfet_01v8}
+C {lab_pin.sym} 770 3020 0 0 {name=l_Mdss1d lab=x_ds}
+C {lab_pin.sym} 730 3050 0 0 {name=l_Mdss1g lab=rs}
+C {lab_pin.sym} 770 3080 0 0 {name=l_Mdss1s lab=vss}
+C {lab_pin.sym} 770 3050 0 0 {name=l_Mdss1b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3050 0 0 {name=Mdss2 W=0.42 L=0.5 model=nfet_01v8}
+C {lab_pin.sym} 920 3020 0 0 {name=l_Mdss2d lab=cs}
+C {lab_pin.sym} 880 3050 0 0 {name=l_Mdss2g lab=rs}
+C {lab_pin.sym} 920 3080 0 0 {name=l_Mdss2s lab=x_ds}
+C {lab_pin.sym} 920 3050 0 0 {name=l_Mdss2b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 3050 0 0 {name=Mdss3 W=0.42 L=1 model=nfet_01v8}
+C {lab_pin.sym} 1070 3020 0 0 {name=l_Mdss3d lab=vdd}
+C {lab_pin.sym} 1030 3050 0 0 {name=l_Mdss3g lab=cs}
+C {lab_pin.sym} 1070 3080 0 0 {name=l_Mdss3s lab=x_ds}
+C {lab_pin.sym} 1070 3050 0 0 {name=l_Mdss3b lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3050 0 0 {name=Mdss4 W=0.84 L=0.5 model=pfet_01v8}
+C {lab_pin.sym} 1220 3080 0 0 {name=l_Mdss4d lab=w_ds}
+C {lab_pin.sym} 1180 3050 0 0 {name=l_Mdss4g lab=rs}
+C {lab_pin.sym} 1220 3020 0 0 {name=l_Mdss4s lab=vdd}
+C {lab_pin.sym} 1220 3050 0 0 {name=l_Mdss4b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1350 3050 0 0 {name=Mdss5 W=0.84 L=0.5 model=pfet_01v8}
+C {lab_pin.sym} 1370 3080 0 0 {name=l_Mdss5d lab=cs}
+C {lab_pin.sym} 1330 3050 0 0 {name=l_Mdss5g lab=rs}
+C {lab_pin.sym} 1370 3020 0 0 {name=l_Mdss5s lab=w_ds}
+C {lab_pin.sym} 1370 3050 0 0 {name=l_Mdss5b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 3050 0 0 {name=Mdss6 W=0.42 L=1 model=pfet_01v8}
+C {lab_pin.sym} 1520 3080 0 0 {name=l_Mdss6d lab=vss}
+C {lab_pin.sym} 1480 3050 0 0 {name=l_Mdss6g lab=cs}
+C {lab_pin.sym} 1520 3020 0 0 {name=l_Mdss6s lab=w_ds}
+C {lab_pin.sym} 1520 3050 0 0 {name=l_Mdss6b lab=vdd}
+C {sky130_stdcells/inv_1.sym} 1700 3050 0 0 {name=xcsb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1660 3050 0 0 {name=l_xcsba lab=cs}
+C {lab_pin.sym} 1740 3050 0 0 {name=l_xcsby lab=csb}

@@ -8,7 +8,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 620 -60 620 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 660 -60 660 -60 -20 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=clk dir=in}
 L 4 -80 0 -60 0 {}
 T {clk} -55 -4 0 0 0.12 0.12 {}
@@ -101,10 +101,16 @@ T {evl_o} 55 556 0 1 0.12 0.12 {}
 B 5 77.5 577.5 82.5 582.5 {name=evlb_o dir=out}
 L 4 80 580 60 580 {}
 T {evlb_o} 55 576 0 1 0.12 0.12 {}
+B 5 77.5 597.5 82.5 602.5 {name=pre_e dir=out}
+L 4 80 600 60 600 {}
+T {pre_e} 55 596 0 1 0.12 0.12 {}
+B 5 77.5 617.5 82.5 622.5 {name=pre_o dir=out}
+L 4 80 620 60 620 {}
+T {pre_o} 55 616 0 1 0.12 0.12 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=vdd dir=inout}
 L 4 -80 40 -60 40 {}
 T {vdd} -55 36 0 0 0.12 0.12 {}
 B 5 -82.5 57.5 -77.5 62.5 {name=vss dir=inout}
 L 4 -80 60 -60 60 {}
 T {vss} -55 56 0 0 0.12 0.12 {}
-T {clkgen} -20 625 0 0 0.2 0.2 {}
+T {clkgen} -20 665 0 0 0.2 0.2 {}

@@ -398,7 +398,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l82 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 20 370 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l84 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M21
-L=0.15
+L=8
 W=0.42
 nf=1
 mult=1
@@ -434,7 +434,7 @@ C {lab_pin.sym} 380 400 0 0 {name=l90 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 420 430 0 0 {name=l91 sig_type=std_logic lab=na}
 C {lab_pin.sym} 420 400 0 0 {name=l92 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M23
-L=0.15
+L=8
 W=0.42
 nf=1
 mult=1
@@ -470,7 +470,7 @@ C {lab_pin.sym} 780 400 0 0 {name=l98 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 820 370 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 400 0 0 {name=l100 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=M25
-L=0.15
+L=8
 W=0.42
 nf=1
 mult=1
@@ -506,7 +506,7 @@ C {lab_pin.sym} 1180 400 0 0 {name=l106 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 1220 430 0 0 {name=l107 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1220 400 0 0 {name=l108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 400 0 0 {name=M27
-L=0.15
+L=8
 W=0.42
 nf=1
 mult=1
@@ -523,3 +523,11 @@ C {lab_pin.sym} 1420 370 0 0 {name=l109 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1380 400 0 0 {name=l110 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1420 430 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 400 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {latch feedback long, and both sides loaded by a mim unit, so that the held} 0 560 0 0 0.2 0.2 {}
+T {decision cannot swap within one solver step; the set devices stay minimum} 0 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 700 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 670 0 0 {name=l200 sig_type=std_logic lab=q}
+C {lab_pin.sym} 200 730 0 0 {name=l201 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 700 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 670 0 0 {name=l202 sig_type=std_logic lab=qb}
+C {lab_pin.sym} 400 730 0 0 {name=l203 sig_type=std_logic lab=vss}

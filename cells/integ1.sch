@@ -318,3 +318,26 @@ C {lab_pin.sym} 1700 1450 0 0 {name=lo9 lab=pb}
 C {lab_pin.sym} 1700 1470 0 0 {name=lo10 lab=pbb}
 C {lab_pin.sym} 1800 1290 0 0 {name=lo11 lab=vdd}
 C {lab_pin.sym} 1800 1510 0 0 {name=lo12 lab=vss}
+
+T {estimated wire loads} 0 1170 0 0 0.25 0.25 {}
+C {capa.sym} 0 1250 0 0 {name=cw9 value=5f}
+C {lab_pin.sym} 0 1220 0 0 {name=l407 lab=bsp}
+C {lab_pin.sym} 0 1280 0 0 {name=l408 lab=vss}
+C {capa.sym} 100 1250 0 0 {name=cw10 value=5f}
+C {lab_pin.sym} 100 1220 0 0 {name=l409 lab=bsn}
+C {lab_pin.sym} 100 1280 0 0 {name=l410 lab=vss}
+T {cs bottom-plate buses} 30 1290 0 0 0.2 0.2 {}
+C {capa.sym} 300 1250 0 0 {name=cw11 value=3f}
+C {lab_pin.sym} 300 1220 0 0 {name=l411 lab=vrefp}
+C {lab_pin.sym} 300 1280 0 0 {name=l412 lab=vss}
+C {capa.sym} 400 1250 0 0 {name=cw12 value=3f}
+C {lab_pin.sym} 400 1220 0 0 {name=l413 lab=vrefn}
+C {lab_pin.sym} 400 1280 0 0 {name=l414 lab=vss}
+T {references in from the edge} 330 1290 0 0 0.2 0.2 {}
+C {capa.sym} 600 1250 0 0 {name=cw13 value=8f}
+C {lab_pin.sym} 600 1220 0 0 {name=l415 lab=vcm}
+C {lab_pin.sym} 600 1280 0 0 {name=l416 lab=vss}
+C {capa.sym} 700 1250 0 0 {name=cw14 value=3f}
+C {lab_pin.sym} 700 1220 0 0 {name=l417 lab=vcmi}
+C {lab_pin.sym} 700 1280 0 0 {name=l418 lab=vss}
+T {vcm along the unit row, vcmi} 630 1290 0 0 0.2 0.2 {}

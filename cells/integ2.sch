@@ -310,3 +310,61 @@ C {lab_pin.sym} 2040 1400 0 0 {name=l_x10y lab=chopb2}
 C {sky130_stdcells/inv_1.sym} 2150 1400 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2110 1400 0 0 {name=l_x11a lab=chopb2}
 C {lab_pin.sym} 2190 1400 0 0 {name=l_x11y lab=chopbd}
+
+T {estimated wire loads} 0 1720 0 0 0.25 0.25 {}
+C {capa.sym} 0 1800 0 0 {name=cw7 value=3f}
+C {lab_pin.sym} 0 1770 0 0 {name=l77p lab=b1p}
+C {lab_pin.sym} 0 1830 0 0 {name=l77m lab=vss}
+C {capa.sym} 100 1800 0 0 {name=cw8 value=3f}
+C {lab_pin.sym} 100 1770 0 0 {name=l78p lab=b1n}
+C {lab_pin.sym} 100 1830 0 0 {name=l78m lab=vss}
+T {c1 bottom plates} 30 1840 0 0 0.2 0.2 {}
+C {capa.sym} 300 1800 0 0 {name=cw9 value=3f}
+C {lab_pin.sym} 300 1770 0 0 {name=l79p lab=b2p}
+C {lab_pin.sym} 300 1830 0 0 {name=l79m lab=vss}
+C {capa.sym} 400 1800 0 0 {name=cw10 value=3f}
+C {lab_pin.sym} 400 1770 0 0 {name=l80p lab=b2n}
+C {lab_pin.sym} 400 1830 0 0 {name=l80m lab=vss}
+T {c2 bottom plates} 330 1840 0 0 0.2 0.2 {}
+C {capa.sym} 600 1800 0 0 {name=cw11 value=3f}
+C {lab_pin.sym} 600 1770 0 0 {name=l81p lab=f1i}
+C {lab_pin.sym} 600 1830 0 0 {name=l81m lab=vss}
+C {capa.sym} 700 1800 0 0 {name=cw12 value=3f}
+C {lab_pin.sym} 700 1770 0 0 {name=l82p lab=f2i}
+C {lab_pin.sym} 700 1830 0 0 {name=l82m lab=vss}
+T {cf plates, summing side} 630 1840 0 0 0.2 0.2 {}
+C {capa.sym} 900 1800 0 0 {name=cw13 value=3f}
+C {lab_pin.sym} 900 1770 0 0 {name=l83p lab=f1o}
+C {lab_pin.sym} 900 1830 0 0 {name=l83m lab=vss}
+C {capa.sym} 1000 1800 0 0 {name=cw14 value=3f}
+C {lab_pin.sym} 1000 1770 0 0 {name=l84p lab=f2o}
+C {lab_pin.sym} 1000 1830 0 0 {name=l84m lab=vss}
+T {cf plates, output side} 930 1840 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1800 0 0 {name=cw15 value=2f}
+C {lab_pin.sym} 1200 1770 0 0 {name=l85p lab=y1p}
+C {lab_pin.sym} 1200 1830 0 0 {name=l85m lab=vss}
+C {capa.sym} 1300 1800 0 0 {name=cw16 value=2f}
+C {lab_pin.sym} 1300 1770 0 0 {name=l86p lab=y1n}
+C {lab_pin.sym} 1300 1830 0 0 {name=l86m lab=vss}
+T {y1 in to its switches} 1230 1840 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1800 0 0 {name=cw17 value=3f}
+C {lab_pin.sym} 1500 1770 0 0 {name=l87p lab=y2xp}
+C {lab_pin.sym} 1500 1830 0 0 {name=l87m lab=vss}
+C {capa.sym} 1600 1800 0 0 {name=cw18 value=3f}
+C {lab_pin.sym} 1600 1770 0 0 {name=l88p lab=y2xn}
+C {lab_pin.sym} 1600 1830 0 0 {name=l88m lab=vss}
+T {y2x in, to both halves} 1530 1840 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1800 0 0 {name=cw19 value=2f}
+C {lab_pin.sym} 1800 1770 0 0 {name=l89p lab=dacxp}
+C {lab_pin.sym} 1800 1830 0 0 {name=l89m lab=vss}
+C {capa.sym} 1900 1800 0 0 {name=cw20 value=2f}
+C {lab_pin.sym} 1900 1770 0 0 {name=l90p lab=dacxn}
+C {lab_pin.sym} 1900 1830 0 0 {name=l90m lab=vss}
+T {dac2 lines in} 1830 1840 0 0 0.2 0.2 {}
+C {capa.sym} 2100 1800 0 0 {name=cw21 value=3f}
+C {lab_pin.sym} 2100 1770 0 0 {name=l91p lab=vcm}
+C {lab_pin.sym} 2100 1830 0 0 {name=l91m lab=vss}
+C {capa.sym} 2200 1800 0 0 {name=cw22 value=3f}
+C {lab_pin.sym} 2200 1770 0 0 {name=l92p lab=vcmi}
+C {lab_pin.sym} 2200 1830 0 0 {name=l92m lab=vss}
+T {vcm to the ota, vcmi} 2130 1840 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -30 -10 30 -10 30 400 -30 400 -30 -10 {}
+P 4 5 -30 -10 30 -10 30 410 -30 410 -30 -10 {}
 B 5 -42.5 -2.5 -37.5 2.5 {name=y1p dir=in}
 L 4 -40 0 -30 0 {}
 T {y1p} -28 -4 0 0 0.12 0.12 {}
@@ -96,6 +96,9 @@ T {evlb} 28 266 0 1 0.12 0.12 {}
 B 5 -42.5 277.5 -37.5 282.5 {name=strobe dir=in}
 L 4 -40 280 -30 280 {}
 T {strobe} -28 276 0 0 0.12 0.12 {}
+B 5 37.5 387.5 42.5 392.5 {name=pre dir=in}
+L 4 40 390 30 390 {}
+T {pre} 28 386 0 1 0.12 0.12 {}
 B 5 37.5 287.5 42.5 292.5 {name=ibias dir=inout}
 L 4 40 290 30 290 {}
 T {ibias} 28 286 0 1 0.12 0.12 {}
@@ -127,4 +130,4 @@ B 5 -42.5 377.5 -37.5 382.5 {name=vss dir=inout}
 L 4 -40 380 -30 380 {}
 T {vss} -28 376 0 0 0.12 0.12 {}
 T {@name} -30 -25 0 0 0.2 0.2 {}
-T {quantizer} -30 405 0 0 0.2 0.2 {}
+T {quantizer} -30 415 0 0 0.2 0.2 {}

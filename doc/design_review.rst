@@ -159,3 +159,109 @@ Second review
        with the extracted even-path integ1, at plus and minus 0.2 V and every
        corner, held to the same 8 mV.
      - Not yet (the drawn integrator is not built).
+
+Review of the first transistor-level circuit
+--------------------------------------------
+
+The landed circuit, with every block on transistors and the loop overloading at
+tt and ff, was reviewed by reading its netlists and benches and by short
+simulations of one block or a short stretch of the whole circuit. A further
+review of the changed plan followed (R22 to R24).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R14
+     - At tt and +0.3 V, 32 of 90 codes differ from Q(v). The preamplifier was
+       switched on after its gate node had floated, so it drew its channel
+       charge from the summing node, whose common mode fell from 0.79 V to
+       0.61 to 0.71 V, and the five terms reached the comparator with weights
+       7 to 9 % apart.
+     - serious
+     - The clock generator's pre_e and pre_o bias each path's preamplifiers
+       from D3 after the opposite clk edge, about 2 us before the top plates
+       are released, until D1 after the strobe.
+     - Row pre_lead (clkgen bench, every corner). Rows quantizer_codes,
+       quantizer_transitions and quantizer_wrong on the clocked quantizer
+       bench at every corner. The loop bench (make solver).
+   * - R15
+     - Latched comparators flipped against their inputs in one solver step
+       while the strobe, which lasted until D_r, was still high at the phase
+       edges.
+     - serious
+     - A starved delay of its own ends the strobe about 160 ns after the clk
+       edge, about 170 ns before the first phase edge. The static SR latch
+       holds the decision from then on.
+     - Row strobe_lead (clkgen bench, every corner). Row quantizer_wrong at
+       the whole-circuit solver settings.
+   * - R16
+     - The whole-circuit solver settings changed the codes within two or
+       three decisions of a tight reference.
+     - serious
+     - Settings are kept only where a 144-decision run shows no more codes off
+       Q(v) than a run at gear, reltol 1e-4, no bypass and a 0.2 us step.
+     - The loop and loop_reference benches (make solver), recorded in the
+       README.
+   * - R17
+     - The settle bench stepped its integrator while the common-mode loop was
+       still starting, and compared two copies started unequally.
+     - serious
+     - The step follows the common-mode settling, and both copies share the
+       same history.
+     - Row settling, with the output common mode printed beside it.
+   * - R18
+     - At ss the OTAs' common mode needs about 0.8 ms after the supply ramp,
+       while the clear after reset lasted 62.5 us.
+     - serious
+     - The clear after reset lasts 32 lclk edges (1 ms).
+     - Row clear_cm (dc bench, every corner): the common mode at the release
+       of the clear within 10 mV of its final value.
+   * - R19
+     - The comparator's input capacitance equals its three 25 fF summing
+       capacitors (alpha about 0.48), and the offset bench never saw it.
+     - serious
+     - The offset is measured through the summing capacitors and referred to
+       v.
+     - Row comparator_offset (sigma at v, 20 mismatch samples).
+   * - R20
+     - Seventeen dc-length runs and the sine run need about 90 minutes of CI
+       on 8 cores, and the dc bench reported elapsed time as CPU time.
+     - serious
+     - Every whole-circuit run is a command bench that takes the CPU time of
+       ngspice from bash's rusage figures, and xtrtol is set to 7.
+     - cpu_minutes printed by the dc, sine, power and loop benches. CI wall
+       time in the README.
+   * - R21
+     - ota1, ota2, comparator, clkgen, dacunit and the summing nodes carried
+       no estimated wire loads.
+     - minor
+     - Wire loads added to every schematic not yet drawn.
+     - Read in the schematics.
+   * - R22
+     - During a clear DAC2 kept the newest codes, so a long clear after reset
+       tripped the overload count itself.
+     - serious
+     - Through every clear the code registers and both DAC selects hold codes
+       4 and 3, and the overload count runs only while valid is high.
+     - The dc runs at every corner (no clear after valid). The logic bench:
+       not yet.
+   * - R23
+     - alpha of at least 0.6 with the first comparator needs units of at least
+       41 fF, which load y2 with about 1.05 pF against the 0.7 pF that ota2
+       was sized for.
+     - serious
+     - Pair, unit size and ota2 load are chosen together.
+     - Rows comparator_offset and ota2_pm.
+   * - R24
+     - With a longer clear a dc run costs about 34 and the sine run about 62
+       core-minutes, over signoff's default limit of 30 minutes.
+     - serious
+     - ``minutes`` set on dc and sine with margin over the measured cost,
+       with the clear counted.
+     - cpu_minutes of each whole-circuit run. CI wall time in the README.

@@ -1,5 +1,7 @@
 module logic_core #(
-  parameter int SETTLE = 24
+  parameter int SETTLE = 24,
+  parameter int START_CLEAR = 32,
+  parameter int OVERLOAD_CLEAR = 2
 ) (
   input  logic       lclk,
   input  logic       rst_n,
@@ -41,8 +43,9 @@ module logic_core #(
 
   logic [2:0] taken;
   logic       overload;
+  logic       trip;
   logic [2:0] overload_count;
-  logic       clr_second;
+  logic [6:0] clear_left, clear_next;
   logic       clr_next;
   logic [4:0] settle_count;
   logic [2:0] last_e, last_o;
@@ -50,23 +53,31 @@ module logic_core #(
 
   assign taken    = count_ones(half ? q_e : q_o);
   assign overload = (taken == 3'd0) || (taken == 3'd7);
+  assign trip     = valid && overload && (overload_count == 3'd7);
 
-  // two lclk cycles of clr after reset and after eight overloaded decisions
-  assign clr_next = clr ? !clr_second : (overload && overload_count == 3'd7);
+  // clear counts lclk edges, two per path period; the one after reset lasts
+  // until the common-mode loops of both OTAs have settled
+  always_comb begin
+    if (clear_left != '0) clear_next = clear_left - 7'd1;
+    else if (trip) clear_next = 7'(OVERLOAD_CLEAR);
+    else clear_next = '0;
+  end
+  assign clr_next = (clear_next != '0);
 
   always_ff @(posedge lclk or negedge rst_n) begin
     if (!rst_n) begin
+      clear_left <= 7'(START_CLEAR);
       clr        <= 1'b1;
-      clr_second <= 1'b0;
     end else begin
+      clear_left <= clear_next;
       clr        <= clr_next;
-      clr_second <= clr && !clr_second;
     end
   end
 
+  // eight extreme decisions in a row, counted only while the codes are valid
   always_ff @(posedge lclk or negedge rst_n) begin
     if (!rst_n) overload_count <= '0;
-    else if (clr_next || !overload) overload_count <= '0;
+    else if (clr_next || !valid || !overload) overload_count <= '0;
     else overload_count <= overload_count + 3'd1;
   end
 
