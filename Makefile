@@ -34,7 +34,7 @@ build/logic/cunning_pair_logic.so: $(LOGIC_SOURCES) | build
 	@test -s $@
 
 sine: all
-	signoff sim $(CONFIG) sine --corner tt
+	signoff sim $(CONFIG) sine_record --corner tt
 
 # decisions off Q(v) at the whole-circuit solver settings and at a tight
 # reference, with the CPU time of each run

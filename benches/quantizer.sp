@@ -66,13 +66,16 @@ Revlb revlb evlb 1k
 Rrst rrst rst 1k
 Rrstb rrstb rstb 1k
 Rrstt rrstt rstt 1k
+* preamplifiers biased throughout, since this bench has no reset slot to lead
+Vpre rpre 0 {vdd}
+Rpre rpre pre 1k
 
 Ibias ibias 0 100n
 Rbias ibias 0 1G
 
 Xdut y1p y1n y2p y2n y2xp y2xn dacxp dacxn
 + tap4 tap10 tap5 tap9 tap6 tap8 tap7 tap7 tap8 tap6 tap9 tap5 tap10 tap4
-+ tap5 rst rstb rstt evl evlb strobe ibias q1 q2 q3 q4 q5 q6 q7 vdd 0 quantizer
++ tap5 rst rstb rstt evl evlb strobe pre ibias q1 q2 q3 q4 q5 q6 q7 vdd 0 quantizer
 
 * logic inputs behind the bridges
 Cq1 q1 0 5f

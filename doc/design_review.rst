@@ -187,9 +187,9 @@ review of the changed plan followed (R22 to R24).
      - The clock generator's pre_e and pre_o bias each path's preamplifiers
        from D3 after the opposite clk edge, about 2 us before the top plates
        are released, until D1 after the strobe.
-     - Row pre_lead (clkgen bench, every corner). Rows quantizer_codes,
-       quantizer_transitions and quantizer_wrong on the clocked quantizer
-       bench at every corner. The loop bench (make solver).
+     - Rows pre_lead and pre_hold (clkgen bench, every corner). The loop
+       bench (make solver). The clocked quantizer bench with the loop's
+       slots at every corner: not yet.
    * - R15
      - Latched comparators flipped against their inputs in one solver step
        while the strobe, which lasted until D_r, was still high at the phase
@@ -198,16 +198,19 @@ review of the changed plan followed (R22 to R24).
      - A starved delay of its own ends the strobe about 160 ns after the clk
        edge, about 170 ns before the first phase edge. The static SR latch
        holds the decision from then on.
-     - Row strobe_lead (clkgen bench, every corner). Row quantizer_wrong at
-       the whole-circuit solver settings.
+     - Row strobe_lead (clkgen bench, every corner). The loop bench at the
+       whole-circuit solver settings.
    * - R16
      - The whole-circuit solver settings changed the codes within two or
        three decisions of a tight reference.
      - serious
-     - Settings are kept only where a 144-decision run shows no more codes off
-       Q(v) than a run at gear, reltol 1e-4, no bypass and a 0.2 us step.
-     - The loop and loop_reference benches (make solver), recorded in the
-       README.
+     - Gear at reltol 3e-3 with bypass and xtrtol 7, because trapezoidal
+       integration flipped held latches and reltol 1e-2 put 10 of 74
+       decisions off Q(v). Settings are kept only where the loop bench shows
+       no more decisions off Q(v) than a run at Gear, reltol 1e-4, no bypass
+       and trtol 1.
+     - The loop bench (1 of 74 off, within 0.01 LSB, at tt). The reference
+       run of make solver: not yet completed.
    * - R17
      - The settle bench stepped its integrator while the common-mode loop was
        still starting, and compared two copies started unequally.
@@ -226,23 +229,28 @@ review of the changed plan followed (R22 to R24).
      - The comparator's input capacitance equals its three 25 fF summing
        capacitors (alpha about 0.48), and the offset bench never saw it.
      - serious
-     - The offset is measured through the summing capacitors and referred to
-       v.
-     - Row comparator_offset (sigma at v, 20 mismatch samples).
+     - The offset is to be measured through the summing capacitors and
+       referred to v.
+     - Not yet: the offset referred to v through the summing capacitors.
+       Row comparator_offset still reads the comparator input.
    * - R20
      - Seventeen dc-length runs and the sine run need about 90 minutes of CI
        on 8 cores, and the dc bench reported elapsed time as CPU time.
      - serious
      - Every whole-circuit run is a command bench that takes the CPU time of
-       ngspice from bash's rusage figures, and xtrtol is set to 7.
-     - cpu_minutes printed by the dc, sine, power and loop benches. CI wall
-       time in the README.
+       ngspice from bash's rusage figures. The cost is not yet met: a
+       256-code run takes about an hour of one core and the 512-code record
+       about two, so the record runs as make sine and not in CI.
+     - cpu_minutes printed by the dc, sine_record, power and loop benches,
+       recorded in the README with the CI wall time.
    * - R21
      - ota1, ota2, comparator, clkgen, dacunit and the summing nodes carried
        no estimated wire loads.
      - minor
-     - Wire loads added to every schematic not yet drawn.
-     - Read in the schematics.
+     - Wire loads added to ota1, ota2, dacunit, integ1, integ2, the
+       quantizer slices and the clock lines of the top.
+     - Read in the schematics. The comparator's and the clock generator's
+       inner nets: not yet.
    * - R22
      - During a clear DAC2 kept the newest codes, so a long clear after reset
        tripped the overload count itself.
@@ -257,7 +265,8 @@ review of the changed plan followed (R22 to R24).
        was sized for.
      - serious
      - Pair, unit size and ota2 load are chosen together.
-     - Rows comparator_offset and ota2_pm.
+     - Not yet: comparator_offset still reads the comparator input, and the
+       pair, the units and ota2 are unchanged.
    * - R24
      - With a longer clear a dc run costs about 34 and the sine run about 62
        core-minutes, over signoff's default limit of 30 minutes.

@@ -18,34 +18,46 @@ cunning-pair is the biopotential ADC of a wearable patch chip: a two-path, third
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` in a clean clone of commit 2587c2d, which ran `signoff run signoff/cunning_pair.toml` on the schematics (no layout is extracted yet). A figure is the worst over the corners tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 70 C, low R and C), and the corner that gave it is named. That run ended SIGNOFF FAIL, because dc_error and sine_sndr had no pending rows yet. Both rows now stand in `signoff/pending` with these figures.
+The figures below come from `signoff sim` runs of single benches made on the schematics while the circuit was repaired (no layout is extracted yet), and each names its bench and corner. The clean-clone run of `.ci/run` that checks them is described under Verification. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 70 C, low R and C).
 
-| row | limit | figure, schematic | corner | status |
+| row | limit | figure, schematic | run | status |
 |---|---|---|---|---|
-| ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ss | met |
-| ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.7 deg, 69.1 deg | ff | met |
-| ota1_cm_pm, ota2_cm_pm | at least 45 deg | 103.4 deg, 103.5 deg | ss, ff | met |
-| settling | at most 0.05 % | 0.0197 % | ss | met |
-| startup | at most 100 us | 9.70 us | ss | met |
-| power | at most 20 uW | 12.75 uW | tt | met |
-| dc_error | at most 8 mV | 1.8 mV (-0.2 V) and 2.7 mV (+0.2 V) at tt, 0.9 mV at ss -0.2 V, 13.4 mV at ff -0.2 V, no value at ss and ff +0.2 V | all | pending |
-| sine_sndr | at least 60 dB | no value: the loop overloads and clears during the record | tt | pending |
-| offset (stretch, not bound) | reported | -14.3 mV and -15.2 mV, two mismatch samples at 0 V | tt | reported |
-| quantizer_codes (project) | 8 codes | 8 | tt | met |
-| quantizer_transitions (project) | at most 0.1 LSB | 0.029 LSB | tt | met |
-| comparator_offset (project) | sigma at most 2 mV | 1.48 mV over 20 samples | tt | met |
-| chop_gap (project) | positive | 29.1 ns | tt | met |
+| ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |
+| ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.3 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
+| ota1_cm_pm, ota2_cm_pm | at least 45 deg | 103.0 deg | ota2 bench, ff | met |
+| settling | at most 0.05 % | 0.0032 % (0.00038 % at tt, 0.00033 % at ff) | settle bench, ss | met |
+| power | at most 20 uW | 13.08 uW | power bench, tt | met |
+| sine_sndr | at least 60 dB | SINE_FIGURE | sine_record bench (make sine), tt | pending: not run in CI |
+| dc_error, clear_cm | at most 8 mV, at most 10 mV | see Verification | dc bench, every corner | |
+| chop_gap (project) | positive | 29.6 ns | clkgen bench, tt | met |
+| strobe_lead (project) | at least 20 ns | 147.5 ns | clkgen bench, ff | met |
+| pre_lead (project) | at least 0.5 us | 1.77 us | clkgen bench, ff | met |
+| pre_hold (project) | at least 20 ns | 147.4 ns | clkgen bench, ff | met |
+| comparator_offset (project) | sigma at most 2 mV at the comparator input | 1.37 mV over 20 samples | comparator bench, tt | met |
 | model_sndr, agreement, logic_bench, logic_reset, flow rows | | not built | | pending |
 
-The power at typical splits into 3.19 uA for both quantizers, 1.29 uA for both first integrators, 1.28 uA for both chopper integrators, 0.43 uA for the bias, 0.38 uA for the clock generator and 0.92 uW from the references (power bench, same run).
+The power at typical splits into 3.44 uA for both quantizers, 1.28 uA for both first integrators, 1.28 uA for both chopper integrators, 0.43 uA for the bias, 0.31 uA for the clock generator and 0.92 uW from the references.
 
-The loop is not yet stable enough at tt and ff: it overloads at -3 dBFS at typical and at DC at the fast corner, so the whole-circuit rows are open. The design failure notes in doc/failures give what was measured and what is suspected.
+The loop now decides as its equations say. In the loop bench at tt and +0.3 V, 1 of 74 decisions after the clear differs from Q(v), with v 0.008 LSB from its threshold (no decision is wrong by more than 0.1 LSB), where the first circuit had 32 of 90 wrong. The repairs are described in doc/failures: the preamplifiers are biased before the summing capacitors are released (quantizer-preamp-late-bias), the strobe ends well before the phase edges (comparator-strobe-over-phase-edges), and the latch and the solver settings keep held decisions from flipping (comparator-latch-flip-solver).
 
-Simulation cost, from the same run: the whole circuit has 1,289 MOSFETs, a whole-circuit run takes 331 to 350 timepoints per path period, a 256-code dc run at tt takes 30.8 CPU minutes and the 512-code sine run at tt 58.9 CPU minutes (over the 15 minutes planned for a 256-code run), and `.ci/run` took 62 minutes of wall time on 8 cores. Until the model exists, the dc bench simulates only the levels that a row reads (plus and minus 0.2 V, and the mismatch samples at 0 V); its runs at the other agreement levels end at once as not built.
+### Solver settings and simulation cost
+
+Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass, KLU and xtrtol 7 (benches/harness.inc). Trapezoidal integration made comparator latches flip in single time steps, and reltol 1e-2 put 10 of 74 decisions off Q(v) (7 by more than 0.1 LSB) in the loop bench against 1 of 74 at 3e-3. `make solver` runs the loop bench at these settings and at a tight reference (Gear, reltol 1e-4, no bypass, trtol 1, 0.5 us step); the reference run was started but not run to completion in this work, so the comparison that the settings must pass is still open.
+
+| quantity | figure | run |
+|---|---|---|
+| MOSFETs in the whole circuit | 1,305 | counted from the netlists |
+| timepoints per path period | 234 | loop bench, tt |
+| loop bench, 3.4 ms | 22.1 CPU minutes | loop bench, tt |
+| dc bench, 10 ms, 256 codes from valid | DC_CPU CPU minutes | dc bench |
+| sine record, 18.2 ms, 512 codes from valid | SINE_CPU CPU minutes | sine_record bench, tt |
+| power bench, 1.5 ms | 10.0 CPU minutes | power bench, tt |
+
+A whole-circuit run costs about 6.5 minutes of one core per simulated millisecond, so a 256-code run misses the 25-minute budget and the 512-code record the 75-minute one. CPU time is taken from bash's `times` around ngspice, because ngspice 45's own rusage prints no CPU time. The sine record therefore does not run in `signoff run`, and sine_sndr stands in signoff/pending.
 
 ## Use
 
-The first command builds the netlists and the logic library and runs the whole modulator at typical with a -3 dBFS sine, printing its SNDR. The second runs the tests of the measurement scripts.
+The first command builds the netlists and the logic library and runs the whole modulator at typical with a -3 dBFS sine, printing its SNDR; it takes about two hours of one core. The second runs the tests of the measurement scripts.
 
 ```
 make sine
@@ -63,16 +75,17 @@ The project needs `signoff`, the sign-off command installed on the machine, and 
 | integ1 | xschem | ota1, Cs of seven 57 fF units per side, DAC1 of eight DWA units and one fixed unit, Ci 0.8 pF, gated references shared by the units, clear switch |
 | dacunit | xschem | one DAC1 unit on both sides with its bottom-plate switches |
 | integ2 | xschem | ota2, C1 (y1 - DAC2 of the other path), C2 (2 y2 of the other path by side swap), a pair of feedback capacitors that change sides at each integration, local non-overlapping chop phases, clear switch |
-| comparator | xschem | NMOS preamplifier (about 23 dB, enabled in the evaluation slot), StrongARM latch, SR latch |
-| quantizer | xschem | seven comparators, each with its own A, B and C summing capacitors per side |
+| comparator | xschem | NMOS preamplifier (about 23 dB, biased from D3 after the opposite clk edge until D1 after its strobe), StrongARM latch, SR latch with long feedback devices and a MIM unit on each output |
+| qslice | xschem | one comparator with its own A, B and C summing capacitors per side, the B capacitors' switches and the top-plate reset |
+| quantizer | xschem | seven slices, the shared bottom-plate switches of A and C, and the preamplifier bias |
 | ladder | xschem | 14 res_high_po segments, taps 1 to 13, two 8:1 DAC2 multiplexers |
-| clkgen | xschem | kit standard cells, current-starved delays into Schmitt triggers |
+| clkgen | xschem | kit standard cells, current-starved delays into Schmitt triggers: D1 to D3, D_r, and the strobe width |
 | path, cunning_pair | SPICE | one path, and the top with both paths, ladder, bias, clock generator and logic |
 | logic | SystemVerilog, SPICE wrapper | DWA, code registers, chops, overload clear, output stream, in ngspice through d_cosim and Verilator |
 
-The even path samples in clk high (its phase A) and decides at the rising edge. After each clk edge the comparators of the path whose phase B ends decide on its strobe. At D1 (about 0.35 µs) the top-plate switches of both paths open, at D2 the bottom plates open and lclk rises, so the logic takes the new code, updates DWA and DAC2 and toggles the chop of the path entering phase A, and at D3 the new phases close. At D_r (about 2.5 µs) the summing capacitors of the path entering phase B leave their reset slot, in the order top plates, bottom plates, evaluation.
+The even path samples in clk high (its phase A) and decides at the rising edge. After each clk edge the comparators of the path whose phase B ends decide on its strobe, which lasts about 160 ns and ends about 170 ns before D1, so the SR latches hold every decision before anything else moves. Each path's preamplifiers are biased from D3 after the opposite clk edge, about 2 µs before their summing capacitors are released, until D1 after their strobe. At D1 (about 0.35 µs) the top-plate switches of both paths open, at D2 the bottom plates open and lclk rises, so the logic takes the new code, updates DWA and DAC2 and toggles the chop of the path entering phase A, and at D3 the new phases close. At D_r (about 2.5 µs) the summing capacitors of the path entering phase B leave their reset slot, in the order top plates, bottom plates, evaluation.
 
-DAC1 takes the code two decisions old, and its DWA pointer advances by that same code. DAC2 takes the newest code. The logic clears both integrators for one path period after reset and after eight extreme codes in a row, holding the code registers and DAC selects at mid-scale meanwhile, and asserts valid 24 codes after a clear.
+DAC1 takes the code two decisions old, and its DWA pointer advances by that same code. DAC2 takes the newest code. The logic clears both integrators for 32 lclk edges (1 ms, until the OTAs' common-mode loops have settled) after reset and for one path period after eight extreme codes in a row of both paths. Through every clear the code registers and both DAC selects hold codes 4 (even) and 3 (odd), the overload count runs only while valid is high, and valid rises 24 codes after the clear.
 
 ## Repository
 
@@ -81,8 +94,8 @@ DAC1 takes the code two decisions old, and its DWA pointer advances by that same
 | cells | leaf cells as xschem schematics, with symbols for the cells that others instantiate |
 | spice | the path and the top, and the logic wrapper with its bridges and drivers |
 | rtl | the logic in SystemVerilog |
-| benches | ngspice decks, one per bench of the configuration |
-| scripts | measurement scripts in Tcl (code stream, mean, window-weighted sine fit, in-band SNDR) and the dc bench |
+| benches | ngspice decks, one per block bench, and harness.inc, the whole-circuit harness that the dc, sine, power and loop benches share |
+| scripts | the whole-circuit benches and their measurement scripts in Tcl (code stream, mean, window-weighted sine fit, in-band SNDR, decisions against Q(v)) |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | tests of the measurement scripts, with their inputs in tests/cases |
 | doc | design review and design failures |
