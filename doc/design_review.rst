@@ -223,8 +223,9 @@ review of the changed plan followed (R22 to R24).
        while the clear after reset lasted 62.5 us.
      - serious
      - The clear after reset lasts 32 lclk edges (1 ms).
-     - Row clear_cm (dc bench, every corner): the common mode at the release
-       of the clear within 10 mV of its final value.
+     - cm_step_mv printed by the dc bench at every corner. The row that holds
+       it to 10 mV: not yet, because the clear pulls y2's common mode about
+       90 mV low at ff.
    * - R19
      - The comparator's input capacitance equals its three 25 fF summing
        capacitors (alpha about 0.48), and the offset bench never saw it.

@@ -30,12 +30,12 @@ Vinn vinn_source 0 %.6f
 .control
 set num_threads=1
 set xtrtol=7
-save v(code0) v(code1) v(code2) v(path) v(valid) v(xdut.xeven.xinteg1.outp) v(xdut.xeven.xinteg1.outn)
+save v(code0) v(code1) v(code2) v(path) v(valid) v(xdut.xeven.y1p) v(xdut.xeven.y1n)
 + v(xdut.y2ep) v(xdut.y2en) v(xdut.clr)
 run
 let timepoints_per_period = length(time) * 62.5e-6 / %g
 print timepoints_per_period
-let cm1 = (v(xdut.xeven.xinteg1.outp) + v(xdut.xeven.xinteg1.outn))/2
+let cm1 = (v(xdut.xeven.y1p) + v(xdut.xeven.y1n))/2
 let cm2 = (v(xdut.y2ep) + v(xdut.y2en))/2
 meas tran release when v(xdut.clr)=0.9 fall=1 from=0.1m
 meas tran cm1_release find cm1 at=release

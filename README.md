@@ -27,8 +27,8 @@ The figures below come from `signoff sim` runs of single benches made on the sch
 | ota1_cm_pm, ota2_cm_pm | at least 45 deg | 103.0 deg | ota2 bench, ff | met |
 | settling | at most 0.05 % | 0.0032 % (0.00038 % at tt, 0.00033 % at ff) | settle bench, ss | met |
 | power | at most 20 uW | 13.08 uW | power bench, tt | met |
-| sine_sndr | at least 60 dB | SINE_FIGURE | sine_record bench (make sine), tt | pending: not run in CI |
-| dc_error, clear_cm | at most 8 mV, at most 10 mV | see Verification | dc bench, every corner | |
+| sine_sndr | at least 60 dB | no value: the record at tt was stopped by its 105-minute limit, after more than 90 CPU minutes, before its end | sine bench, tt | pending: not run in CI |
+| dc_error | at most 8 mV | 4.46 mV at -0.2 V and 3.57 mV at +0.2 V at ff; tt and ss not measured yet (see Verification) | dc bench, clean-clone run | met at ff |
 | chop_gap (project) | positive | 29.6 ns | clkgen bench, tt | met |
 | strobe_lead (project) | at least 20 ns | 147.5 ns | clkgen bench, ff | met |
 | pre_lead (project) | at least 0.5 us | 1.77 us | clkgen bench, ff | met |
@@ -49,11 +49,19 @@ Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass,
 | MOSFETs in the whole circuit | 1,305 | counted from the netlists |
 | timepoints per path period | 234 | loop bench, tt |
 | loop bench, 3.4 ms | 22.1 CPU minutes | loop bench, tt |
-| dc bench, 10 ms, 256 codes from valid | DC_CPU CPU minutes | dc bench |
-| sine record, 18.2 ms, 512 codes from valid | SINE_CPU CPU minutes | sine_record bench, tt |
+| dc bench, 10 ms, 256 codes from valid | about 57 CPU minutes at ff, more than 66 at tt and ss | dc bench, clean-clone run |
+| sine record, 18.2 ms, 512 codes from valid | over 90 CPU minutes (stopped by its time limit before its end) | sine bench, tt |
 | power bench, 1.5 ms | 10.0 CPU minutes | power bench, tt |
 
 A whole-circuit run costs about 6.5 minutes of one core per simulated millisecond, so a 256-code run misses the 25-minute budget and the 512-code record the 75-minute one. CPU time is taken from bash's `times` around ngspice, because ngspice 45's own rusage prints no CPU time. The sine record therefore does not run in `signoff run`, and sine_sndr stands in signoff/pending.
+
+### Verification
+
+One clean-clone run of `.ci/run` (empty HOME, a copy of the shared folder beside it) was made on commit a2fd3dd while other simulations shared the machine. It does not sign this state off, and the two faults it found were mended afterwards without a second run:
+- The dc bench probed the first integrator's output under a node name that the netlist does not have, so every dc run ended in an ngspice error after its simulation. The codes that the ff runs wrote give the dc_error figures above. The bench now probes the path's y1 nets.
+- The dc runs at tt and ss were stopped by the bench's 75-minute limit before their end, because the machine was loaded. The limit is now 150 minutes.
+
+The same run's ff dc runs showed that the clear pulls the chopper integrator's common mode about 90 mV low (doc/failures/clear-cm-step.md), so the planned row on the common mode at the release of the clear is not in the configuration yet.
 
 ## Use
 

@@ -1,0 +1,19 @@
+# Quantizer: wrong decisions in the clocked testbench
+
+The quantizer testbench runs the even-path quantizer as the loop does. The clock generator drives it at 16 kHz, y1, y2 and y2x come from 3 kΩ sources that move in their own phases (y2 in phase A, y1 and y2x in phase B), and the odd DAC2 node comes from the ladder mux with a new code at D2 after each falling edge. y2 and y2x are drawn within ±0.4 V with a fixed seed, and y1 and the DAC2 code are chosen so that v visits every threshold at 0.015, 0.06, 0.105 and 0.15 LSB on each side, in 58 decisions from -0.5 to +0.5 V. Each code is compared with Q(v), with v read at the quantizer's own ports.
+
+| solver settings | corner | codes off Q(v) | of them farther than 0.1 LSB | worst transition error | CPU |
+|---|---|---|---|---|---|
+| Gear, reltol 3e-3, bypass, trtol 1 | tt | 9 of 58 | 1 | 0.99 LSB | 20 min |
+| Gear, reltol 3e-3, bypass, trtol 1 | ss | 15 of 58 | 1 | 0.13 LSB | 22 min |
+| trapezoidal, reltol 3e-3, bypass, trtol 7 | tt | 28 of 56 | 15 | 5.9 LSB | 5.2 min |
+| trapezoidal, reltol 3e-3, bypass, trtol 7 | ss | 17 of 56 | 10 | 7.3 LSB | 4.5 min |
+| trapezoidal, reltol 3e-3, bypass, trtol 7 | ff | 32 of 56 | 18 | 7.1 LSB | 4.4 min |
+
+The trapezoidal runs used an earlier sweep of 56 decisions that slowed down near each threshold. CPU times were taken on a shared machine under a load of about 8, where a comparator run took 6.5 min against 3.4 min under a lighter load.
+
+At the Gear settings and tt, comparator 6 decided low with v 0.99 LSB above its threshold, and comparator 4 decided high 0.10 LSB below its threshold and low 0.06 LSB above it. The other transitions at tt sit up to 0.1 LSB above their thresholds, and at ss all seven sit 0.06 to 0.15 LSB above them. Note that wrong_far counts codes, so a single wrong comparator with v close to another threshold (the 0.99 LSB error at tt) shows only in worst_error_lsb.
+
+At the trapezoidal settings the summing nodes rang by ±4 mV from one time point to the next after D1, and the strobe and lclk lines by ±10 mV. A comparator with +8 mV at its input (0.45 LSB at v) went high within the strobe and fell back 25 ns later, and the ladder taps read up to 5 mV off. Ten decisions of the same kind at Gear, reltol 1e-4 without bypass and with a 0.2 µs maximum step were all right.
+
+Not fixed yet.
