@@ -1,6 +1,6 @@
 # Comparator: offset referred to v over its budget
 
-A comparator testbench that is not yet in the configuration (the comparator_offset row still reads the comparator input behind 10 kΩ) measured the offset through the summing network as the loop uses it. The even quantizer is clocked by the clock generator at 16 kHz with every loop term held at zero, and a successive approximation of seven steps on the threshold pins of each comparator finds the threshold at which that comparator changes its decision, to within 0.4 mV at v. A mismatch sample therefore gives seven offsets, and the row reads comparator 4. The testbench runs at Gear with reltol 1e-4 and no bypass, because at the signoff default of reltol 1e-3 a comparator without mismatch changed its decision at -6.5 mV at v instead of 0.1 mV. On one sample, reltol 1e-4 and 1e-5 agreed within 0.4 mV on six comparators and within 1.7 mV on the seventh.
+The comparator_summing testbench, which no row reads yet (the comparator_offset row still reads the comparator input behind 10 kΩ), measures the offset through the summing network as the loop uses it. The even quantizer is clocked by the clock generator at 16 kHz with every loop term held at zero, and a successive approximation of seven steps on the threshold pins of each comparator finds the threshold at which that comparator changes its decision, to within 0.4 mV at v. A mismatch sample therefore gives seven offsets, and the row reads comparator 4. The testbench runs at Gear with reltol 1e-4 and no bypass, because at the signoff default of reltol 1e-3 a comparator without mismatch changed its decision at -6.5 mV at v instead of 0.1 mV. On one sample, reltol 1e-4 and 1e-5 agreed within 0.4 mV on six comparators and within 1.7 mV on the seventh.
 
 Results at tt over 20 samples (seeds 1 to 20):
 

@@ -1,6 +1,6 @@
 # Quantizer: wrong decisions in the clocked testbench
 
-A quantizer testbench that is not yet in the configuration (the quantizer rows still read the static ramp) runs the even-path quantizer as the loop does. The clock generator drives it at 16 kHz, y1, y2 and y2x come from 3 kΩ sources that move in their own phases (y2 in phase A, y1 and y2x in phase B), and the odd DAC2 node comes from the ladder mux with a new code at D2 after each falling edge. y2 and y2x are drawn within ±0.4 V with a fixed seed, and y1 and the DAC2 code are chosen so that v visits every threshold at 0.015, 0.06, 0.105 and 0.15 LSB on each side, in 58 decisions from -0.5 to +0.5 V. Each code is compared with Q(v), with v read at the quantizer's own ports.
+The quantizer_clocked testbench, which no row reads yet (the quantizer rows still read the static ramp), runs the even-path quantizer as the loop does. The clock generator drives it at 16 kHz, y1, y2 and y2x come from 3 kΩ sources that move in their own phases (y2 in phase A, y1 and y2x in phase B), and the odd DAC2 node comes from the ladder mux with a new code at D2 after each falling edge. y2 and y2x are drawn within ±0.4 V with a fixed seed, and y1 and the DAC2 code are chosen so that v visits every threshold at 0.015, 0.06, 0.105 and 0.15 LSB on each side, in 58 decisions from -0.5 to +0.5 V. Each code is compared with Q(v), with v read at the quantizer's own ports.
 
 | solver settings | corner | codes off Q(v) | of them farther than 0.1 LSB | worst transition error | CPU |
 |---|---|---|---|---|---|
