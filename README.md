@@ -33,10 +33,13 @@ The figures below come from `signoff sim` runs of single benches made on the sch
 | strobe_lead (project) | at least 20 ns | 147.5 ns | clkgen bench, ff | met |
 | pre_lead (project) | at least 0.5 us | 1.77 us | clkgen bench, ff | met |
 | pre_hold (project) | at least 20 ns | 147.4 ns | clkgen bench, ff | met |
+| quantizer_codes, quantizer_transitions (project) | 8 codes, at most 0.1 LSB | 8, 0.072 LSB | quantizer bench (static ramp of v), tt | met |
 | comparator_offset (project) | sigma at most 2 mV at the comparator input | 1.37 mV over 20 samples | comparator bench, tt | met |
 | model_sndr, agreement, logic_bench, logic_reset, flow rows | | not built | | pending |
 
 The power at typical splits into 3.44 uA for both quantizers, 1.28 uA for both first integrators, 1.28 uA for both chopper integrators, 0.43 uA for the bias, 0.31 uA for the clock generator and 0.92 uW from the references.
+
+The static quantizer bench does not see the loop's own slots, and a clocked quantizer testbench that no row reads yet (quantizer_clocked) still finds wrong decisions, up to 0.99 LSB from a threshold at tt (doc/failures/quantizer-clocked-decisions.md). Referred to v through the summing capacitors, the comparator offset is sigma 9.7 mV over 20 samples against the plan's 6 mV (comparator_summing, doc/failures/comparator-offset-at-v.md).
 
 The loop now decides as its equations say. In the loop bench at tt and +0.3 V, 1 of 74 decisions after the clear differs from Q(v), with v 0.008 LSB from its threshold (no decision is wrong by more than 0.1 LSB), where the first circuit had 32 of 90 wrong. The repairs are described in doc/failures: the preamplifiers are biased before the summing capacitors are released (quantizer-preamp-late-bias), the strobe ends well before the phase edges (comparator-strobe-over-phase-edges), and the latch and the solver settings keep held decisions from flipping (comparator-latch-flip-solver).
 
