@@ -60,7 +60,7 @@ A whole-circuit run costs about 6.5 minutes of one core per simulated millisecon
 
 ### Verification
 
-One clean-clone run of `.ci/run` (empty HOME, a copy of the shared folder beside it) was made on commit a2fd3dd while other simulations shared the machine. Every row outside the dc bench was measured there and met its limit at every corner it runs at: OTA gain at least 62.87 dB (ss), phase margin at least 68.7 deg (ota2, ff), common-mode margin at least 103.0 deg, settling 0.0032 % (ss), start-up 9.70 us (ss), power 13.08 uW, the static quantizer (8 codes, 0.072 LSB), comparator offset sigma over 20 samples, chop_gap at least 29.6 ns, strobe_lead at least 147.5 ns, pre_lead at least 1.77 us and pre_hold at least 147.4 ns. The run does not sign this state off, because it found two faults in the dc bench, which were mended afterwards without a second run:
+One clean-clone run of `.ci/run` (empty HOME, a copy of the shared folder beside it) was made on commit a2fd3dd while other simulations shared the machine. Every row outside the dc bench was measured there and met its limit at every corner it runs at: OTA gain at least 62.87 dB (ss), phase margin at least 68.7 deg (ota2, ff), common-mode margin at least 103.0 deg, settling 0.0032 % (ss), start-up 9.70 us (ss), power 13.08 uW, the static quantizer (8 codes, 0.072 LSB), comparator offset sigma 1.37 mV over 20 samples, chop_gap at least 29.6 ns, strobe_lead at least 147.5 ns, pre_lead at least 1.77 us and pre_hold at least 147.4 ns. The run does not sign this state off, because it found two faults in the dc bench, which were mended afterwards without a second run:
 - The dc bench probed the first integrator's output under a node name that the netlist does not have, so every dc run ended in an ngspice error after its simulation. The codes that the ff runs wrote give the dc_error figures above. The bench now probes the path's y1 nets.
 - The dc runs at tt and ss were stopped by the bench's 75-minute limit before their end, because the machine was loaded. The limit is now 150 minutes.
 
