@@ -64,7 +64,7 @@ One clean-clone run of `.ci/run` (empty HOME, a copy of the shared folder beside
 - The dc bench probed the first integrator's output under a node name that the netlist does not have, so every dc run ended in an ngspice error after its simulation. The codes that the ff runs wrote give the dc_error figures above. The bench now probes the path's y1 nets.
 - The dc runs at tt and ss were stopped by the bench's 75-minute limit before their end, because the machine was loaded. The limit is now 150 minutes.
 
-The same run's ff dc runs showed that the clear pulls the chopper integrator's common mode about 90 mV low (doc/failures/clear-cm-step.md), so the planned row on the common mode at the release of the clear is not in the configuration yet. The CI wall time of a run with the mended dc bench is not measured yet; the loaded run above had not finished after 85 minutes.
+The same run's ff dc runs showed that the clear pulls the chopper integrator's common mode about 90 mV low (doc/failures/clear-cm-step.md), so the planned row on the common mode at the release of the clear is not in the configuration yet. The loaded run took 95 minutes of wall time on 8 cores and ended SIGNOFF FAIL with exit 1: 16 of 26 spec items passed, and the others were the dc rows and the rows that stand pending. Its tests passed (33 passed, 0 failed). A run with the mended dc bench has not been timed yet.
 
 ## Use
 
