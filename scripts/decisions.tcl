@@ -171,17 +171,3 @@ proc decisions::tally {decisions margin} {
     }
     return [dict create decisions [llength $decisions] off $off far $far worst_lsb $worst]
 }
-
-# CPU seconds from 'rusage cputime' in an ngspice log
-proc decisions::cpu_seconds {log} {
-    if {![file exists $log]} {
-        error "no log $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line {CPU time.*=\s*([0-9.eE+-]+)} $text -> seconds]} {
-        error "no CPU time in $log"
-    }
-    return $seconds
-}

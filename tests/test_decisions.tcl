@@ -89,7 +89,3 @@ test decisions_missing_file {
 test decisions_garbled_file {
     fails {decisions::read_table $root/tests/cases/loop_garbled.txt {clk y1ep}} "*unparsed*"
 }
-test decisions_cpu_seconds {
-    near [decisions::cpu_seconds $root/tests/cases/rusage.log] 754.25 1e-9 "cpu"
-    fails {decisions::cpu_seconds $root/tests/cases/codes_empty.txt} "*no CPU time*"
-}
