@@ -132,6 +132,8 @@ meas tran f_evlo_off when v(evl_o)=$&vl fall=1 from=$&tf
 meas tran f_rsto_on when v(rst_o)=$&vl rise=1 from=$&tf
 meas tran f_rste_off when v(rst_e)=$&vl fall=1 from=$&tf
 meas tran f_evle_on when v(evl_e)=$&vl rise=1 from=$&tf
+meas tran r_pate_on when v(pat_e)=$&vl rise=1 from=$&tr
+meas tran f_pato_on when v(pat_o)=$&vl rise=1 from=$&tf
 let gap_phase = min(min(r_pae_on - r_pbe_off, r_pbo_on - r_pao_off), min(f_pbe_on - f_pae_off, f_pao_on - f_pbo_off))
 let gap_slot = min(min(r_rste_on - r_evle_off, r_evlo_on - r_rsto_off), min(f_rsto_on - f_evlo_off, f_evle_on - f_rste_off))
 let tbegin = tf - 62.5e-6
@@ -140,6 +142,7 @@ meas tran idd avg i(Vdd) from=$&tbegin to=$&tf
 let chop_r = tr_chop - max(tr_pbte, tr_pato)
 let chop_f = tf_chop - max(tf_pate, tf_pbto)
 let chop_gap_ns = min(chop_r, chop_f)*1e9
+let chop_lead_ns = min(r_pate_on - tr_chop, f_pato_on - tf_chop)*1e9
 let d1_ns = (max(tr_pbte, tr_pato) - tr)*1e9
 let d2_ns = (tr_lclk - tr)*1e9
 let d3_ns = (min(tr_pae, tr_pbo) - tr)*1e9
@@ -161,7 +164,7 @@ let idd_ua = -idd*1e6
 let strobe_lead_ns = min(min(tr_pbte, tr_pato) - tr_strobe_end, min(tf_pate, tf_pbto) - tf_strobe_end)*1e9
 let pre_hold_ns = min(tr_pree_off - tr_strobe_end, tf_preo_off - tf_strobe_end)*1e9
 let pre_lead_us = min(tf_rstte - tf_pree_on, tr_rstto - tr_preo_on)*1e6
-print chop_gap_ns d1_ns d2_ns d3_ns dr_us d1_fall_ns d2_fall_ns d3_fall_ns dr_fall_us
+print chop_gap_ns chop_lead_ns d1_ns d2_ns d3_ns dr_us d1_fall_ns d2_fall_ns d3_fall_ns dr_fall_us
 print strobe_lead_ns pre_hold_ns pre_lead_us
 print bottom_lag_ns strobe_delay_ns strobe_width_us evl_to_rst_ns rstt_to_rst_ns rst_to_evl_ns lclk_width_us phase_gap_ns slot_gap_ns idd_ua
 .endc

@@ -118,8 +118,8 @@ C {lab_pin.sym} 1480 300 0 0 {name=l_Md1s6g lab=c1}
 C {lab_pin.sym} 1520 270 0 0 {name=l_Md1s6s lab=w_d1}
 C {lab_pin.sym} 1520 300 0 0 {name=l_Md1s6b lab=vdd}
 
-T {starved delay d2, delta 30ns at 400na; the logic toggles the chops at this edge} 0 450 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=Md2ps W=4 L=4 model=pfet_01v8}
+T {starved delay d2, 200 ns after d1 at 100 na; the logic toggles the chops at this edge. the gaps d1 to d2 to d3 are wide so that a solver step never holds two of them and the chop always lands before d3} 0 450 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 550 0 0 {name=Md2ps W=1 L=4 model=pfet_01v8}
 C {lab_pin.sym} 20 580 0 0 {name=l_Md2psd lab=sp_d2}
 C {lab_pin.sym} -20 550 0 0 {name=l_Md2psg lab=ibias}
 C {lab_pin.sym} 20 520 0 0 {name=l_Md2pss lab=vdd}
@@ -134,12 +134,12 @@ C {lab_pin.sym} 320 520 0 0 {name=l_Md2nwd lab=r2}
 C {lab_pin.sym} 280 550 0 0 {name=l_Md2nwg lab=c1}
 C {lab_pin.sym} 320 580 0 0 {name=l_Md2nws lab=sn_d2}
 C {lab_pin.sym} 320 550 0 0 {name=l_Md2nwb lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 450 550 0 0 {name=Md2ns W=4 L=4 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 450 550 0 0 {name=Md2ns W=1 L=4 model=nfet_01v8}
 C {lab_pin.sym} 470 520 0 0 {name=l_Md2nsd lab=sn_d2}
 C {lab_pin.sym} 430 550 0 0 {name=l_Md2nsg lab=vbn}
 C {lab_pin.sym} 470 580 0 0 {name=l_Md2nss lab=vss}
 C {lab_pin.sym} 470 550 0 0 {name=l_Md2nsb lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 550 0 0 {name=Cd2 W=2 L=2 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 550 0 0 {name=Cd2 W=2.2 L=2.2 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 600 520 0 0 {name=l_Cd2t lab=r2}
 C {lab_pin.sym} 600 580 0 0 {name=l_Cd2b lab=vss}
 T {schmitt trigger} 750 450 0 0 0.2 0.2 {}
@@ -174,8 +174,8 @@ C {lab_pin.sym} 1480 550 0 0 {name=l_Md2s6g lab=c2}
 C {lab_pin.sym} 1520 520 0 0 {name=l_Md2s6s lab=w_d2}
 C {lab_pin.sym} 1520 550 0 0 {name=l_Md2s6b lab=vdd}
 
-T {starved delay d3, delta 30ns at 400na} 0 700 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=Md3ps W=4 L=4 model=pfet_01v8}
+T {starved delay d3, 200 ns after d2 at 100 na} 0 700 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=Md3ps W=1 L=4 model=pfet_01v8}
 C {lab_pin.sym} 20 830 0 0 {name=l_Md3psd lab=sp_d3}
 C {lab_pin.sym} -20 800 0 0 {name=l_Md3psg lab=ibias}
 C {lab_pin.sym} 20 770 0 0 {name=l_Md3pss lab=vdd}
@@ -190,12 +190,12 @@ C {lab_pin.sym} 320 770 0 0 {name=l_Md3nwd lab=r3}
 C {lab_pin.sym} 280 800 0 0 {name=l_Md3nwg lab=c2}
 C {lab_pin.sym} 320 830 0 0 {name=l_Md3nws lab=sn_d3}
 C {lab_pin.sym} 320 800 0 0 {name=l_Md3nwb lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 450 800 0 0 {name=Md3ns W=4 L=4 model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 450 800 0 0 {name=Md3ns W=1 L=4 model=nfet_01v8}
 C {lab_pin.sym} 470 770 0 0 {name=l_Md3nsd lab=sn_d3}
 C {lab_pin.sym} 430 800 0 0 {name=l_Md3nsg lab=vbn}
 C {lab_pin.sym} 470 830 0 0 {name=l_Md3nss lab=vss}
 C {lab_pin.sym} 470 800 0 0 {name=l_Md3nsb lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=Cd3 W=2 L=2 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 800 0 0 {name=Cd3 W=2.2 L=2.2 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 600 770 0 0 {name=l_Cd3t lab=r3}
 C {lab_pin.sym} 600 830 0 0 {name=l_Cd3b lab=vss}
 T {schmitt trigger} 750 700 0 0 0.2 0.2 {}
