@@ -148,8 +148,10 @@ proc decisions::compare {table vdd from hold} {
         foreach threshold $thresholds {
             set distance [expr {min($distance, abs($v - $threshold))}]
         }
+        set y1 [expr {[at $table y1${own}p $before] - [at $table y1${own}n $before]}]
+        set y2 [expr {[at $table y2${own}p $before] - [at $table y2${own}n $before]}]
         lappend result [dict create time $time path $own v $v code $code \
-            expected [quantize $v $thresholds] distance_lsb [expr {$distance / $lsb}]]
+            expected [quantize $v $thresholds] distance_lsb [expr {$distance / $lsb}] y1 $y1 y2 $y2]
     }
     return $result
 }
@@ -170,4 +172,50 @@ proc decisions::tally {decisions margin} {
         }
     }
     return [dict create decisions [llength $decisions] off $off far $far worst_lsb $worst]
+}
+
+# Step errors of the two integrators against the loop equations, from the
+# nodes at each decision: y1[n] - y1[n-1] = 0.5 (vin - L(c[n-2])) and
+# y2[n] = v[n-1], so a wrong gain, leak or sign shows even where every code
+# still agrees with Q(v)
+proc decisions::residuals {decisions vin} {
+    variable step
+    foreach path {e o} {
+        set sequence($path) {}
+    }
+    foreach decision $decisions {
+        foreach key {path v code y1 y2} {
+            if {![dict exists $decision $key]} {
+                error "decision without $key"
+            }
+        }
+        set path [dict get $decision path]
+        if {![info exists sequence($path)]} {
+            error "unknown path $path"
+        }
+        lappend sequence($path) $decision
+    }
+    set y1_worst 0.0
+    set y2_worst 0.0
+    set sum 0.0
+    set count 0
+    foreach path {e o} {
+        set list $sequence($path)
+        if {[llength $list] < 3} {
+            error "fewer than three decisions of path $path"
+        }
+        for {set n 2} {$n < [llength $list]} {incr n} {
+            set now [lindex $list $n]
+            set last [lindex $list [expr {$n - 1}]]
+            set level [expr {(2.0 * [dict get [lindex $list [expr {$n - 2}]] code] - 7.0) / 7.0 * $step}]
+            set y1_error [expr {[dict get $now y1] - [dict get $last y1] - 0.5 * ($vin - $level)}]
+            set y2_error [expr {[dict get $now y2] - [dict get $last v]}]
+            set y1_worst [expr {max($y1_worst, abs($y1_error))}]
+            set y2_worst [expr {max($y2_worst, abs($y2_error))}]
+            set sum [expr {$sum + $y2_error * $y2_error}]
+            incr count
+        }
+    }
+    return [dict create steps $count y1_worst $y1_worst y2_worst $y2_worst \
+        y2_rms [expr {sqrt($sum / $count)}]]
 }

@@ -48,6 +48,7 @@ if {[llength $list] < 64} {
     error "only [llength $list] decisions after the clear, 64 needed"
 }
 set tally [decisions::tally $list 0.1]
+set steps [decisions::residuals $list 0.3]
 set channel [open [file join $folder decisions.txt] w]
 foreach decision $list {
     puts $channel [dict values $decision]
@@ -57,5 +58,8 @@ puts "decisions = [dict get $tally decisions]"
 puts "off_q = [dict get $tally off]"
 puts "wrong_far = [dict get $tally far]"
 puts [format "worst_wrong_lsb = %.3f" [dict get $tally worst_lsb]]
+puts [format "y1_error_mv = %.2f" [expr {1000.0 * [dict get $steps y1_worst]}]]
+puts [format "y2_error_mv = %.2f" [expr {1000.0 * [dict get $steps y2_rms]}]]
+puts [format "y2_worst_mv = %.2f" [expr {1000.0 * [dict get $steps y2_worst]}]]
 puts [format "timepoints_per_period = %.1f" [whole::logged $folder loop timepoints_per_period]]
 puts [format "cpu_minutes = %.2f" [expr {$seconds / 60.0}]]

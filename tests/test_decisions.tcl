@@ -1,4 +1,5 @@
 source $root/scripts/decisions.tcl
+source $root/tests/ideal_loop.tcl
 
 # waveform with a rising clk edge at 10 us and a falling one at 20 us; every
 # column holds its value from values (a dict), clk and taps aside
@@ -88,4 +89,77 @@ test decisions_missing_file {
 }
 test decisions_garbled_file {
     fails {decisions::read_table $root/tests/cases/loop_garbled.txt {clk y1ep}} "*unparsed*"
+}
+
+# decisions of the ideal loop at a DC input, as the circuit's nodes would give
+# them: each path's y1 and y2 just before its strobe
+proc ideal_decisions {count vin} {
+    foreach path {e o} {
+        set y1($path) 0.0
+        set y2($path) 0.0
+        set last_v($path) 0.0
+    }
+    set code(e) 4
+    set code(o) 3
+    set older(e) 4
+    set older(o) 3
+    set list {}
+    for {set m 0} {$m < $count} {incr m} {
+        lassign [expr {$m % 2 ? {o e} : {e o}}] p x
+        set y1($p) [expr {$y1($p) + 0.5 * ($vin - [ideal_loop::level $older($p)])}]
+        set v [expr {$y1($p) - $y2($p) + 2.0 * $last_v($x) - [ideal_loop::level $code($x)]}]
+        set decided [ideal_loop::quantize $v]
+        lappend list [dict create path $p v $v code $decided y1 $y1($p) y2 $y2($p)]
+        set y2($p) [expr {$v}]
+        set last_v($p) $v
+        set older($p) $code($p)
+        set code($p) $decided
+    }
+    return $list
+}
+
+test residuals_ideal_loop_is_zero {
+    set result [decisions::residuals [ideal_decisions 40 0.3] 0.3]
+    if {[dict get $result steps] != 36} {error "steps [dict get $result steps]"}
+    near [dict get $result y1_worst] 0.0 1e-12 "y1 worst"
+    near [dict get $result y2_worst] 0.0 1e-12 "y2 worst"
+}
+test residuals_wrong_input_shows_in_y1 {
+    # every y1 step is 0.5 (vin - L), so a model read at 0.2 V is 50 mV off
+    set result [decisions::residuals [ideal_decisions 40 0.3] 0.2]
+    near [dict get $result y1_worst] 0.05 1e-12 "y1 worst"
+    near [dict get $result y2_worst] 0.0 1e-12 "y2 worst"
+}
+test residuals_y2_sign_flip {
+    set list [ideal_decisions 40 0.3]
+    set index 21
+    set decision [lindex $list $index]
+    set flipped [expr {-[dict get $decision y2]}]
+    set expected [expr {2.0 * abs([dict get $decision y2])}]
+    lset list $index [dict replace $decision y2 $flipped]
+    set result [decisions::residuals $list 0.3]
+    near [dict get $result y2_worst] $expected 1e-12 "y2 worst"
+    near [dict get $result y2_rms] [expr {$expected / 6.0}] 1e-12 "y2 rms over 36 steps"
+}
+test residuals_worst_in_either_order {
+    set list [ideal_decisions 40 0.3]
+    foreach {index offset} {10 0.02 11 0.07} {
+        set decision [lindex $list $index]
+        lset list $index [dict replace $decision y2 [expr {[dict get $decision y2] + $offset}]]
+    }
+    near [dict get [decisions::residuals $list 0.3] y2_worst] 0.07 1e-12 "worst"
+    set list [ideal_decisions 40 0.3]
+    foreach {index offset} {10 0.07 11 0.02} {
+        set decision [lindex $list $index]
+        lset list $index [dict replace $decision y2 [expr {[dict get $decision y2] + $offset}]]
+    }
+    near [dict get [decisions::residuals $list 0.3] y2_worst] 0.07 1e-12 "worst, swapped"
+}
+test residuals_too_few_decisions {
+    fails {decisions::residuals [lrange [ideal_decisions 40 0.3] 0 3] 0.3} "*fewer than three*"
+}
+test residuals_missing_field {
+    set list [ideal_decisions 10 0.3]
+    lset list 4 [dict remove [lindex $list 4] y2]
+    fails {decisions::residuals $list 0.3} "*without y2*"
 }
