@@ -166,7 +166,8 @@ Review of the first transistor-level circuit
 The landed circuit, with every block on transistors and the loop overloading at
 tt and ff, was reviewed by reading its netlists and benches and by short
 simulations of one block or a short stretch of the whole circuit. A further
-review of the changed plan followed (R22 to R24).
+review of the changed plan followed (R22 to R24). R25 was found later, by
+comparing every integrator step of a whole-circuit run with the loop equations.
 
 .. list-table::
    :header-rows: 1
@@ -275,3 +276,15 @@ review of the changed plan followed (R22 to R24).
      - ``minutes`` set on dc and sine with margin over the measured cost,
        with the clear counted.
      - cpu_minutes of each whole-circuit run. CI wall time in the README.
+   * - R25
+     - Found in the landed circuit. lclk came about 25 ns before the new
+       phase closed, and the whole-circuit solver stepped 40 to 55 ns through
+       D1 to D3, so the chop reached integ2 after its integration had begun.
+       15 of 35 even-path y2 steps were off by up to 0.42 V and the dc runs
+       overloaded at tt.
+     - serious
+     - D2 and D3 each about 200 ns, so the chop leads the closing of the
+       integrating top plates by about 200 ns.
+     - Row chop_lead (clkgen bench, every corner). Rows loop_y1_error and
+       loop_y2_error (loop bench, tt), which compare every integrator step
+       with the loop equations.
