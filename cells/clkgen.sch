@@ -486,3 +486,79 @@ C {lab_pin.sym} 1520 3050 0 0 {name=l_Mdss6b lab=vdd}
 C {sky130_stdcells/inv_1.sym} 1700 3050 0 0 {name=xcsb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1660 3050 0 0 {name=l_xcsba lab=cs}
 C {lab_pin.sym} 1740 3050 0 0 {name=l_xcsby lab=csb}
+T {estimated wire loads} 0 3300 0 0 0.25 0.25 {}
+C {capa.sym} 0 3370 0 0 {name=cw1 value=2f}
+C {lab_pin.sym} 0 3340 0 0 {name=lw1p lab=r1}
+C {lab_pin.sym} 0 3400 0 0 {name=lw1m lab=vss}
+C {capa.sym} 100 3370 0 0 {name=cw2 value=2f}
+C {lab_pin.sym} 100 3340 0 0 {name=lw2p lab=r2}
+C {lab_pin.sym} 100 3400 0 0 {name=lw2m lab=vss}
+C {capa.sym} 200 3370 0 0 {name=cw3 value=2f}
+C {lab_pin.sym} 200 3340 0 0 {name=lw3p lab=r3}
+C {lab_pin.sym} 200 3400 0 0 {name=lw3m lab=vss}
+C {capa.sym} 300 3370 0 0 {name=cw4 value=2f}
+C {lab_pin.sym} 300 3340 0 0 {name=lw4p lab=rr}
+C {lab_pin.sym} 300 3400 0 0 {name=lw4m lab=vss}
+C {capa.sym} 400 3370 0 0 {name=cw5 value=2f}
+C {lab_pin.sym} 400 3340 0 0 {name=lw5p lab=rs}
+C {lab_pin.sym} 400 3400 0 0 {name=lw5m lab=vss}
+C {capa.sym} 500 3370 0 0 {name=cw6 value=4f}
+C {lab_pin.sym} 500 3340 0 0 {name=lw6p lab=c1}
+C {lab_pin.sym} 500 3400 0 0 {name=lw6m lab=vss}
+C {capa.sym} 600 3370 0 0 {name=cw7 value=4f}
+C {lab_pin.sym} 600 3340 0 0 {name=lw7p lab=c2}
+C {lab_pin.sym} 600 3400 0 0 {name=lw7m lab=vss}
+C {capa.sym} 700 3370 0 0 {name=cw8 value=4f}
+C {lab_pin.sym} 700 3340 0 0 {name=lw8p lab=c3}
+C {lab_pin.sym} 700 3400 0 0 {name=lw8m lab=vss}
+C {capa.sym} 800 3370 0 0 {name=cw9 value=4f}
+C {lab_pin.sym} 800 3340 0 0 {name=lw9p lab=cr}
+C {lab_pin.sym} 800 3400 0 0 {name=lw9m lab=vss}
+C {capa.sym} 900 3370 0 0 {name=cw10 value=3f}
+C {lab_pin.sym} 900 3340 0 0 {name=lw10p lab=cs}
+C {lab_pin.sym} 900 3400 0 0 {name=lw10m lab=vss}
+C {capa.sym} 0 3520 0 0 {name=cw11 value=6f}
+C {lab_pin.sym} 0 3490 0 0 {name=lw11p lab=ck}
+C {lab_pin.sym} 0 3550 0 0 {name=lw11m lab=vss}
+C {capa.sym} 100 3520 0 0 {name=cw12 value=6f}
+C {lab_pin.sym} 100 3490 0 0 {name=lw12p lab=ckb}
+C {lab_pin.sym} 100 3550 0 0 {name=lw12m lab=vss}
+C {capa.sym} 200 3520 0 0 {name=cw13 value=2f}
+C {lab_pin.sym} 200 3490 0 0 {name=lw13p lab=c1b}
+C {lab_pin.sym} 200 3550 0 0 {name=lw13m lab=vss}
+C {capa.sym} 300 3520 0 0 {name=cw14 value=2f}
+C {lab_pin.sym} 300 3490 0 0 {name=lw14p lab=c2b}
+C {lab_pin.sym} 300 3550 0 0 {name=lw14m lab=vss}
+C {capa.sym} 400 3520 0 0 {name=cw15 value=2f}
+C {lab_pin.sym} 400 3490 0 0 {name=lw15p lab=c3b}
+C {lab_pin.sym} 400 3550 0 0 {name=lw15m lab=vss}
+C {capa.sym} 500 3520 0 0 {name=cw16 value=2f}
+C {lab_pin.sym} 500 3490 0 0 {name=lw16p lab=crb}
+C {lab_pin.sym} 500 3550 0 0 {name=lw16m lab=vss}
+C {capa.sym} 600 3520 0 0 {name=cw17 value=2f}
+C {lab_pin.sym} 600 3490 0 0 {name=lw17p lab=nat}
+C {lab_pin.sym} 600 3550 0 0 {name=lw17m lab=vss}
+C {capa.sym} 700 3520 0 0 {name=cw18 value=2f}
+C {lab_pin.sym} 700 3490 0 0 {name=lw18p lab=nbt}
+C {lab_pin.sym} 700 3550 0 0 {name=lw18m lab=vss}
+C {capa.sym} 800 3520 0 0 {name=cw19 value=1f}
+C {lab_pin.sym} 800 3490 0 0 {name=lw19p lab=cr_d}
+C {lab_pin.sym} 800 3550 0 0 {name=lw19m lab=vss}
+C {capa.sym} 900 3520 0 0 {name=cw20 value=1f}
+C {lab_pin.sym} 900 3490 0 0 {name=lw20p lab=crb_d}
+C {lab_pin.sym} 900 3550 0 0 {name=lw20m lab=vss}
+C {capa.sym} 0 3670 0 0 {name=cw21 value=1f}
+C {lab_pin.sym} 0 3640 0 0 {name=lw21p lab=cr_dd}
+C {lab_pin.sym} 0 3700 0 0 {name=lw21m lab=vss}
+C {capa.sym} 100 3670 0 0 {name=cw22 value=1f}
+C {lab_pin.sym} 100 3640 0 0 {name=lw22p lab=crb_dd}
+C {lab_pin.sym} 100 3700 0 0 {name=lw22m lab=vss}
+C {capa.sym} 200 3670 0 0 {name=cw23 value=1f}
+C {lab_pin.sym} 200 3640 0 0 {name=lw23p lab=csb}
+C {lab_pin.sym} 200 3700 0 0 {name=lw23m lab=vss}
+C {capa.sym} 300 3670 0 0 {name=cw24 value=4f}
+C {lab_pin.sym} 300 3640 0 0 {name=lw24p lab=ibias}
+C {lab_pin.sym} 300 3700 0 0 {name=lw24m lab=vss}
+C {capa.sym} 400 3670 0 0 {name=cw25 value=4f}
+C {lab_pin.sym} 400 3640 0 0 {name=lw25p lab=vbn}
+C {lab_pin.sym} 400 3700 0 0 {name=lw25m lab=vss}

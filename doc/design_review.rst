@@ -250,9 +250,8 @@ comparing every integrator step of a whole-circuit run with the loop equations.
        no estimated wire loads.
      - minor
      - Wire loads added to ota1, ota2, dacunit, integ1, integ2, the
-       quantizer slices and the clock lines of the top.
-     - Read in the schematics. The comparator's and the clock generator's
-       inner nets: not yet.
+       quantizer slices, the clock generator and the clock lines of the top.
+     - Read in the schematics. The comparator's inner nets: not yet.
    * - R22
      - During a clear DAC2 kept the newest codes, so a long clear after reset
        tripped the overload count itself.
