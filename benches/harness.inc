@@ -28,7 +28,10 @@ Rinn vinn_source vinn 1k
 * 16 kHz clock, 5 ns edges; edges fall 15 us after each 31.25 us sample point
 Vclk clk_source 0 PULSE(0 {vdd} 15u 5n 5n 31.245u 62.5u)
 Rclk clk_source clk 100
-Vrst rst_source 0 PWL(0 0 40u 0 40.1u {vdd})
+* rst_n stays low across the clock edges at 46 and 78 us, because the verilated
+* logic resets only on an lclk edge while rst_n is low (it sees no falling edge
+* at time zero), and at ss the clock generator gives no lclk before 47 us
+Vrst rst_source 0 PWL(0 0 90u 0 90.1u {vdd})
 Rrst rst_source rst_n 100
 
 xdut vinp vinn vrefp vrefn clk rst_n code0 code1 code2 path valid

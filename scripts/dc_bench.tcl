@@ -54,9 +54,9 @@ set seconds [whole::run $folder dc [whole::deck "cunning-pair at a DC input of $
 set stream [codes::read_stream [file join $folder codes.txt] $vdd]
 set mean [codes::mean [codes::valid_levels $stream 256]]
 set started [lsearch -index 2 -exact $stream 1]
-# the first 256 decisions after rst_n rises at 40 us, valid or not
+# the first 256 decisions after rst_n rises at 90 us, valid or not
 set first {}
-foreach entry [lrange $stream 2 end] {
+foreach entry [lrange $stream 3 end] {
     if {[llength $first] == 256} {
         break
     }

@@ -43,7 +43,7 @@ file delete -force [file join $folder loop.txt]
 set seconds [whole::run $folder loop [whole::deck "cunning-pair at +0.3 V, decisions against Q(v)" $body]]
 
 set table [decisions::read_table [file join $folder loop.txt] $decisions::columns]
-set list [decisions::compare $table $env(SIGNOFF_VDD) 1.1e-3 5e-6]
+set list [decisions::compare $table $env(SIGNOFF_VDD) 1.2e-3 5e-6]
 if {[llength $list] < 64} {
     error "only [llength $list] decisions after the clear, 64 needed"
 }
