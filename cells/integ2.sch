@@ -28,7 +28,8 @@ C {iopin.sym} -400 450 0 0 {name=p20 lab=ibias}
 C {iopin.sym} -400 480 0 0 {name=p21 lab=vdd}
 C {iopin.sym} -400 510 0 0 {name=p22 lab=vss}
 
-T {c1 samples y1 - dacx, c2 samples 2 y2x by side swap} 0 -60 0 0 0.25 0.25 {}
+T {c1 samples y1 - dacx, c2 samples y2x at twice the weight} 0 -60 0 0 0.25 0.25 {}
+T {c2 shorts its bottom plates in phase a rather than swapping them onto the other path's y2, which that path's quantizer reads in the same phase. the swap kicked that y2 by up to a third of its value.} 0 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1p W=9.85 L=9.85 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=tp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=b1p}
@@ -37,9 +38,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 150 0 0 0 {name=C1n W=9.85 L=9.85 MF=1 model=c
 C {lab_pin.sym} 150 -30 0 0 {name=l3 lab=tn}
 C {lab_pin.sym} 150 30 0 0 {name=l4 lab=b1n}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2p W=9.85 L=9.85 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C3p W=9.85 L=9.85 MF=1 model=cap_mim_m3_1}
+C {lab_pin.sym} 600 -30 0 0 {name=l5a lab=tp}
+C {lab_pin.sym} 600 30 0 0 {name=l6a lab=b2p}
+T {second unit of c2, 0.4 pf in all} 620 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -30 0 0 {name=l5 lab=tp}
 C {lab_pin.sym} 300 30 0 0 {name=l6 lab=b2p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 0 0 0 {name=C2n W=9.85 L=9.85 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 0 0 0 {name=C3n W=9.85 L=9.85 MF=1 model=cap_mim_m3_1}
+C {lab_pin.sym} 750 -30 0 0 {name=l7a lab=tn}
+C {lab_pin.sym} 750 30 0 0 {name=l8a lab=b2n}
 C {lab_pin.sym} 450 -30 0 0 {name=l7 lab=tn}
 C {lab_pin.sym} 450 30 0 0 {name=l8 lab=b2n}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M10 W=0.42 L=0.15 model=nfet_01v8}
@@ -95,12 +103,12 @@ C {lab_pin.sym} 170 400 0 0 {name=l19b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M20 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 320 370 0 0 {name=l20d lab=b2p}
 C {lab_pin.sym} 280 400 0 0 {name=l20g lab=pa}
-C {lab_pin.sym} 320 430 0 0 {name=l20s lab=y2xn}
+C {lab_pin.sym} 320 430 0 0 {name=l20s lab=b2n}
 C {lab_pin.sym} 320 400 0 0 {name=l20b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 450 400 0 0 {name=M21 W=0.42 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 470 430 0 0 {name=l21d lab=b2p}
 C {lab_pin.sym} 430 400 0 0 {name=l21g lab=pab}
-C {lab_pin.sym} 470 370 0 0 {name=l21s lab=y2xn}
+C {lab_pin.sym} 470 370 0 0 {name=l21s lab=b2n}
 C {lab_pin.sym} 470 400 0 0 {name=l21b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M22 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 620 370 0 0 {name=l22d lab=b2n}
@@ -112,16 +120,6 @@ C {lab_pin.sym} 770 430 0 0 {name=l23d lab=b2n}
 C {lab_pin.sym} 730 400 0 0 {name=l23g lab=pbb}
 C {lab_pin.sym} 770 370 0 0 {name=l23s lab=y2xn}
 C {lab_pin.sym} 770 400 0 0 {name=l23b lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 400 0 0 {name=M24 W=0.42 L=0.15 model=nfet_01v8}
-C {lab_pin.sym} 920 370 0 0 {name=l24d lab=b2n}
-C {lab_pin.sym} 880 400 0 0 {name=l24g lab=pa}
-C {lab_pin.sym} 920 430 0 0 {name=l24s lab=y2xp}
-C {lab_pin.sym} 920 400 0 0 {name=l24b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 400 0 0 {name=M25 W=0.42 L=0.15 model=pfet_01v8}
-C {lab_pin.sym} 1070 430 0 0 {name=l25d lab=b2n}
-C {lab_pin.sym} 1030 400 0 0 {name=l25g lab=pab}
-C {lab_pin.sym} 1070 370 0 0 {name=l25s lab=y2xp}
-C {lab_pin.sym} 1070 400 0 0 {name=l25b lab=vdd}
 
 T {top plates, opened first} 0 780 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=M30 W=0.42 L=0.15 model=nfet_01v8}
@@ -146,22 +144,22 @@ C {lab_pin.sym} 470 880 0 0 {name=l33s lab=sp}
 C {lab_pin.sym} 470 850 0 0 {name=l33b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 850 0 0 {name=M34 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 620 820 0 0 {name=l34d lab=f1i}
-C {lab_pin.sym} 580 850 0 0 {name=l34g lab=chopa}
+C {lab_pin.sym} 580 850 0 0 {name=l34g lab=chopas}
 C {lab_pin.sym} 620 880 0 0 {name=l34s lab=sn}
 C {lab_pin.sym} 620 850 0 0 {name=l34b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 750 850 0 0 {name=M35 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 770 820 0 0 {name=l35d lab=f1i}
-C {lab_pin.sym} 730 850 0 0 {name=l35g lab=chopb}
+C {lab_pin.sym} 730 850 0 0 {name=l35g lab=chopbs}
 C {lab_pin.sym} 770 880 0 0 {name=l35s lab=sp}
 C {lab_pin.sym} 770 850 0 0 {name=l35b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 850 0 0 {name=M36 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 920 820 0 0 {name=l36d lab=f2i}
-C {lab_pin.sym} 880 850 0 0 {name=l36g lab=chopa}
+C {lab_pin.sym} 880 850 0 0 {name=l36g lab=chopas}
 C {lab_pin.sym} 920 880 0 0 {name=l36s lab=sp}
 C {lab_pin.sym} 920 850 0 0 {name=l36b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 850 0 0 {name=M37 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 1070 820 0 0 {name=l37d lab=f2i}
-C {lab_pin.sym} 1030 850 0 0 {name=l37g lab=chopb}
+C {lab_pin.sym} 1030 850 0 0 {name=l37g lab=chopbs}
 C {lab_pin.sym} 1070 880 0 0 {name=l37s lab=sn}
 C {lab_pin.sym} 1070 850 0 0 {name=l37b lab=vss}
 T {min size, small charge injection at the summing nodes} 0 900 0 0 0.2 0.2 {}
@@ -176,42 +174,42 @@ C {lab_pin.sym} 1450 820 0 0 {name=l52 lab=f2i}
 C {lab_pin.sym} 1450 880 0 0 {name=l53 lab=f2o}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=M40 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 20 1020 0 0 {name=l40d lab=f1o}
-C {lab_pin.sym} -20 1050 0 0 {name=l40g lab=chopa}
+C {lab_pin.sym} -20 1050 0 0 {name=l40g lab=chopas}
 C {lab_pin.sym} 20 1080 0 0 {name=l40s lab=outp}
 C {lab_pin.sym} 20 1050 0 0 {name=l40b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 150 1050 0 0 {name=M41 W=0.42 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 170 1080 0 0 {name=l41d lab=f1o}
-C {lab_pin.sym} 130 1050 0 0 {name=l41g lab=chopan}
+C {lab_pin.sym} 130 1050 0 0 {name=l41g lab=chopasn}
 C {lab_pin.sym} 170 1020 0 0 {name=l41s lab=outp}
 C {lab_pin.sym} 170 1050 0 0 {name=l41b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1050 0 0 {name=M42 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 320 1020 0 0 {name=l42d lab=f1o}
-C {lab_pin.sym} 280 1050 0 0 {name=l42g lab=chopb}
+C {lab_pin.sym} 280 1050 0 0 {name=l42g lab=chopbs}
 C {lab_pin.sym} 320 1080 0 0 {name=l42s lab=outn}
 C {lab_pin.sym} 320 1050 0 0 {name=l42b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 450 1050 0 0 {name=M43 W=0.42 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 470 1080 0 0 {name=l43d lab=f1o}
-C {lab_pin.sym} 430 1050 0 0 {name=l43g lab=chopbn}
+C {lab_pin.sym} 430 1050 0 0 {name=l43g lab=chopbsn}
 C {lab_pin.sym} 470 1020 0 0 {name=l43s lab=outn}
 C {lab_pin.sym} 470 1050 0 0 {name=l43b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1050 0 0 {name=M44 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 620 1020 0 0 {name=l44d lab=f2o}
-C {lab_pin.sym} 580 1050 0 0 {name=l44g lab=chopa}
+C {lab_pin.sym} 580 1050 0 0 {name=l44g lab=chopas}
 C {lab_pin.sym} 620 1080 0 0 {name=l44s lab=outn}
 C {lab_pin.sym} 620 1050 0 0 {name=l44b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 750 1050 0 0 {name=M45 W=0.42 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 770 1080 0 0 {name=l45d lab=f2o}
-C {lab_pin.sym} 730 1050 0 0 {name=l45g lab=chopan}
+C {lab_pin.sym} 730 1050 0 0 {name=l45g lab=chopasn}
 C {lab_pin.sym} 770 1020 0 0 {name=l45s lab=outn}
 C {lab_pin.sym} 770 1050 0 0 {name=l45b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1050 0 0 {name=M46 W=0.42 L=0.15 model=nfet_01v8}
 C {lab_pin.sym} 920 1020 0 0 {name=l46d lab=f2o}
-C {lab_pin.sym} 880 1050 0 0 {name=l46g lab=chopb}
+C {lab_pin.sym} 880 1050 0 0 {name=l46g lab=chopbs}
 C {lab_pin.sym} 920 1080 0 0 {name=l46s lab=outp}
 C {lab_pin.sym} 920 1050 0 0 {name=l46b lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1050 1050 0 0 {name=M47 W=0.42 L=0.15 model=pfet_01v8}
 C {lab_pin.sym} 1070 1080 0 0 {name=l47d lab=f2o}
-C {lab_pin.sym} 1030 1050 0 0 {name=l47g lab=chopbn}
+C {lab_pin.sym} 1030 1050 0 0 {name=l47g lab=chopbsn}
 C {lab_pin.sym} 1070 1020 0 0 {name=l47s lab=outp}
 C {lab_pin.sym} 1070 1050 0 0 {name=l47b lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1250 0 0 {name=M48 W=0.42 L=0.15 model=nfet_01v8}
@@ -368,3 +366,32 @@ C {capa.sym} 2200 1800 0 0 {name=cw22 value=3f}
 C {lab_pin.sym} 2200 1770 0 0 {name=l92p lab=vcmi}
 C {lab_pin.sym} 2200 1830 0 0 {name=l92m lab=vss}
 T {vcm to the ota, vcmi} 2130 1840 0 0 0.2 0.2 {}
+
+T {feedback pair off between phase edges} 1300 1550 0 0 0.25 0.25 {}
+T {the pair leaves both sides from d1 to d3 into phase a, so that its charge is taken while ota2 still holds a settled y2. the quantizer's own units move from y1 to y2 just before lclk, and a kick still settling at the chop stayed on the ota2 input capacitance and put about 4 % of y1 - y2 into the next y2. without a latch the same gate also opens the pair from d2 to d3 into phase b.} 1300 1580 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor3_1.sym} 1500 1700 0 0 {name=x20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1440 1660 0 0 {name=l_x20a lab=pat}
+C {lab_pin.sym} 1440 1700 0 0 {name=l_x20b lab=pbt}
+C {lab_pin.sym} 1440 1740 0 0 {name=l_x20c lab=pa}
+C {lab_pin.sym} 1560 1700 0 0 {name=l_x20y lab=brk}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1700 1700 0 0 {name=x21 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1660 1700 0 0 {name=l_x21a lab=brk}
+C {lab_pin.sym} 1740 1700 0 0 {name=l_x21y lab=brkd}
+C {sky130_stdcells/nor2_1.sym} 1900 1700 0 0 {name=x22 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1840 1680 0 0 {name=l_x22a lab=brk}
+C {lab_pin.sym} 1840 1720 0 0 {name=l_x22b lab=brkd}
+C {lab_pin.sym} 1960 1700 0 0 {name=l_x22y lab=closed}
+C {sky130_stdcells/and2_1.sym} 1500 1850 0 0 {name=x23 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1440 1830 0 0 {name=l_x23a lab=chopa}
+C {lab_pin.sym} 1440 1870 0 0 {name=l_x23b lab=closed}
+C {lab_pin.sym} 1560 1850 0 0 {name=l_x23y lab=chopas}
+C {sky130_stdcells/inv_1.sym} 1700 1850 0 0 {name=x24 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1660 1850 0 0 {name=l_x24a lab=chopas}
+C {lab_pin.sym} 1740 1850 0 0 {name=l_x24y lab=chopasn}
+C {sky130_stdcells/and2_1.sym} 1900 1850 0 0 {name=x25 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1840 1830 0 0 {name=l_x25a lab=chopb}
+C {lab_pin.sym} 1840 1870 0 0 {name=l_x25b lab=closed}
+C {lab_pin.sym} 1960 1850 0 0 {name=l_x25y lab=chopbs}
+C {sky130_stdcells/inv_1.sym} 2100 1850 0 0 {name=x26 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2060 1850 0 0 {name=l_x26a lab=chopbs}
+C {lab_pin.sym} 2140 1850 0 0 {name=l_x26y lab=chopbsn}
