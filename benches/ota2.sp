@@ -33,8 +33,13 @@ Xc1a1 fap 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
 Xc1a2 fan 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
 Xc2a1 fap 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
 Xc2a2 fan 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
+Xc2a3 fap 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
+Xc2a4 fan 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
 Xcla1 oap 0 sky130_fd_pr__cap_mim_m3_1 W=18.55 L=18.55 MF=1
 Xcla2 oan 0 sky130_fd_pr__cap_mim_m3_1 W=18.55 L=18.55 MF=1
+* the other path's C2 samples this output while it integrates
+Xcla3 oap 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
+Xcla4 oan 0 sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=1
 Rfa1 fap oan 10T
 Rfa2 fan oap 10T
 Rga1 fap vcmi 1T
