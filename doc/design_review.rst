@@ -45,8 +45,9 @@ First review
      - serious
      - Both phases benched at their own feedback factor and load, and each
        row takes the lower phase.
-     - Rows ota1_pm, ota2_pm, ota1_cm_pm and ota2_cm_pm at every corner. The
-       integ2 hold transient: not yet.
+     - Rows ota1_pm, ota2_pm, ota1_cm_pm and ota2_cm_pm at every corner. Row
+       integ2_hold (integ2 bench, every corner): y2 at D_r against its held
+       value.
    * - R4
      - An unweighted sine fit over 512 codes reads an ideal 72 dB loop at a
        median of 58.8 dB.
