@@ -18,42 +18,47 @@ cunning-pair is the biopotential ADC of a wearable patch chip: a two-path, third
 
 ## Results
 
-The figures below come from `signoff sim` runs of single benches made on the schematics while the circuit was repaired (no layout is extracted yet), and each names its bench and corner. The clean-clone run of `.ci/run` that checks them is described under Verification. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 70 C, low R and C).
+The figures below come from `signoff sim` runs of single benches on the schematics (no layout is extracted yet), and each names its bench and corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 70 C, low R and C). Where a row runs at several corners the worst figure is given. The clean-clone run of `.ci/run` is described under Verification.
 
 | row | limit | figure, schematic | run | status |
 |---|---|---|---|---|
 | ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |
 | ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.3 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
-| ota1_cm_pm, ota2_cm_pm | at least 45 deg | 103.0 deg | ota2 bench, ff | met |
-| settling | at most 0.05 % | 0.0032 % (0.00038 % at tt, 0.00033 % at ff) | settle bench, ss | met |
-| power | at most 20 uW | 13.08 uW | power bench, tt | met |
-| sine_sndr | at least 60 dB | no value: the record at tt was stopped by its 105-minute limit, after more than 90 CPU minutes, before its end | sine bench, tt | pending: not run in CI |
-| dc_error | at most 8 mV | 4.46 mV at -0.2 V and 3.57 mV at +0.2 V at ff; tt and ss not measured yet (see Verification) | dc bench, clean-clone run | met at ff |
-| chop_gap (project) | positive | 29.6 ns | clkgen bench, tt | met |
-| strobe_lead (project) | at least 20 ns | 147.5 ns | clkgen bench, ff | met |
-| pre_lead (project) | at least 0.5 us | 1.77 us | clkgen bench, ff | met |
-| pre_hold (project) | at least 20 ns | 147.4 ns | clkgen bench, ff | met |
+| ota1_cm_pm, ota2_cm_pm | at least 45 deg | 103.0 deg, 101.7 deg | ota1 and ota2 benches, ff | met |
+| settling | at most 0.05 % | 0.0032 % | settle bench, ss | met |
+| power | at most 20 uW | 13.08 uW (before the changes of the clock generator and integ2) | power bench, tt | met |
+| sine_sndr | at least 60 dB | 48.05 dB, 119.3 CPU minutes (commit 88f4b51) | sine_record bench, tt | pending: missed, and too long for CI |
+| dc_error | at most 8 mV | 0.0 mV at +0.2 V at tt (commit 88f4b51); the loop fails at ff | dc bench | pending |
+| integ2_gain_error, integ2_leak (project) | at most 0.5 % | 0.304 %, 0.243 % | integ2 bench, ss | met |
+| integ2_hold (project) | at most 1 mV | 0.717 mV | integ2 bench, tt | met |
+| loop_y1_error, loop_y2_error (project) | at most 10 mV, at most 30 mV rms | 0.46 mV, 0.76 mV | loop bench, tt | met |
+| loop_wrong_far (project) | 0 | 1 (0.32 LSB) | loop bench, tt | pending |
+| chop_gap (project) | positive | 211.7 ns | clkgen bench, ff | met |
+| chop_lead (project) | at least 100 ns | 213.1 ns | clkgen bench, ff | met |
+| strobe_lead (project) | at least 20 ns | 147.7 ns | clkgen bench, ff | met |
+| pre_lead (project) | at least 0.5 us | 1.52 us | clkgen bench, ff | met |
+| pre_hold (project) | at least 20 ns | 147.6 ns | clkgen bench, ff | met |
 | quantizer_codes, quantizer_transitions (project) | 8 codes, at most 0.1 LSB | 8, 0.072 LSB | quantizer bench (static ramp of v), tt | met |
 | comparator_offset (project) | sigma at most 2 mV at the comparator input | 1.37 mV over 20 samples | comparator bench, tt | met |
 | model_sndr, agreement, logic_bench, logic_reset, flow rows | | not built | | pending |
 
-The power at typical splits into 3.44 uA for both quantizers, 1.28 uA for both first integrators, 1.28 uA for both chopper integrators, 0.43 uA for the bias, 0.31 uA for the clock generator and 0.92 uW from the references.
+The loop bench compares every decision with Q(v) and every integrator step with the loop equations, y1[n] - y1[n-1] = 0.5 (vin - L(c[n-2])) and y2[n] = v[n-1], from the circuit's own nodes. At tt the steps now follow the equations within 0.46 mV (y1) and 0.76 mV rms (y2), and a fit of the chopper integrator gives a gain of 0.996 and a feedback weight of 0.998. Two repairs of this work brought that about. The clock generator's D2 and D3 now come about 200 ns apart, so the chop always lands before the second integrator integrates (doc/failures/integ2-chop-after-integration-start.md), and the chopper integrator takes its feedback charge at D1, before the quantizer's own A units kick y2, and gets its 2 y2x from two C2 units whose bottom plates are shorted together rather than swapped (doc/failures/integ2-transfer-error.md). Before the first repair, 15 of 35 y2 steps of the even path were off by up to 0.42 V, which made the dc runs overload.
 
-The static quantizer bench does not see the loop's own slots, and a clocked quantizer testbench that no row reads yet (quantizer_clocked) still finds wrong decisions, up to 0.99 LSB from a threshold at tt (doc/failures/quantizer-clocked-decisions.md). Referred to v through the summing capacitors, the comparator offset is sigma 9.7 mV over 20 samples against the plan's 6 mV (comparator_summing, doc/failures/comparator-offset-at-v.md).
+Three faults stay open. One decision in 71 at tt is off Q(v) by 0.32 LSB. At ff the integrator steps still miss the equations by up to 0.50 V (y1) and 1.18 V (y2) and the dc run overloads, for a reason not yet found. The one sine record, made before the second repair, reads 48.05 dB (doc/failures/sine-sndr-tt.md).
 
-The loop now decides as its equations say. In the loop bench at tt and +0.3 V, 1 of 74 decisions after the clear differs from Q(v), with v 0.008 LSB from its threshold (no decision is wrong by more than 0.1 LSB), where the first circuit had 32 of 90 wrong. The repairs are described in doc/failures: the preamplifiers are biased before the summing capacitors are released (quantizer-preamp-late-bias), the strobe ends well before the phase edges (comparator-strobe-over-phase-edges), and the latch and the solver settings keep held decisions from flipping (comparator-latch-flip-solver).
+The static quantizer bench does not see the loop's own slots, and a clocked quantizer testbench that no row reads yet (quantizer_clocked) still finds wrong decisions, up to 0.99 LSB from a threshold at tt (doc/failures/quantizer-clocked-decisions.md). Referred to v through the summing capacitors, the comparator offset is sigma 9.7 mV over 20 samples against the plan's 6 mV (comparator_summing, doc/failures/comparator-offset-at-v.md). An offset-storing preamplifier that reads 1.74 mV at v is on the branch h1-comparator and not merged, because it moves a static quantizer transition to 0.24 LSB and its offset search did not repeat on one sample. The same work measured about 440 nA in each first-cut preamplifier tail, against the 100 nA that the schematic and the power budget assume.
 
 ### Solver settings and simulation cost
 
-Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass, KLU and xtrtol 7 (benches/harness.inc). Trapezoidal integration made comparator latches flip in single time steps, and reltol 1e-2 put 10 of 74 decisions off Q(v) (7 by more than 0.1 LSB) in the loop bench against 1 of 74 at 3e-3. `make solver` runs the loop bench at these settings and at a tight reference (Gear, reltol 1e-4, no bypass, trtol 1, 0.5 us step); the reference run was started but not run to completion in this work, so the comparison that the settings must pass is still open.
+Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass, KLU and xtrtol 7 (benches/harness.inc). Trapezoidal integration made comparator latches flip in single time steps, and reltol 5e-3, reltol 1e-2 and xtrtol 20 each put decisions off Q(v) by more than 0.1 LSB (doc/failures/whole-circuit-cost.md). `make solver` runs the loop bench at these settings and at a tight reference (Gear, reltol 1e-4, no bypass, trtol 1, 0.5 us step); the reference run has not been run to completion, so the comparison that the settings must pass is still open.
 
 | quantity | figure | run |
 |---|---|---|
-| MOSFETs in the whole circuit | 1,305 | counted from the netlists |
-| timepoints per path period | 234 | loop bench, tt |
-| loop bench, 3.4 ms | 22.1 CPU minutes | loop bench, tt |
-| dc bench, 10 ms, 256 codes from valid | about 57 CPU minutes at ff, more than 66 at tt and ss | dc bench, clean-clone run |
-| sine record, 18.2 ms, 512 codes from valid | over 90 CPU minutes (stopped by its time limit before its end) | sine bench, tt |
+| MOSFETs in the whole circuit | 1,305 before the integ2 feedback break | counted from the netlists |
+| timepoints per path period | 251 | loop bench, tt |
+| loop bench, 3.4 ms | 23.1 CPU minutes at tt, 18.5 at ff | loop bench |
+| dc bench, 10 ms, 256 codes from valid | 69.0 CPU minutes at tt (commit 88f4b51) | dc bench, tt |
+| sine record, 18.2 ms, 512 codes from valid | 119.3 CPU minutes (commit 88f4b51) | sine_record bench, tt |
 | power bench, 1.5 ms | 10.0 CPU minutes | power bench, tt |
 
 A whole-circuit run costs about 6.5 minutes of one core per simulated millisecond, so a 256-code run misses the 25-minute budget and the 512-code record the 75-minute one. CPU time is taken from bash's `times` around ngspice, because ngspice 45's own rusage prints no CPU time. The sine record therefore does not run in `signoff run`, and sine_sndr stands in signoff/pending.
@@ -85,7 +90,7 @@ The project needs `signoff`, the sign-off command installed on the machine, and 
 | ota1, ota2 | xschem | two-stage Miller fully differential OTA, PMOS lvt input pair at 0.671 V, switched-capacitor CMFB, MIM Miller capacitors with nulling resistors |
 | integ1 | xschem | ota1, Cs of seven 57 fF units per side, DAC1 of eight DWA units and one fixed unit, Ci 0.8 pF, gated references shared by the units, clear switch |
 | dacunit | xschem | one DAC1 unit on both sides with its bottom-plate switches |
-| integ2 | xschem | ota2, C1 (y1 - DAC2 of the other path), C2 (2 y2 of the other path by side swap), a pair of feedback capacitors that change sides at each integration, local non-overlapping chop phases, clear switch |
+| integ2 | xschem | ota2, C1 (y1 - DAC2 of the other path), C2 (2 y2 of the other path from two units a side with their bottom plates shorted in phase A), a pair of feedback capacitors that leave both sides at D1 and return on the other side at D3, clear switch |
 | comparator | xschem | NMOS preamplifier (about 23 dB, biased from D3 after the opposite clk edge until D1 after its strobe), StrongARM latch, SR latch with long feedback devices and a MIM unit on each output |
 | qslice | xschem | one comparator with its own A, B and C summing capacitors per side, the B capacitors' switches and the top-plate reset |
 | quantizer | xschem | seven slices, the shared bottom-plate switches of A and C, and the preamplifier bias |
@@ -94,7 +99,7 @@ The project needs `signoff`, the sign-off command installed on the machine, and 
 | path, cunning_pair | SPICE | one path, and the top with both paths, ladder, bias, clock generator and logic |
 | logic | SystemVerilog, SPICE wrapper | DWA, code registers, chops, overload clear, output stream, in ngspice through d_cosim and Verilator |
 
-The even path samples in clk high (its phase A) and decides at the rising edge. After each clk edge the comparators of the path whose phase B ends decide on its strobe, which lasts about 160 ns and ends about 170 ns before D1, so the SR latches hold every decision before anything else moves. Each path's preamplifiers are biased from D3 after the opposite clk edge, about 2 µs before their summing capacitors are released, until D1 after their strobe. At D1 (about 0.35 µs) the top-plate switches of both paths open, at D2 the bottom plates open and lclk rises, so the logic takes the new code, updates DWA and DAC2 and toggles the chop of the path entering phase A, and at D3 the new phases close. At D_r (about 2.5 µs) the summing capacitors of the path entering phase B leave their reset slot, in the order top plates, bottom plates, evaluation.
+The even path samples in clk high (its phase A) and decides at the rising edge. After each clk edge the comparators of the path whose phase B ends decide on its strobe, which lasts about 160 ns and ends about 170 ns before D1, so the SR latches hold every decision before anything else moves. Each path's preamplifiers are biased from D3 after the opposite clk edge, about 2 µs before their summing capacitors are released, until D1 after their strobe. At D1 (about 0.37 µs at tt) the top-plate switches of both paths open, at D2 (about 0.6 µs) the bottom plates open and lclk rises, so the logic takes the new code, updates DWA and DAC2 and toggles the chop of the path entering phase A, and at D3 (about 0.83 µs) the new phases close. D1 to D2 and D2 to D3 are about 200 ns each, so that no time step of the whole-circuit runs holds two of them. At D_r (about 2.5 µs) the summing capacitors of the path entering phase B leave their reset slot, in the order top plates, bottom plates, evaluation.
 
 DAC1 takes the code two decisions old, and its DWA pointer advances by that same code. DAC2 takes the newest code. The logic clears both integrators for 32 lclk edges (1 ms, until the OTAs' common-mode loops have settled) after reset and for one path period after eight extreme codes in a row of both paths. Through every clear the code registers and both DAC selects hold codes 4 (even) and 3 (odd), the overload count runs only while valid is high, and valid rises 24 codes after the clear.
 
@@ -105,7 +110,7 @@ DAC1 takes the code two decisions old, and its DWA pointer advances by that same
 | cells | leaf cells as xschem schematics, with symbols for the cells that others instantiate |
 | spice | the path and the top, and the logic wrapper with its bridges and drivers |
 | rtl | the logic in SystemVerilog |
-| benches | ngspice decks, one per block bench, and harness.inc, the whole-circuit harness that the dc, sine, power and loop benches share |
+| benches | ngspice decks, one per block bench, and harness.inc, the whole-circuit harness that the dc, sine, power and loop benches share (rst_n is released at 90 us) |
 | scripts | the whole-circuit benches and their measurement scripts in Tcl (code stream, mean, window-weighted sine fit, in-band SNDR, decisions against Q(v)) |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | tests of the measurement scripts, with their inputs in tests/cases |
