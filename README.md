@@ -65,11 +65,7 @@ A whole-circuit run costs about 6.5 minutes of one core per simulated millisecon
 
 ### Verification
 
-One clean-clone run of `.ci/run` (empty HOME, a copy of the shared folder beside it) was made on commit a2fd3dd while other simulations shared the machine. Every row outside the dc bench was measured there and met its limit at every corner it runs at: OTA gain at least 62.87 dB (ss), phase margin at least 68.7 deg (ota2, ff), common-mode margin at least 103.0 deg, settling 0.0032 % (ss), start-up 9.70 us (ss), power 13.08 uW, the static quantizer (8 codes, 0.072 LSB), comparator offset sigma 1.37 mV over 20 samples, chop_gap at least 29.6 ns, strobe_lead at least 147.5 ns, pre_lead at least 1.77 us and pre_hold at least 147.4 ns. The run does not sign this state off, because it found two faults in the dc bench, which were mended afterwards without a second run:
-- The dc bench probed the first integrator's output under a node name that the netlist does not have, so every dc run ended in an ngspice error after its simulation. The codes that the ff runs wrote give the dc_error figures above. The bench now probes the path's y1 nets.
-- The dc runs at tt and ss were stopped by the bench's 75-minute limit before their end, because the machine was loaded. The limit is now 150 minutes.
-
-The same run's ff dc runs showed that the clear pulls the chopper integrator's common mode about 90 mV low (doc/failures/clear-cm-step.md), so the planned row on the common mode at the release of the clear is not in the configuration yet. The loaded run took 95 minutes of wall time on 8 cores and ended SIGNOFF FAIL with exit 1: 16 of 26 spec items passed, and the others were the dc rows and the rows that stand pending. Its tests passed (33 passed, 0 failed). A run with the mended dc bench has not been timed yet.
+One clean-clone run of `.ci/run` (empty HOME, a copy of the shared folder beside it) was started on commit 6c6a5f0, on an otherwise idle machine of 8 cores. Its dc runs gave dc_error 0.0 mV at +0.2 V and 0.89 mV at -0.2 V at tt (89 CPU minutes each, with eight runs sharing the cores), and valid fell at ff at both levels, as signoff/pending states. The run ended SIGNOFF OPEN with exit 0: 22 of 32 spec items passed, and every other item stands in signoff/pending (sine_sndr, dc_error at ff, loop_wrong_far with one decision at 0.32 LSB, and the rows whose model, logic bench or flow is not built). At ss dc_error read 0.0 mV at both levels, after the harness reset moved to 90 us. The loop rows at tt read as in the Results table, and the two offset samples at 0 V both read -4.46 mV. The tests passed (42 passed, 0 failed). The run took 6,921 s (115 minutes) of wall time, over the 100-minute aim, because the dc runs fill all eight cores first and the loop bench and the short benches start only after the ff runs have ended.
 
 ## Use
 
