@@ -26,7 +26,7 @@ The figures below come from `signoff sim` runs of single benches on the schemati
 | ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.3 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
 | ota1_cm_pm, ota2_cm_pm | at least 45 deg | 103.0 deg, 101.7 deg | ota1 and ota2 benches, ff | met |
 | settling | at most 0.05 % | 0.0032 % | settle bench, ss | met |
-| power | at most 20 uW | 13.08 uW (before the changes of the clock generator and integ2) | power bench, tt | met |
+| power | at most 20 uW | 13.13 uW | power bench, tt, clean-clone run | met |
 | sine_sndr | at least 60 dB | 48.05 dB, 119.3 CPU minutes (commit 88f4b51) | sine_record bench, tt | pending: missed, and too long for CI |
 | dc_error | at most 8 mV | 0.0 mV at +0.2 V at tt (commit 88f4b51); the loop fails at ff | dc bench | pending |
 | integ2_gain_error, integ2_leak (project) | at most 0.5 % | 0.304 %, 0.243 % | integ2 bench, ss | met |
