@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] codes.tcl]
+
 namespace eval decisions {
     variable step 0.8
     variable columns {clk y1ep y1en y1op y1on y2ep y2en y2op y2on
@@ -179,7 +181,6 @@ proc decisions::tally {decisions margin} {
 # y2[n] = v[n-1], so a wrong gain, leak or sign shows even where every code
 # still agrees with Q(v)
 proc decisions::residuals {decisions vin} {
-    variable step
     foreach path {e o} {
         set sequence($path) {}
     }
@@ -207,7 +208,7 @@ proc decisions::residuals {decisions vin} {
         for {set n 2} {$n < [llength $list]} {incr n} {
             set now [lindex $list $n]
             set last [lindex $list [expr {$n - 1}]]
-            set level [expr {(2.0 * [dict get [lindex $list [expr {$n - 2}]] code] - 7.0) / 7.0 * $step}]
+            set level [codes::level [dict get [lindex $list [expr {$n - 2}]] code]]
             set y1_error [expr {[dict get $now y1] - [dict get $last y1] - 0.5 * ($vin - $level)}]
             set y2_error [expr {[dict get $now y2] - [dict get $last v]}]
             set y1_worst [expr {max($y1_worst, abs($y1_error))}]
