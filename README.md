@@ -28,7 +28,7 @@ The figures below come from `signoff sim` runs of single benches on the schemati
 | settling | at most 0.05 % | 0.0032 % | settle bench, ss | met |
 | power | at most 20 uW | 13.13 uW | power bench, tt, clean-clone run | met |
 | sine_sndr | at least 60 dB | 48.05 dB, 119.3 CPU minutes (commit 88f4b51) | sine_record bench, tt | pending: missed, and too long for CI |
-| dc_error | at most 8 mV | 0.0 mV at +0.2 V at tt (commit 88f4b51); the loop fails at ff | dc bench | pending |
+| dc_error | at most 8 mV | 0.89 mV at tt, 0.0 mV at ss; no value at ff, where the loop fails | dc bench, clean-clone run | pending |
 | integ2_gain_error, integ2_leak (project) | at most 0.5 % | 0.304 %, 0.243 % | integ2 bench, ss | met |
 | integ2_hold (project) | at most 1 mV | 0.717 mV | integ2 bench, tt | met |
 | loop_y1_error, loop_y2_error (project) | at most 10 mV, at most 30 mV rms | 0.46 mV, 0.76 mV | loop bench, tt | met |
