@@ -15,3 +15,7 @@ The clocked quantizer was run for 200 or 400 us (three or six decisions) at seve
 | gear | 3e-3 | on | 1 | 0 of 10 | 342 |
 
 Trapezoidal integration, and any trtol above 1, let the solver take a step across an internal edge and land the latch in its other state. Neither 20 fF on q and qb nor long-channel feedback devices in the latch removed the flips, so the latch was left as it was. The whole-circuit settings are therefore Gear at reltol 3e-3 with bypass and the trtol of 1 that the XSPICE devices impose (no xtrtol), kept only because the loop bench at those settings has no more decisions off Q(v) than the tight reference.
+
+## With xtrtol 7
+
+The whole-circuit decks later set xtrtol to 7 again, because trtol 1 doubled the cost of every run. At those settings the flips came back. At ff two StrongARMs of the odd quantizer jumped to their other state within one 1 ns step, 130 ns into the strobe, with their inputs unchanged (whole circuit at ff, comparator nodes saved). The nodes of a StrongARM hold a few femtocoulombs, less than the default chgtol of 1e-14 C, so the truncation-error test does not see them move. With chgtol 1e-16 the loop bench at tt has no decision farther than 0.1 LSB from Q(v) (against one at 0.32 LSB at the accepted settings), at 1.6 times the CPU time. The accepted settings are unchanged for now, and the loop_wrong_far row stays pending.

@@ -2,7 +2,7 @@
 
 At ff the loop bench (+0.3 V, 3.4 ms) finds integrator steps that miss the loop equations, and the dc run at ff and +0.2 V overloads. Before the chopper integrator's feedback break, the worst y1 step was off by 0.64 V and y2 by 1.94 V, with 8 decisions off Q(v) by more than 0.1 LSB. After it, y1 is off by up to 0.50 V, y2 by up to 1.18 V, and 6 decisions are off. At tt the same bench reads 0.46 mV and 0.76 mV rms.
 
-What the runs show:
+## What the runs show
 
 | observation | run |
 |---|---|
@@ -10,5 +10,14 @@ What the runs show:
 | The DAC2 nodes match the other path's newest code at every decision outside the clears, so the logic takes the codes that the comparators latched. | same run |
 | Once a y2 step goes wrong, y2 runs to about 1.9 V differential, the codes stick at 0 and 7, and the overload clear fires. | both ff runs |
 | The start of the evaluation slot (D_r), read from the kick that the A units give y1, falls 1.0 to 2.1 us after the clock edge at ff and 1.1 to 2.7 us at tt, and moves from period to period. The clkgen bench, at a 2 ns largest step, reads 2.41 us at ff and 2.69 us at tt. | loop bench, tt and ff |
+| Until the loop leaves its range (about 2 ms), every y1 step is within 15 mV of its equation and every y2 step within 5 mV. The y1 error follows the DAC level (about -14 mV at code 0, +6 mV at code 7), so the first integrator's gain is about 2.7 % low at ff. A loop model with that gain error stays in range, so it is not the cause. | loop bench, ff, after the feedback break |
+| The loop leaves its range through wrong decisions: the second odd decision after the clear reads code 2 at v = 47 mV (Q(v) = 4). | same run |
+| In that decision both comparator 1 and comparator 3 regenerate correctly (comparator 3 with +18 mV at its summing node, output node oa at 2 mV), and 130 ns later, with the strobe still high and the inputs unchanged, both StrongARMs jump to their other state within one 1 ns step that follows a 32 ns step. The SR latches then follow. | whole circuit at ff to 1.19 ms, comparator nodes saved |
+| The quantizer_clocked testbench at ff, at the whole-circuit settings, reads 25 of 58 codes off Q(v), 15 of them farther than 0.1 LSB, and a worst transition 7.4 LSB from its threshold. | quantizer_clocked, ff |
+| With chgtol 1e-16 (default 1e-14) the loop bench at ff still fails (y1 off by 452 mV, y2 309 mV rms), now first through an even-path step in which y1 and y2 are both off (by 0.23 and 0.47 V) at 1.45 ms. | loop deck at ff with chgtol 1e-16, 30.3 CPU minutes |
 
-Not fixed. The next runs should save the DAC1 selects, lclk, the D_r ramp (rr) and the clock generator's bias (ibias, vbn) in the whole circuit at ff, to tell a wrong DAC1 selection from a disturbed input sample, and to find why D_r moves.
+## Cause so far
+
+A flip of a regenerated latch within one step is not physical. The StrongARM nodes hold a few femtocoulombs, below the charge tolerance of 10 fC, so the truncation-error test does not see them jump, and with the trtol of 7 that the whole-circuit decks set, the solver accepts the step. At tt the same change of chgtol to 1e-16 removes the one decision far from Q(v) (none farther than 0.1 LSB, one off by 0.04 LSB), at 1.6 times the CPU time (37.7 against 23.1 CPU minutes under load, 528 against 251 timepoints per path period). See the note on held comparator decisions flipped by the solver.
+
+The second failure at ff is a wrong DAC1 level rather than a disturbed integrator. In the even-path step that ends at 1.4525 ms, y1 moves by -0.13 V where the equation with the code two decisions old (4) gives +0.12 V. Eight DAC1 selects are steady through phase B with six of them asserted, and a step of -0.13 V is what code 6 gives, which is the code of the decision just before (at 1.39 ms). So DAC1 took the newest code instead of the one two decisions old, as if the logic's code register had missed a clock, or the comparators read 5 us after the decision (which the check uses) differed from what the logic latched. That is not resolved yet. The next run should save lclk, the logic's code registers and the SR latch outputs at the moment the logic samples them.
