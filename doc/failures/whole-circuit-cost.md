@@ -59,7 +59,7 @@ Per half period, by window after the clock edge (whole circuit, from a run that 
 
 Each of the six events costs 210 to 350 iterations at 10 to 14 iterations per point, while the quiet 29 us cost 7 %. The logic's outputs add about 90 iterations to D2: in the clkgen testbench that window takes 367 iterations with the logic and 277 without it.
 
-Failed Newton solves are a large share. ngspice raises any Newton iteration limit below 100 to 100, so itl4 has no effect (itl4 of 6 and of 40 gave identical counts in the clkgen testbench), and a time point that does not converge costs 100 iterations before its step is cut by 8. An accepted step of exactly a quarter of the step before it marks a doubled step that failed. The copy shows 2.25 such steps and 0.5 double failures per half period, which is at least 16 % of the iterations, at D_s, D1, D2, D3 and D_r. The count stays between 1.75 and 3.5 per half period under every trial below, trtol 1 included, so the failures come with the events and not with the size of the step that reaches them. The quantizer_clocked testbench, which has the clock generator and one quantizer but no integrators and no logic, shows 2.2 failures per half period by the same count (12 decisions), and the clkgen testbench alone 0.5. In that testbench, preamplifiers held on raised the iterations from 37,163 to 40,414, and a strobe held low (no decisions at all) gave 38,681, so neither the preamplifier enables nor the decisions cause the failures. The summing-capacitor switches and the DAC2 tap mux, which move at D1, D2 and D_r, are left as the likely source, and the next cut should be sought there.
+Failed Newton solves are a large share. ngspice raises any Newton iteration limit below 100 to 100, so itl4 has no effect (itl4 of 6 and of 40 gave identical counts in the clkgen testbench), and a time point that does not converge costs 100 iterations before its step is cut by 8. An accepted step of exactly a quarter of the step before it marks a doubled step that failed. The copy shows 2.25 such steps and 0.5 double failures per half period, which is at least 16 % of the iterations, at D_s, D1, D2, D3 and D_r. The count stays between 1.75 and 3.5 per half period under every trial below, trtol 1 included, so the failures come with the events and not with the size of the step that reaches them. The quantizer_clocked testbench, which has the clock generator and one quantizer but no integrators and no logic, shows 2.2 failures per half period by the same count (12 decisions), and the clkgen testbench alone 0.5. In that testbench, preamplifiers held on raised the iterations from 37,163 to 40,414, and a strobe held low (no decisions at all) gave 38,681, so neither the preamplifier enables nor the decisions cause the failures. With the summing-capacitor switches held in their reset slot it took 37,263 iterations and showed 1.8 failures per half period, so those switches do not cause them either. What is left in that testbench is the clock generator driving its real loads, the DAC2 tap mux and the testbench's own stepped sources, and the next cut should be sought among those.
 
 ## Trials
 
@@ -85,4 +85,4 @@ A looser charge tolerance removes time points faster than work: at chgtol 3e-13 
 
 No trial was kept. The best safe figure is still the accepted setting, and none of the trials reached the 40 % cut that the 25 and 75 core-minute budgets need.
 
-Not fixed. The sine record runs as make sine and sine_sndr stands pending. The cost is set by six events per half period (clock edge with the decisions, D_s, D1, D2 with the logic, D3, D_r) at 200 to 350 Newton iterations each, and by the failed Newton solves at those events. Solver settings that thin the time points either raise the iterations per point or corrupt the integrator steps, and merging the strobe end into the D1 burst costs more, so a further cut must come from the circuit that moves at the phase edges.
+Not fixed. The sine record runs as make sine and sine_sndr stands pending. The cost is set by six events per half period (clock edge with the decisions, D_s, D1, D2 with the logic, D3, D_r) at 200 to 350 Newton iterations each, and by the failed Newton solves at those events. Solver settings that thin the time points either raise the iterations per point or corrupt the integrator steps, and merging the strobe end into the D1 burst costs more, so a further cut must come from the circuit that moves at the phase edges, starting with the clock generator under its real loads.
