@@ -37,7 +37,7 @@ The block testbenches were run at the same settings (the whole-circuit options, 
 |---|---|---|---|---|---|---|---|
 | clkgen | 110 us | 1,466 | 5,261 | 640 | 186 | 8.2 | 7.0 |
 | comparator, strobes from sources | 2.0 ms | 186 | 125,913 | 30,367 | 1,677 | 4.1 | 17.9 |
-| quantizer_clocked, 14 decisions | 0.91 ms | 3,045 | 37,163 | 3,477 | 1,000 | 10.7 | 170 |
+| quantizer_clocked, cut to 12 decisions | 0.91 ms | 3,045 | 37,163 | 3,477 | 1,000 | 10.7 | 170 |
 | integ2 | 1.56 ms | 3,030 | 61,930 | 5,768 | 1,438 | 10.7 | 168 |
 | whole circuit | 0.6 ms | 7,625 | 39,494 | 3,125 | 778 | 12.6 | 275 |
 
