@@ -44,13 +44,15 @@ The figures below come from `signoff sim` runs of single benches on the schemati
 
 The loop bench compares every decision with Q(v) and every integrator step with the loop equations, y1[n] - y1[n-1] = 0.5 (vin - L(c[n-2])) and y2[n] = v[n-1], from the circuit's own nodes. At tt the steps now follow the equations within 0.46 mV (y1) and 0.76 mV rms (y2), and a fit of the chopper integrator gives a gain of 0.996 and a feedback weight of 0.998. Two repairs of this work brought that about. The clock generator's D2 and D3 now come about 200 ns apart, so the chop always lands before the second integrator integrates (doc/failures/integ2-chop-after-integration-start.md), and the chopper integrator takes its feedback charge at D1, before the quantizer's own A units kick y2, and gets its 2 y2x from two C2 units whose bottom plates are shorted together rather than swapped (doc/failures/integ2-transfer-error.md). Before the first repair, 15 of 35 y2 steps of the even path were off by up to 0.42 V, which made the dc runs overload.
 
-Three faults stay open. One decision in 71 at tt is off Q(v) by 0.32 LSB. At ff the integrator steps still miss the equations by up to 0.50 V (y1) and 1.18 V (y2) and the dc run overloads, for a reason not yet found. The one sine record, made before the second repair, reads 48.05 dB (doc/failures/sine-sndr-tt.md).
+Three faults stay open. One decision in 71 at tt is off Q(v) by 0.32 LSB. At ff the loop leaves its range and the dc run overloads. The one sine record, made before the second repair, reads 48.05 dB (doc/failures/sine-sndr-tt.md).
 
-The static quantizer bench does not see the loop's own slots, and a clocked quantizer testbench that no row reads yet (quantizer_clocked) still finds wrong decisions, up to 0.99 LSB from a threshold at tt (doc/failures/quantizer-clocked-decisions.md). Referred to v through the summing capacitors, the comparator offset is sigma 9.7 mV over 20 samples against the plan's 6 mV (comparator_summing, doc/failures/comparator-offset-at-v.md). An offset-storing preamplifier that reads 1.74 mV at v is on the branch h1-comparator and not merged, because it moves a static quantizer transition to 0.24 LSB and its offset search did not repeat on one sample. The same work measured about 440 nA in each first-cut preamplifier tail, against the 100 nA that the schematic and the power budget assume.
+Diagnostic runs of the whole circuit at ff found two mechanisms (doc/failures/loop-ff-step-errors.md). Regenerated StrongARMs jump to their other state within one solver step while the strobe is still high and their inputs are steady, and in one step DAC1 took the newest code instead of the one two decisions old. A StrongARM node holds a few femtocoulombs, less than ngspice's default charge tolerance of 10 fC, so the truncation-error test does not see it jump. With chgtol 1e-16 the loop bench at tt has no decision farther than 0.1 LSB from Q(v), at about twice the time points (528 against 251 per path period, 37.7 against 23.1 CPU minutes on a shared machine), and at ff it still fails. The quantizer_clocked testbench at ff reads 25 of 58 codes off Q(v), 15 of them farther than 0.1 LSB.
+
+The static quantizer bench does not see the loop's own slots, and the clocked quantizer testbench, which no row reads yet, finds wrong decisions at every corner (doc/failures/quantizer-clocked-decisions.md). Referred to v through the summing capacitors, the first-cut comparator offset is sigma 9.7 mV over 20 samples against the plan's 6 mV (comparator_summing, doc/failures/comparator-offset-at-v.md). A repaired comparator stands on the branch h1-comparator and is not merged yet. It stores the preamplifier offset in the reset slot, has unit preamplifier loads with a fixed positive-feedback ratio of 2/3, a 100 nA tail and 3 by 3 um MIM capacitors on the StrongARM outputs, which make the truncation-error test see the latch. On that branch the static quantizer rows are met at tt, ss and ff (worst transition 0.064 LSB), and the loop bench at tt reads no decision off Q(v), with y1 and y2 steps within 0.52 mV and 0.64 mV rms (30.7 CPU minutes). Its offset row through the summing capacitors has been run on two of its 20 samples (2.07 mV), and a 20-sample run costs about 190 CPU minutes, which is why it was not merged ahead of the clean-clone run described below.
 
 ### Solver settings and simulation cost
 
-Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass, KLU and xtrtol 7 (benches/harness.inc). Trapezoidal integration made comparator latches flip in single time steps, and reltol 5e-3, reltol 1e-2 and xtrtol 20 each put decisions off Q(v) by more than 0.1 LSB (doc/failures/whole-circuit-cost.md). `make solver` runs the loop bench at these settings and at a tight reference (Gear, reltol 1e-4, no bypass, trtol 1, 0.5 us step); the reference run has not been run to completion, so the comparison that the settings must pass is still open.
+Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass, KLU and xtrtol 7 (benches/harness.inc). Trapezoidal integration made comparator latches flip in single time steps, and reltol 5e-3, reltol 1e-2 and xtrtol 20 each put decisions off Q(v) by more than 0.1 LSB (doc/failures/whole-circuit-cost.md). `make solver` runs the loop bench at these settings and at a tight reference (Gear, reltol 1e-4, no bypass, trtol 1, 0.5 us step); the reference run has not been run to completion, so the comparison that the settings must pass is still open. A search of the cost found no setting or circuit change that cuts the CPU time per simulated millisecond by 40 % without putting decisions off Q(v) (doc/failures/whole-circuit-cost.md). About 12.6 Newton iterations are spent per time point, and each of the six events of a half period (the clock edge, D_s, D1, D2, D3 and D_r) costs 210 to 350 iterations.
 
 | quantity | figure | run |
 |---|---|---|
