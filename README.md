@@ -27,7 +27,7 @@ The figures below come from `signoff sim` runs of single benches on the schemati
 | ota1_cm_pm, ota2_cm_pm | at least 45 deg | 103.0 deg, 101.7 deg | ota1 and ota2 benches, ff | met |
 | settling | at most 0.05 % | 0.0032 % | settle bench, ss | met |
 | power | at most 20 uW | 13.13 uW | power bench, tt, clean-clone run | met |
-| sine_sndr | at least 60 dB | 48.05 dB, 119.3 CPU minutes (commit 88f4b51) | sine_record bench, tt | pending: missed, and too long for CI |
+| sine_sndr | at least 60 dB | 73.3 dB, 154.1 CPU minutes (commit 0920480) | sine_record bench, tt | pending: met outside CI, too long for it |
 | dc_error | at most 8 mV | 0.89 mV at tt, 0.0 mV at ss; no value at ff, where the loop fails | dc bench, clean-clone run | pending |
 | integ2_gain_error, integ2_leak (project) | at most 0.5 % | 0.304 %, 0.243 % | integ2 bench, ss | met |
 | integ2_hold (project) | at most 1 mV | 0.717 mV | integ2 bench, tt | met |
@@ -44,7 +44,7 @@ The figures below come from `signoff sim` runs of single benches on the schemati
 
 The loop bench compares every decision with Q(v) and every integrator step with the loop equations, y1[n] - y1[n-1] = 0.5 (vin - L(c[n-2])) and y2[n] = v[n-1], from the circuit's own nodes. At tt the steps now follow the equations within 0.46 mV (y1) and 0.76 mV rms (y2), and a fit of the chopper integrator gives a gain of 0.996 and a feedback weight of 0.998. Two repairs of this work brought that about. The clock generator's D2 and D3 now come about 200 ns apart, so the chop always lands before the second integrator integrates (doc/failures/integ2-chop-after-integration-start.md), and the chopper integrator takes its feedback charge at D1, before the quantizer's own A units kick y2, and gets its 2 y2x from two C2 units whose bottom plates are shorted together rather than swapped (doc/failures/integ2-transfer-error.md). Before the first repair, 15 of 35 y2 steps of the even path were off by up to 0.42 V, which made the dc runs overload.
 
-Three faults stay open. One decision in 71 at tt is off Q(v) by 0.32 LSB. At ff the loop leaves its range and the dc run overloads. The one sine record, made before the second repair, reads 48.05 dB (doc/failures/sine-sndr-tt.md).
+Three items stay open. One decision in 71 at tt is off Q(v) by 0.32 LSB. At ff the loop leaves its range and the dc run overloads. The sine record at tt, made after both repairs, reads 73.3 dB against 60 (48.05 dB before the second repair), but at 154 CPU minutes it does not fit a CI run (doc/failures/sine-sndr-tt.md).
 
 Diagnostic runs of the whole circuit at ff found two mechanisms (doc/failures/loop-ff-step-errors.md). Regenerated StrongARMs jump to their other state within one solver step while the strobe is still high and their inputs are steady, and in one step DAC1 took the newest code instead of the one two decisions old. A StrongARM node holds a few femtocoulombs, less than ngspice's default charge tolerance of 10 fC, so the truncation-error test does not see it jump. With chgtol 1e-16 the loop bench at tt has no decision farther than 0.1 LSB from Q(v), at about twice the time points (528 against 251 per path period, 37.7 against 23.1 CPU minutes on a shared machine), and at ff it still fails. The quantizer_clocked testbench at ff reads 25 of 58 codes off Q(v), 15 of them farther than 0.1 LSB.
 
@@ -60,7 +60,7 @@ Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass,
 | timepoints per path period | 251 | loop bench, tt |
 | loop bench, 3.4 ms | 23.1 CPU minutes at tt, 18.5 at ff | loop bench |
 | dc bench, 10 ms, 256 codes from valid | 69.0 CPU minutes at tt (commit 88f4b51) | dc bench, tt |
-| sine record, 18.2 ms, 512 codes from valid | 119.3 CPU minutes (commit 88f4b51) | sine_record bench, tt |
+| sine record, 18.2 ms, 512 codes from valid | 154.1 CPU minutes on a shared machine (commit 0920480) | sine_record bench, tt |
 | power bench, 1.5 ms | 10.0 CPU minutes | power bench, tt |
 
 A whole-circuit run costs about 6.5 minutes of one core per simulated millisecond, so a 256-code run misses the 25-minute budget and the 512-code record the 75-minute one. CPU time is taken from bash's `times` around ngspice, because ngspice 45's own rusage prints no CPU time. The sine record therefore does not run in `signoff run`, and sine_sndr stands in signoff/pending.
@@ -71,7 +71,7 @@ One clean-clone run of `.ci/run` (empty HOME, a copy of the shared folder beside
 
 ## Use
 
-The first command builds the netlists and the logic library and runs the whole modulator at typical with a -3 dBFS sine, printing its SNDR; it takes about two hours of one core. The second runs the tests of the measurement scripts.
+The first command builds the netlists and the logic library and runs the whole modulator at typical with a -3 dBFS sine, printing its SNDR; it takes two to two and a half hours of one core. The second runs the tests of the measurement scripts.
 
 ```
 make sine

@@ -1,13 +1,16 @@
-# Sine record at typical below its limit
+# Sine record at typical
 
-The sine_sndr row needs 60 dB from 512 codes of a -3 dBFS sine at tt. Three attempts are recorded.
+The sine_sndr row needs 60 dB from 512 codes of a -3 dBFS sine at tt. Four attempts are recorded, and the fourth meets the limit outside CI.
 
 | attempt | circuit | result |
 |---|---|---|
 | first | the first transistor circuit | the loop overloaded, because the quantizer decided wrongly (design review rows R14 and R15) |
 | second | the repaired quantizer and solver settings | no figure: the run was stopped by its 105-minute limit after more than 90 CPU minutes |
 | third | commit 88f4b51, with the clock generator's wider D1 to D3 gaps | 48.05 dB, amplitude 0.565 V, 11.9 % of codes at 0 or 7, 119.3 CPU minutes (sine_record, schematic) |
+| fourth | commit 0920480, with the chopper integrator's feedback break | 73.3 dB, amplitude 0.565 V, offset -0.004 mV, 13.9 % of codes at 0 or 7, 154.1 CPU minutes on a shared machine (sine_record, schematic) |
 
 The third record ran before the chopper integrator's feedback break was merged. In that circuit the loop bench at tt read a y2 step error of 14 mV rms against the loop equations, and a fit gave the chopper integrator a gain of 0.975 and a feedback weight of 0.955 to 0.969. The ideal loop with those two weights reads 69 dB, so they alone do not explain 48 dB. With the feedback break the loop bench reads 0.76 mV rms, but one decision in 71 is off Q(v) by 0.32 LSB, and the loop fails at ff (signoff/pending). A 512-code record resolves 62.5 Hz per bin, so it does not separate harmonics of the 200 Hz tone from shaped noise, and the cause of the shortfall was not found.
 
-The record also costs about two hours of one core, so it runs as make sine and not in signoff run (doc/failures/whole-circuit-cost.md).
+The fourth record shows that the shortfall came from the chopper integrator's transfer error. The same SNDR routine reads 77.3 dB on 512 codes of the ideal loop (the loop equations with an ideal 3-bit quantizer, same input), so the circuit loses about 4 dB against it.
+
+The record costs two to two and a half hours of one core, so it runs as make sine and not in signoff run, and sine_sndr stays pending until a record fits the CI budget (doc/failures/whole-circuit-cost.md).
