@@ -1,3 +1,5 @@
+package require math::linearalgebra
+
 namespace eval codes {
     variable full_scale 0.8
     variable sample_rate 32000.0
@@ -92,38 +94,6 @@ proc codes::window {count} {
     return $weights
 }
 
-proc codes::solve3 {matrix vector} {
-    lassign $matrix row0 row1 row2
-    set rows [list [concat $row0 [lindex $vector 0]] [concat $row1 [lindex $vector 1]] [concat $row2 [lindex $vector 2]]]
-    for {set column 0} {$column < 3} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < 3} {incr row} {
-            if {abs([lindex $rows $row $column]) > abs([lindex $rows $pivot $column])} {
-                set pivot $row
-            }
-        }
-        set swap [lindex $rows $column]
-        lset rows $column [lindex $rows $pivot]
-        lset rows $pivot $swap
-        set head [lindex $rows $column $column]
-        if {abs($head) < 1e-300} {
-            error "singular fit"
-        }
-        for {set row 0} {$row < 3} {incr row} {
-            if {$row == $column} {
-                continue
-            }
-            set factor [expr {[lindex $rows $row $column] / $head}]
-            for {set k $column} {$k < 4} {incr k} {
-                lset rows $row $k [expr {[lindex $rows $row $k] - $factor * [lindex $rows $column $k]}]
-            }
-        }
-    }
-    return [list [expr {[lindex $rows 0 3] / [lindex $rows 0 0]}] \
-                 [expr {[lindex $rows 1 3] / [lindex $rows 1 1]}] \
-                 [expr {[lindex $rows 2 3] / [lindex $rows 2 2]}]]
-}
-
 # Window-weighted least-squares fit of a cos + b sin + c at a known frequency.
 # An unweighted fit over a short record lets the shaped noise above the band
 # leak into the fitted amplitude, which reads the SNDR many dB low.
@@ -148,7 +118,10 @@ proc codes::sine_fit {values frequency} {
         }
         incr n
     }
-    lassign [solve3 $matrix $vector] a b c
+    if {[catch {math::linearalgebra::solveGauss $matrix $vector} solution]} {
+        error "singular fit"
+    }
+    lassign $solution a b c
     set residual {}
     set n 0
     foreach value $values {

@@ -1,10 +1,10 @@
-# Runs every tests/test_*.tcl. A case listed in tests/known_misses is
-# reported as a miss and does not fail the run.
+# Runs every tests/test_*.tcl under tcltest. A case named in tests/known_misses
+# still runs, is reported as a miss and does not fail the run.
+
+package require tcltest
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set passed 0
-set failed 0
 set misses {}
 set known {}
 if {[file exists $here/known_misses]} {
@@ -17,19 +17,20 @@ if {[file exists $here/known_misses]} {
     close $channel
 }
 
+tcltest::configure -verbose {pass error} -singleproc 1
+
+# a case passes when its body returns without an error
 proc test {name body} {
-    global passed failed misses known
-    if {[catch {uplevel 1 $body} message]} {
-        if {$name in $known} {
+    global known misses
+    if {$name in $known} {
+        if {[catch {uplevel 1 $body} message]} {
             lappend misses "$name: $message"
         } else {
-            incr failed
-            puts "FAIL $name: $message"
+            lappend misses "$name: passed, so it should leave the list"
         }
-    } else {
-        incr passed
-        puts "pass $name"
+        return
     }
+    uplevel 1 [list tcltest::test $name {} -body $body -match glob -result *]
 }
 
 proc near {value expected tolerance what} {
@@ -52,6 +53,14 @@ foreach file [lsort [glob -directory $here test_*.tcl]] {
 }
 foreach miss $misses {
     puts "listed miss $miss"
+}
+
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+set skipped $tcltest::numTests(Skipped)
+if {$skipped > 0} {
+    puts "$skipped skipped cases count as failed"
+    incr failed $skipped
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -78,7 +78,7 @@ make sine
 make test
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, and is judged by it alone: `signoff run signoff/cunning_pair.toml` runs every bench of the configuration at every corner against the locked limits in `signoff/cunning_pair.limits.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The project also needs ngspice 45 with XSPICE and d_cosim, Verilator, xschem, Tcl 8.6 and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages that it calls, builds everything from source, runs the sign-off, prints the pending list and runs the tests.
+The project needs `signoff`, the sign-off command installed on the machine, and is judged by it alone: `signoff run signoff/cunning_pair.toml` runs every bench of the configuration at every corner against the locked limits in `signoff/cunning_pair.limits.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The project also needs ngspice 45 with XSPICE and d_cosim, Verilator, xschem, Tcl 8.6 with tcllib (math::linearalgebra solves the sine fit) and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages that it calls, builds everything from source, runs the sign-off, prints the pending list and runs the tests.
 
 ## Design
 
@@ -111,5 +111,5 @@ DAC1 takes the code two decisions old, and its DWA pointer advances by that same
 | benches | ngspice decks, one per block bench, and harness.inc, the whole-circuit harness that the dc, sine, power and loop benches share (rst_n is released at 90 us) |
 | scripts | the whole-circuit benches and their measurement scripts in Tcl (code stream, mean, window-weighted sine fit, in-band SNDR, decisions against Q(v)) |
 | signoff | the configuration, the locked limits and the pending list |
-| tests | tests of the measurement scripts, with their inputs in tests/cases |
+| tests | tests of the measurement scripts under tcltest, with their inputs in tests/cases |
 | doc | design review and design failures |
