@@ -40,7 +40,9 @@ The figures below come from `signoff sim` runs of single benches on the schemati
 | pre_hold (project) | at least 20 ns | 147.6 ns | clkgen bench, ff | met |
 | quantizer_codes, quantizer_transitions (project) | 8 codes, at most 0.1 LSB | 8, 0.072 LSB | quantizer bench (static ramp of v), tt | met |
 | comparator_offset (project) | sigma at most 2 mV at the comparator input | 1.37 mV over 20 samples | comparator bench, tt | met |
-| model_sndr, agreement, logic_bench, logic_reset, flow rows | | not built | | pending |
+| logic_bench | 0 failed checks | 0 over 4,000 lclk edges with 41 overload clears | logic bench (Icarus, RTL) | met |
+| logic_reset | 0 unknown outputs | 0 over 410 checks | logic bench (Icarus, RTL) | met |
+| model_sndr, agreement, flow rows | | not built | | pending |
 
 The loop bench compares every decision with Q(v) and every integrator step with the loop equations, y1[n] - y1[n-1] = 0.5 (vin - L(c[n-2])) and y2[n] = v[n-1], from the circuit's own nodes. At tt the steps now follow the equations within 0.46 mV (y1) and 0.76 mV rms (y2), and a fit of the chopper integrator gives a gain of 0.996 and a feedback weight of 0.998. Two repairs of this work brought that about. The clock generator's D2 and D3 now come about 200 ns apart, so the chop always lands before the second integrator integrates (doc/failures/integ2-chop-after-integration-start.md), and the chopper integrator takes its feedback charge at D1, before the quantizer's own A units kick y2, and gets its 2 y2x from two C2 units whose bottom plates are shorted together rather than swapped (doc/failures/integ2-transfer-error.md). Before the first repair, 15 of 35 y2 steps of the even path were off by up to 0.42 V, which made the dc runs overload.
 
@@ -49,6 +51,8 @@ Three items stay open. One decision in 71 at tt is off Q(v) by 0.32 LSB. At ff t
 Diagnostic runs of the whole circuit at ff found two mechanisms (doc/failures/loop-ff-step-errors.md). Regenerated StrongARMs jump to their other state within one solver step while the strobe is still high and their inputs are steady, and in one step DAC1 took the newest code instead of the one two decisions old. A StrongARM node holds a few femtocoulombs, less than ngspice's default charge tolerance of 10 fC, so the truncation-error test does not see it jump. With chgtol 1e-16 the loop bench at tt has no decision farther than 0.1 LSB from Q(v), at about twice the time points (528 against 251 per path period, 37.7 against 23.1 CPU minutes on a shared machine), and at ff it still fails. The quantizer_clocked testbench at ff reads 25 of 58 codes off Q(v), 15 of them farther than 0.1 LSB.
 
 The static quantizer bench does not see the loop's own slots, and the clocked quantizer testbench, which no row reads yet, finds wrong decisions at every corner (doc/failures/quantizer-clocked-decisions.md). Referred to v through the summing capacitors, the first-cut comparator offset is sigma 9.7 mV over 20 samples against the plan's 6 mV (comparator_summing, doc/failures/comparator-offset-at-v.md). A repaired comparator stands on the branch h1-comparator and is not merged yet. It stores the preamplifier offset in the reset slot, has unit preamplifier loads with a fixed positive-feedback ratio of 2/3, a 100 nA tail and 3 by 3 um MIM capacitors on the StrongARM outputs, which make the truncation-error test see the latch. On that branch the static quantizer rows are met at tt, ss and ff (worst transition 0.064 LSB), and the loop bench at tt reads no decision off Q(v), with y1 and y2 steps within 0.52 mV and 0.64 mV rms (30.7 CPU minutes). Its offset row through the summing capacitors has been run on two of its 20 samples (2.07 mV), and a 20-sample run costs about 190 CPU minutes, which is why it was not merged ahead of the clean-clone run described below.
+
+The logic bench runs in Icarus on the RTL. Its self-checking testbench drives the logic core with random decisions from a fixed seed and bursts of extreme codes that begin anywhere in the settle time, and checks after every lclk edge that each DAC1 selection is contiguous modulo 8 and is the DWA run of the code two decisions old, that DAC2 takes the newest code, that a clear holds the code registers and selects at 4 (even) and 3 (odd), that an overload clear starts exactly at the eighth extreme decision in a row counted while valid is high, and that the first 24 codes after a clear are not valid. It does not yet run around the real-number model, which is not built. Six slips of logic_core.sv, each applied to a copy (DAC1 from the newest code, DAC2 from the older code, DAC2 not held in a clear, the overload count not gated by valid, valid one code early, the odd pointer advanced by the newest code), each failed it. The reset test holds rst_n low with unknown comparator inputs and checks every output bit of the top module for x or z before and after the release.
 
 ### Solver settings and simulation cost
 
