@@ -7,7 +7,7 @@ CONFIG := signoff/cunning_pair.toml
 LEAVES := bias ota1 ota2 integ1 dacunit integ2 comparator qslice quantizer ladder clkgen
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists logic sine solver test clean
+.PHONY: all netlists logic sine solver test logic-check clean
 
 all: netlists logic
 
@@ -44,6 +44,10 @@ solver: all
 
 test:
 	tclsh tests/run.tcl
+
+# the logic bench as a test of its own, for the planted logic fault
+logic-check:
+	tclsh scripts/logic_bench.tcl check
 
 clean:
 	rm -rf build

@@ -54,6 +54,8 @@ The static quantizer bench does not see the loop's own slots, and the clocked qu
 
 The logic bench runs in Icarus on the RTL. Its self-checking testbench drives the logic core with random decisions from a fixed seed and bursts of extreme codes that begin anywhere in the settle time, and checks after every lclk edge that each DAC1 selection is contiguous modulo 8 and is the DWA run of the code two decisions old, that DAC2 takes the newest code, that a clear holds the code registers and selects at 4 (even) and 3 (odd), that an overload clear starts exactly at the eighth extreme decision in a row counted while valid is high, and that the first 24 codes after a clear are not valid. It does not yet run around the real-number model, which is not built. Six slips of logic_core.sv, each applied to a copy (DAC1 from the newest code, DAC2 from the older code, DAC2 not held in a clear, the overload count not gated by valid, valid one code early, the odd pointer advanced by the newest code), each failed it. The reset test holds rst_n low with unknown comparator inputs and checks every output bit of the top module for x or z before and after the release.
 
+The first of the four planted faults is in the logic (tests/faults/dac1_newest_code.patch): applied to a copy, it makes the even DAC1 take the newest code, and `make logic-check`, the logic bench run as a test of its own, then fails with 1,555 failed checks. It is a command fault, because a fault that names a specification row makes signoff run the whole specification on a clean copy and on the faulty one, dc and loop runs included, which a CI run can't hold. A trial of that form was stopped after it had started the dc runs of the clean copy.
+
 ### Solver settings and simulation cost
 
 Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass, KLU and xtrtol 7 (benches/harness.inc). Trapezoidal integration made comparator latches flip in single time steps, and reltol 5e-3, reltol 1e-2 and xtrtol 20 each put decisions off Q(v) by more than 0.1 LSB (doc/failures/whole-circuit-cost.md). `make solver` runs the loop bench at these settings and at a tight reference (Gear, reltol 1e-4, no bypass, trtol 1, 0.5 us step); the reference run has not been run to completion, so the comparison that the settings must pass is still open. A search of the cost found no setting or circuit change that cuts the CPU time per simulated millisecond by 40 % without putting decisions off Q(v) (doc/failures/whole-circuit-cost.md). About 12.6 Newton iterations are spent per time point, and each of the six events of a half period (the clock edge, D_s, D1, D2, D3 and D_r) costs 210 to 350 iterations.
