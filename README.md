@@ -42,7 +42,9 @@ The figures below come from `signoff sim` runs of single benches on the schemati
 | comparator_offset (project) | sigma at most 2 mV at the comparator input | 1.37 mV over 20 samples | comparator bench, tt | met |
 | logic_bench | 0 failed checks | 0 over 4,000 lclk edges with 41 overload clears | logic bench (Icarus, RTL) | met |
 | logic_reset | 0 unknown outputs | 0 over 410 checks | logic bench (Icarus, RTL) | met |
-| model_sndr, agreement, flow rows | | not built | | pending |
+| flow_violations | 0 | 0 | flow bench (stock OpenROAD flow, sky130hd) | met |
+| flow_setup, flow_hold | at least 0 ns | 28,237.9 ns, 0.211 ns | flow bench, worst of ss_n40C_1v60 and ff_n40C_1v95 with 5 % derate | met |
+| model_sndr, agreement | | not built | | pending |
 
 The loop bench compares every decision with Q(v) and every integrator step with the loop equations, y1[n] - y1[n-1] = 0.5 (vin - L(c[n-2])) and y2[n] = v[n-1], from the circuit's own nodes. At tt the steps now follow the equations within 0.46 mV (y1) and 0.76 mV rms (y2), and a fit of the chopper integrator gives a gain of 0.996 and a feedback weight of 0.998. Two repairs of this work brought that about. The clock generator's D2 and D3 now come about 200 ns apart, so the chop always lands before the second integrator integrates (doc/failures/integ2-chop-after-integration-start.md), and the chopper integrator takes its feedback charge at D1, before the quantizer's own A units kick y2, and gets its 2 y2x from two C2 units whose bottom plates are shorted together rather than swapped (doc/failures/integ2-transfer-error.md). Before the first repair, 15 of 35 y2 steps of the even path were off by up to 0.42 V, which made the dc runs overload.
 
@@ -55,6 +57,8 @@ The static quantizer bench does not see the loop's own slots, and the clocked qu
 The logic bench runs in Icarus on the RTL. Its self-checking testbench drives the logic core with random decisions from a fixed seed and bursts of extreme codes that begin anywhere in the settle time, and checks after every lclk edge that each DAC1 selection is contiguous modulo 8 and is the DWA run of the code two decisions old, that DAC2 takes the newest code, that a clear holds the code registers and selects at 4 (even) and 3 (odd), that an overload clear starts exactly at the eighth extreme decision in a row counted while valid is high, and that the first 24 codes after a clear are not valid. It does not yet run around the real-number model, which is not built. Six slips of logic_core.sv, each applied to a copy (DAC1 from the newest code, DAC2 from the older code, DAC2 not held in a clear, the overload count not gated by valid, valid one code early, the odd pointer advanced by the newest code), each failed it. The reset test holds rst_n low with unknown comparator inputs and checks every output bit of the top module for x or z before and after the release.
 
 The first of the four planted faults is in the logic (tests/faults/dac1_newest_code.patch): applied to a copy, it makes the even DAC1 take the newest code, and `make logic-check`, the logic bench run as a test of its own, then fails with 1,555 failed checks. It is a command fault, because a fault that names a specification row makes signoff run the whole specification on a clean copy and on the faulty one, dc and loop runs included, which a CI run can't hold. A trial of that form was stopped after it had started the dc runs of the clean copy.
+
+The flow bench takes rtl/ through the stock OpenROAD flow on sky130hd (flow/config.mk, with the slang front end), repairs timing at ss_n40C_1v60 and ff_n40C_1v95 with a hold margin of 0.1 ns, and then times the routed block one corner at a time with parasitics extracted by OpenRCX and a 5 % derate (flow/constraint.sdc, scripts/flow_report.tcl). The constraint uses lclk's own period of 31.25 us, so setup slack is large. A first trial with a clock uncertainty of 1 ns for hold as well as setup stopped at the clock tree, where hold repair ran out of buffers. The routed block has 432 cells in 4,018 um2 before fill, and the flow's power report, at its default switching activity and the slow corner, gives 0.35 uW. That figure is the logic's own estimate and is stated apart from the power row, which counts the kit inverters that drive the switches but not the logic core, since the core runs in ngspice as a Verilator model.
 
 ### Solver settings and simulation cost
 
