@@ -118,8 +118,9 @@ DAC1 takes the code two decisions old, and its DWA pointer advances by that same
 | cells | leaf cells as xschem schematics, with symbols for the cells that others instantiate |
 | spice | the path and the top, and the logic wrapper with its bridges and drivers |
 | rtl | the logic in SystemVerilog |
-| benches | ngspice decks, one per block bench, and harness.inc, the whole-circuit harness that the dc, sine, power and loop benches share (rst_n is released at 90 us) |
-| scripts | the whole-circuit benches and their measurement scripts in Tcl (code stream, mean, window-weighted sine fit, in-band SNDR, decisions against Q(v)) |
+| benches | ngspice decks, one per block bench, harness.inc, the whole-circuit harness that the dc, sine, power and loop benches share (rst_n is released at 90 us), and the logic's two Icarus testbenches |
+| scripts | the whole-circuit benches and their measurement scripts in Tcl (code stream, mean, window-weighted sine fit, in-band SNDR, decisions against Q(v)), the logic bench and the flow bench |
+| flow | the design configuration and constraints of the logic for the stock OpenROAD flow |
 | signoff | the configuration, the locked limits and the pending list |
-| tests | tests of the measurement scripts under tcltest, with their inputs in tests/cases |
+| tests | tests of the measurement scripts under tcltest, with their inputs in tests/cases, and the planted faults in tests/faults |
 | doc | design review and design failures |
