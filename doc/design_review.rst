@@ -199,9 +199,15 @@ comparing every integrator step of a whole-circuit run with the loop equations.
      - serious
      - A starved delay of its own ends the strobe about 160 ns after the clk
        edge, about 170 ns before the first phase edge. The static SR latch
-       holds the decision from then on.
+       holds the decision from then on. Flips within the strobe remain at
+       xtrtol 7: a StrongARM node holds less charge than the default chgtol
+       of 10 fC, so the truncation-error test does not see it jump. The
+       comparator on the branch h1-comparator puts 3 by 3 um MIM capacitors
+       on the StrongARM outputs; not merged yet.
      - Row strobe_lead (clkgen bench, every corner). The loop bench at the
-       whole-circuit solver settings.
+       whole-circuit solver settings (one decision at 0.32 LSB at tt; none
+       with chgtol 1e-16 or with the branch's comparator). At ff two
+       StrongARMs were seen to flip 130 ns into the strobe.
    * - R16
      - The whole-circuit solver settings changed the codes within two or
        three decisions of a tight reference.
