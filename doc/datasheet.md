@@ -1,0 +1,76 @@
+# cunning-pair datasheet
+
+cunning-pair is a two-path, third-order switched-capacitor delta-sigma modulator for one ECG or EEG channel, built in SKY130 on the 1.8 V devices. The noise transfer function (1 - z^-1)^3 (1 + z^-1) is split into an even and an odd path joined by cross-coupling branches. Each path runs at 16 kHz from the bench clock, so the interleaved 3-bit output stream is 32 kS/s, and the oversampling ratio over the 1 kHz band is 16.
+
+Every figure in this document comes from ngspice on the schematics unless it says otherwise. No layout is extracted yet, and the real-number model is not built, so no figure comes from either. The README lists the run behind each row, and the design failure notes in doc/failures give the history of each fault.
+
+## Block diagram
+
+Each path contains a conventional integrator (integ1: ota1, the sampling capacitor Cs and DAC1 of eight data-weighted-averaging units plus one fixed unit), a delayed chopper integrator (integ2: ota2 and a chopped feedback capacitor), and a quantizer of seven StrongARM comparators behind a passive three-capacitor summation of the five loop terms. A resistor ladder gives the thresholds, the common-mode levels and the DAC2 level of each path. A beta-multiplier bias, a clock generator of kit cells and current-starved delays, and the logic (DWA, code registers, chops, overload clear and output stream) serve both paths.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vinp, vinn | analog input | differential input, common mode 0.9 V |
+| vrefp, vrefn | analog input | references, 1.3 V and 0.5 V; full scale is ±0.8 V differential |
+| clk | digital input | 16 kHz clock; the even path samples while clk is high |
+| rst_n | digital input | asynchronous active-low reset of the logic |
+| code0, code1, code2 | digital output | newest 3-bit code, code0 the least significant bit |
+| path | digital output | path of the newest code (0 even, 1 odd) |
+| valid | digital output | high when the code is valid |
+| vdd, vss | supply | 1.8 V supply and ground |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.8 | 1.98 | V |
+| temperature | 0 | 27 | 70 | C |
+| clk frequency | | 16 | | kHz |
+| input, differential | -0.8 | | 0.8 | V |
+
+The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 70 C, low R and C).
+
+## Characteristics
+
+| parameter | condition | value | corner | status |
+|---|---|---|---|---|
+| SNDR over 1 kHz | -3 dBFS, 200 Hz, 512 codes | 73.3 dB | tt | met outside CI; the record costs 154 CPU minutes |
+| DC error, mean of 256 codes | +0.2 V and -0.2 V | 0.89 mV | tt | met |
+| DC error, mean of 256 codes | +0.2 V and -0.2 V | 0.0 mV | ss | met |
+| DC error, mean of 256 codes | +0.2 V and -0.2 V | no value | ff | not met, the loop leaves its range |
+| offset, two mismatch samples | 0 V | -4.46 mV | tt | reported, not bound |
+| power, supply and references | mid-scale input | 13.13 uW | tt | met (at most 20 uW) |
+| OTA DC gain, ota1 and ota2 | | 62.87 dB at least | worst of tt, ss, ff | met |
+| OTA phase margin, ota1 and ota2 | integrator feedback factor and load | 73.3 and 68.7 deg at least | worst of tt, ss, ff | met |
+| OTA common-mode loop phase margin | | 103.0 and 101.7 deg at least | worst of tt, ss, ff | met |
+| first-integrator settling | largest step, end of phase | 0.0032 % | worst of tt, ss, ff | met |
+| logic power | flow's default activity | 0.35 uW | ss_n40C_1v60 cells, routed | estimate, not in the power row |
+
+## Timing
+
+Each path has phase A while its clock half is high and phase B while it is low. The clock generator delays the phase edges D1 to D3 from each clk edge and times the quantizer's reset slot, its evaluation slot (from D_r) and the strobe.
+
+| delay from the clk edge | tt | ss | ff | unit |
+|---|---|---|---|---|
+| D1, top plates open | 366 | 426 | 324 | ns |
+| D2, lclk and chop | 596 | 683 | 535 | ns |
+| D3, phases close | 830 | 942 | 750 | ns |
+
+The chop reaches the second integrator at least 213 ns before its integrating top plates close, and the strobe ends at least 148 ns before the first phase edge, at every corner (clkgen bench).
+
+After rst_n rises, the logic holds both integrators in a clear for 32 lclk edges (1 ms), with the code registers and DAC selects at codes 4 (even) and 3 (odd). The first 24 codes after any clear are not valid. Eight extreme codes (0 or 7) in a row while valid is high start an overload clear of two lclk edges.
+
+## Logic ports
+
+The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lclk, half, rst_n and the fourteen comparator outputs. It drives the 32 DAC selects (eight DAC1 and eight DAC2 selects per path), the clear, both chops and the output stream, each switch select through a kit inverter. The routed logic has 432 cells in 4,018 um2 on sky130hd.
+
+## Rows not met
+
+| row | best figure | reason |
+|---|---|---|
+| sine_sndr in CI | 73.3 dB at tt outside CI | the record costs 154 CPU minutes |
+| dc_error at ff | no value | comparator latches flip within one solver step, and the loop leaves its range |
+| loop_wrong_far | 1 decision at 0.32 LSB, tt | a latch flip at the accepted solver settings |
+| model_sndr, agreement | none | the real-number model is not built |
