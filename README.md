@@ -77,7 +77,9 @@ A whole-circuit run costs about 6.5 minutes of one core per simulated millisecon
 
 ### Verification
 
-One clean-clone run of `.ci/run` (empty HOME, a copy of the shared folder beside it) was started on commit 6c6a5f0, on an otherwise idle machine of 8 cores. Its dc runs gave dc_error 0.0 mV at +0.2 V and 0.89 mV at -0.2 V at tt (89 CPU minutes each, with eight runs sharing the cores), and valid fell at ff at both levels, as signoff/pending states. The run ended SIGNOFF OPEN with exit 0: 22 of 32 spec items passed, and every other item stands in signoff/pending (sine_sndr, dc_error at ff, loop_wrong_far with one decision at 0.32 LSB, and the rows whose model, logic bench or flow is not built). At ss dc_error read 0.0 mV at both levels, after the harness reset moved to 90 us. The loop rows at tt read as in the Results table, and the two offset samples at 0 V both read -4.46 mV. The tests passed (42 passed, 0 failed). The run took 6,921 s (115 minutes) of wall time, over the 100-minute aim, because the dc runs fill all eight cores first and the loop bench and the short benches start only after the ff runs have ended.
+One clean-clone run of `.ci/run` (empty HOME, a copy of the shared folder beside it) was made on commit 7aea243, on a machine of 8 cores that other runs shared for its first minutes. It ended SIGNOFF OPEN with exit 0: 22 of 32 spec items passed, and every other item stands in signoff/pending. Its dc runs gave dc_error 0.89 mV (-0.2 V) and 0.0 mV (+0.2 V) at tt and 0.0 mV at both levels at ss, at 90 to 95 CPU minutes each, and valid fell at ff at both levels. Power read 13.13 uW, the two offset samples -4.46 mV, and the loop rows at tt as in the Results table. The tests passed (42 passed, 0 failed). The run took 7,293 s (122 minutes) of wall time, over the 100-minute aim.
+
+The commits after 7aea243 add the logic bench, the flow bench, the planted logic fault, the tcltest runner with the tcllib fit, the datasheet and documentation, and change no circuit or whole-circuit bench. They have not been through a clean-clone run. Their parts were run singly: `signoff sim` of the logic and flow benches (all five rows met), `signoff run --only faults` (the fault caught), and `make test` (52 passed, 0 failed).
 
 ## Use
 
