@@ -63,7 +63,6 @@ module logic_tb;
   endtask
 
   int burst_left = 0;
-  logic [2:0] burst_code;
 
   // next decision: mostly mid-range codes, with bursts of 0 and 7
   task automatic draw(output logic [2:0] value);
@@ -78,7 +77,7 @@ module logic_tb;
   endtask
 
   initial begin
-    #1000 rst_n = 1'b0;
+    #1000;
     repeat (2) begin
       #7812 lclk = 1'b1;
       #7812 lclk = 1'b0;

@@ -45,13 +45,13 @@ proc flow_bench::main {} {
     set results [file join $folder results sky130hd $design base]
     set reports [file join $folder reports sky130hd $design base]
     set lib [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+    set env(FLOW_RESULTS) $results
+    set env(FLOW_SDC) [file join $root flow constraint.sdc]
+    set env(FLOW_RCX) [file join $env(FLOW_HOME) platforms sky130hd rcx_patterns.rules]
     set setup Inf
     set hold Inf
     foreach corner {ss_n40C_1v60 ff_n40C_1v95} {
         set env(FLOW_LIB) [file join $lib sky130_fd_sc_hd__$corner.lib]
-        set env(FLOW_RESULTS) $results
-        set env(FLOW_SDC) [file join $root flow constraint.sdc]
-        set env(FLOW_RCX) [file join $env(FLOW_HOME) platforms sky130hd rcx_patterns.rules]
         if {[catch {exec openroad -no_init -exit [file join $root scripts flow_report.tcl] 2>@1} output]} {
             error "timing report failed at $corner: $output"
         }
