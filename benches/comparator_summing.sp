@@ -160,7 +160,9 @@ cq7 q7 0 5f
 
 * The regeneration needs a tighter tolerance than the signoff default: at reltol
 * 1e-3 the transition of a comparator without mismatch sat at -6.5 mV at v.
-.options method=gear reltol=1e-4 bypass=0
+* trtol is 1, as in the whole-circuit runs, because at the default of 7 one
+* accepted step swapped a fully regenerated StrongARM just before the strobe fell.
+.options method=gear reltol=1e-4 bypass=0 trtol=1
 .tran 1u {tstop} 0 2u uic
 
 .control

@@ -231,11 +231,14 @@ C {comparator.sym} 1600 200 0 0 {name=x1}
 C {lab_pin.sym} 1560 200 0 0 {name=l53 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1640 210 0 0 {name=l54 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1560 220 0 0 {name=l55 sig_type=std_logic lab=pre}
-C {lab_pin.sym} 1640 230 0 0 {name=l56 sig_type=std_logic lab=strobe}
-C {lab_pin.sym} 1560 240 0 0 {name=l57 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1640 250 0 0 {name=l58 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1560 260 0 0 {name=l59 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1640 270 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1640 230 0 0 {name=l69 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1560 240 0 0 {name=l70 sig_type=std_logic lab=vcmq}
+C {lab_pin.sym} 1640 250 0 0 {name=l56 sig_type=std_logic lab=strobe}
+C {lab_pin.sym} 1560 260 0 0 {name=l57 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1640 270 0 0 {name=l58 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1560 280 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1640 290 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {offset stored through the reset slot} 1630 320 0 0 0.2 0.2 {}
 C {capa.sym} 0 400 0 0 {name=cw1 value=2f m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l61 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 0 430 0 0 {name=l62 sig_type=std_logic lab=vss}
