@@ -34,7 +34,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=pn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {small pair for alpha, its offset is stored} 30 40 0 0 0.2 0.2 {}
+T {small, as its offset is stored and alpha rises} 30 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2
 L=3
 W=3
@@ -72,7 +72,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=en}
 C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {switch} 430 40 0 0 0.2 0.2 {}
+T {enable, minimum length} 430 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M29
 L=0.15
 W=1
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1020 30 0 0 {name=l21 sig_type=std_logic lab=pn}
 C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=pn}
 C {lab_pin.sym} 1020 -30 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {long loads keep their gm low} 1030 40 0 0 0.2 0.2 {}
+T {long loads keep their gm low for gain} 1030 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M6
 L=8
 W=1
@@ -254,7 +254,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l49 sig_type=std_logic lab=st}
 C {lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 20 430 0 0 {name=l51 sig_type=std_logic lab=sc}
 C {lab_pin.sym} 20 400 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {switch} 30 440 0 0 0.2 0.2 {}
+T {strobe, minimum length} 30 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M28
 L=0.5
 W=5
@@ -406,7 +406,7 @@ C {lab_pin.sym} 1620 430 0 0 {name=l81 sig_type=std_logic lab=oa}
 C {lab_pin.sym} 1580 400 0 0 {name=l82 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 1620 370 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 400 0 0 {name=l84 sig_type=std_logic lab=vdd}
-T {minimum reset} 1630 440 0 0 0.2 0.2 {}
+T {minimum precharge} 1630 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=M17
 L=0.15
 W=0.42
@@ -425,7 +425,7 @@ C {lab_pin.sym} 1820 430 0 0 {name=l85 sig_type=std_logic lab=ob}
 C {lab_pin.sym} 1780 400 0 0 {name=l86 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 1820 370 0 0 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 400 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {minimum reset} 1830 440 0 0 0.2 0.2 {}
+T {minimum precharge} 1830 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M18
 L=0.15
 W=0.42
@@ -444,7 +444,7 @@ C {lab_pin.sym} 2020 430 0 0 {name=l89 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 1980 400 0 0 {name=l90 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 2020 370 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 400 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {minimum reset} 2030 440 0 0 0.2 0.2 {}
+T {minimum precharge} 2030 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=M19
 L=0.15
 W=0.42
@@ -463,7 +463,7 @@ C {lab_pin.sym} 2220 430 0 0 {name=l93 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 2180 400 0 0 {name=l94 sig_type=std_logic lab=strobe}
 C {lab_pin.sym} 2220 370 0 0 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 400 0 0 {name=l96 sig_type=std_logic lab=vdd}
-T {minimum reset} 2230 440 0 0 0.2 0.2 {}
+T {minimum precharge} 2230 440 0 0 0.2 0.2 {}
 T {sr latch} 0 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M20
 L=0.15
@@ -622,12 +622,12 @@ T {decision cannot swap within one solver step} 0 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 840 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 810 0 0 {name=l129 sig_type=std_logic lab=q}
 C {lab_pin.sym} 0 870 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {25 um2} 30 880 0 0 0.2 0.2 {}
+T {one mim unit} 30 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 840 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 810 0 0 {name=l131 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 200 870 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {matches c1} 230 880 0 0 0.2 0.2 {}
-T {wiring} 0 970 0 0 0.2 0.2 {}
+T {estimated wire loads} 0 970 0 0 0.2 0.2 {}
 C {capa.sym} 0 1060 0 0 {name=cw1 value=2f m=1}
 C {lab_pin.sym} 0 1030 0 0 {name=l133 sig_type=std_logic lab=pn}
 C {lab_pin.sym} 0 1090 0 0 {name=l134 sig_type=std_logic lab=vss}

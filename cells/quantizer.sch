@@ -101,7 +101,7 @@ C {lab_pin.sym} 420 -30 0 0 {name=l9 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 380 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {tails are 5x this diode} 430 40 0 0 0.2 0.2 {}
+T {preamplifier tails are twice this diode} 430 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mar_pn
 L=0.15
 W=0.5
