@@ -45,8 +45,9 @@ First review
      - serious
      - Both phases benched at their own feedback factor and load, and each
        row takes the lower phase.
-     - Rows ota1_pm, ota2_pm, ota1_cm_pm and ota2_cm_pm at every corner. The
-       integ2 hold transient: not yet.
+     - Rows ota1_pm, ota2_pm, ota1_cm_pm and ota2_cm_pm at every corner. Row
+       integ2_hold (integ2 bench, every corner): y2 at D_r against its held
+       value.
    * - R4
      - An unweighted sine fit over 512 codes reads an ideal 72 dB loop at a
        median of 58.8 dB.
@@ -166,7 +167,8 @@ Review of the first transistor-level circuit
 The landed circuit, with every block on transistors and the loop overloading at
 tt and ff, was reviewed by reading its netlists and benches and by short
 simulations of one block or a short stretch of the whole circuit. A further
-review of the changed plan followed (R22 to R24).
+review of the changed plan followed (R22 to R24). R25 was found later, by
+comparing every integrator step of a whole-circuit run with the loop equations.
 
 .. list-table::
    :header-rows: 1
@@ -249,9 +251,8 @@ review of the changed plan followed (R22 to R24).
        no estimated wire loads.
      - minor
      - Wire loads added to ota1, ota2, dacunit, integ1, integ2, the
-       quantizer slices and the clock lines of the top.
-     - Read in the schematics. The comparator's and the clock generator's
-       inner nets: not yet.
+       quantizer slices, the clock generator and the clock lines of the top.
+     - Read in the schematics. The comparator's inner nets: not yet.
    * - R22
      - During a clear DAC2 kept the newest codes, so a long clear after reset
        tripped the overload count itself.
@@ -275,3 +276,15 @@ review of the changed plan followed (R22 to R24).
      - ``minutes`` set on dc and sine with margin over the measured cost,
        with the clear counted.
      - cpu_minutes of each whole-circuit run. CI wall time in the README.
+   * - R25
+     - Found in the landed circuit. lclk came about 25 ns before the new
+       phase closed, and the whole-circuit solver stepped 40 to 55 ns through
+       D1 to D3, so the chop reached integ2 after its integration had begun.
+       15 of 35 even-path y2 steps were off by up to 0.42 V and the dc runs
+       overloaded at tt.
+     - serious
+     - D2 and D3 each about 200 ns, so the chop leads the closing of the
+       integrating top plates by about 200 ns.
+     - Row chop_lead (clkgen bench, every corner). Rows loop_y1_error and
+       loop_y2_error (loop bench, tt), which compare every integrator step
+       with the loop equations.
