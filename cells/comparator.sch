@@ -94,7 +94,7 @@ C {lab_pin.sym} 620 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {matches m3} 630 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M4
 L=4
-W=2
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -110,10 +110,10 @@ C {lab_pin.sym} 820 -30 0 0 {name=l17 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {about 140 nA, biased for the whole period} 830 40 0 0 0.2 0.2 {}
+T {about 100 nA, the budget of one preamplifier} 830 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M5
 L=8
-W=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -129,10 +129,10 @@ C {lab_pin.sym} 1020 30 0 0 {name=l21 sig_type=std_logic lab=pn}
 C {lab_pin.sym} 980 0 0 0 {name=l22 sig_type=std_logic lab=pn}
 C {lab_pin.sym} 1020 -30 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {long loads keep their gm low for gain} 1030 40 0 0 0.2 0.2 {}
+T {diode, one of three equal units} 1030 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M6
 L=8
-W=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -151,7 +151,7 @@ C {lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {matches m5} 1230 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M7
 L=8
-W=0.6
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -167,10 +167,10 @@ C {lab_pin.sym} 1420 30 0 0 {name=l29 sig_type=std_logic lab=pn}
 C {lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=pp}
 C {lab_pin.sym} 1420 -30 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1420 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
-T {0.6 of the diode, gain about 14} 1430 40 0 0 0.2 0.2 {}
+T {cross-coupled, one of two units} 1430 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M8
 L=8
-W=0.6
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -187,6 +187,123 @@ C {lab_pin.sym} 1580 0 0 0 {name=l34 sig_type=std_logic lab=pn}
 C {lab_pin.sym} 1620 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {matches m7} 1630 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M32
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 30 0 0 {name=l200 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 1780 0 0 0 {name=l201 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 1820 -30 0 0 {name=l202 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1820 0 0 0 {name=l203 sig_type=std_logic lab=vdd}
+T {diode unit} 1830 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M33
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 30 0 0 {name=l204 sig_type=std_logic lab=pp}
+C {lab_pin.sym} 1980 0 0 0 {name=l205 sig_type=std_logic lab=pp}
+C {lab_pin.sym} 2020 -30 0 0 {name=l206 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 0 0 0 {name=l207 sig_type=std_logic lab=vdd}
+T {diode unit} 2030 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=M34
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 30 0 0 {name=l208 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 2180 0 0 0 {name=l209 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 2220 -30 0 0 {name=l210 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 0 0 0 {name=l211 sig_type=std_logic lab=vdd}
+T {diode unit} 2230 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M35
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 30 0 0 {name=l212 sig_type=std_logic lab=pp}
+C {lab_pin.sym} 2380 0 0 0 {name=l213 sig_type=std_logic lab=pp}
+C {lab_pin.sym} 2420 -30 0 0 {name=l214 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 0 0 0 {name=l215 sig_type=std_logic lab=vdd}
+T {diode unit} 2430 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=M36
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 30 0 0 {name=l216 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 2580 0 0 0 {name=l217 sig_type=std_logic lab=pp}
+C {lab_pin.sym} 2620 -30 0 0 {name=l218 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2620 0 0 0 {name=l219 sig_type=std_logic lab=vdd}
+T {cross-coupled unit} 2630 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 0 0 0 {name=M37
+L=8
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 30 0 0 {name=l220 sig_type=std_logic lab=pp}
+C {lab_pin.sym} 2780 0 0 0 {name=l221 sig_type=std_logic lab=pn}
+C {lab_pin.sym} 2820 -30 0 0 {name=l222 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2820 0 0 0 {name=l223 sig_type=std_logic lab=vdd}
+T {cross-coupled unit} 2830 40 0 0 0.2 0.2 {}
+T {Every load is the same 0.42/8 unit, three as diodes and two cross-coupled on each side, so the positive} 1000 -100 0 0 0.2 0.2 {}
+T {feedback is 2/3 of the diode gm by count. The kit gives a narrow pfet more current per width, and a} 1000 -80 0 0 0.2 0.2 {}
+T {0.6 um cross device against a 1 um diode behaved as a ratio close to one.} 1000 -60 0 0 0.2 0.2 {}
 T {the preamplifier is biased by en or az, so it has settled well before the stores open} 0 80 0 0 0.2 0.2 {}
 T {offset storage} 0 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
