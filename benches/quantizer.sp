@@ -86,10 +86,6 @@ Cq5 q5 0 5f
 Cq6 q6 0 5f
 Cq7 q7 0 5f
 
-* trtol is 1, as the XSPICE devices make it in the whole-circuit runs. At the
-* default of 7 one step crossed the StrongARM regeneration and a few decisions
-* came out against up to 35 mV at the latch inputs.
-.options trtol=1
 .tran 20n 1927u 0 0.5u
 .save v(y1p) v(y1n) v(y2p) v(y2n) v(y2xp) v(y2xn) v(dacxp) v(dacxn)
 + v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)

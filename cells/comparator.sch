@@ -744,6 +744,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 840 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=
 C {lab_pin.sym} 200 810 0 0 {name=l131 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 200 870 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {matches c1} 230 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 840 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 810 0 0 {name=l230 sig_type=std_logic lab=oa}
+C {lab_pin.sym} 400 870 0 0 {name=l231 sig_type=std_logic lab=vss}
+T {slows the strongarm regeneration} 430 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 840 0 0 {name=C6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 810 0 0 {name=l232 sig_type=std_logic lab=ob}
+C {lab_pin.sym} 600 870 0 0 {name=l233 sig_type=std_logic lab=vss}
+T {matches c5} 630 880 0 0 0.2 0.2 {}
+T {With the StrongARM inputs floating on C3 and C4, a regeneration of a few nanoseconds was crossed in one solver step at trtol 7,} 400 920 0 0 0.2 0.2 {}
+T {and comparators decided against up to 0.2 V at their latch inputs. C5 and C6 stretch it to about 45 ns, well inside the strobe.} 400 940 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 970 0 0 0.2 0.2 {}
 C {capa.sym} 0 1060 0 0 {name=cw1 value=2f m=1}
 C {lab_pin.sym} 0 1030 0 0 {name=l133 sig_type=std_logic lab=pn}
