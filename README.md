@@ -31,20 +31,21 @@ The figures below come from `signoff sim` runs of single benches on the schemati
 | dc_error | at most 8 mV | 0.89 mV at tt, 0.0 mV at ss; no value at ff, where the loop fails | dc bench, clean-clone run | pending |
 | integ2_gain_error, integ2_leak (project) | at most 0.5 % | 0.304 %, 0.243 % | integ2 bench, ss | met |
 | integ2_hold (project) | at most 1 mV | 0.717 mV | integ2 bench, tt | met |
-| loop_y1_error, loop_y2_error (project) | at most 10 mV, at most 30 mV rms | 0.46 mV, 0.76 mV | loop bench, tt | met |
-| loop_wrong_far (project) | 0 | 1 (0.32 LSB) | loop bench, tt | pending |
+| loop_y1_error, loop_y2_error (project) | at most 10 mV, at most 30 mV rms | 0.52 mV, 0.64 mV (commit da41360) | loop bench, tt | met |
+| loop_wrong_far (project) | 0 | 0 (commit da41360) | loop bench, tt | met |
 | chop_gap (project) | positive | 211.7 ns | clkgen bench, ff | met |
 | chop_lead (project) | at least 100 ns | 213.1 ns | clkgen bench, ff | met |
 | strobe_lead (project) | at least 20 ns | 147.7 ns | clkgen bench, ff | met |
 | pre_lead (project) | at least 0.5 us | 1.52 us | clkgen bench, ff | met |
 | pre_hold (project) | at least 20 ns | 147.6 ns | clkgen bench, ff | met |
-| quantizer_codes, quantizer_transitions (project) | 8 codes, at most 0.1 LSB | 8, 0.072 LSB | quantizer bench (static ramp of v), tt | met |
-| comparator_offset (project) | sigma at most 2 mV at the comparator input | 1.37 mV over 20 samples | comparator bench, tt | met |
+| quantizer_codes, quantizer_transitions (project) | 8 codes, at most 0.1 LSB | 8, 0.064 LSB (commit da41360) | quantizer bench (static ramp of v), tt | met |
+| comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 2.07 mV over seeds 1 and 2 only (commit da41360) | comparator_summing bench, tt | 20-sample run outstanding |
+| preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV, gain 6.57 to 9.64 (commit da41360) | preamp bench, tt | met |
 | model_sndr, agreement, logic_bench, logic_reset, flow rows | | not built | | pending |
 
 The loop bench compares every decision with Q(v) and every integrator step with the loop equations, y1[n] - y1[n-1] = 0.5 (vin - L(c[n-2])) and y2[n] = v[n-1], from the circuit's own nodes. At tt the steps now follow the equations within 0.46 mV (y1) and 0.76 mV rms (y2), and a fit of the chopper integrator gives a gain of 0.996 and a feedback weight of 0.998. Two repairs of this work brought that about. The clock generator's D2 and D3 now come about 200 ns apart, so the chop always lands before the second integrator integrates (doc/failures/integ2-chop-after-integration-start.md), and the chopper integrator takes its feedback charge at D1, before the quantizer's own A units kick y2, and gets its 2 y2x from two C2 units whose bottom plates are shorted together rather than swapped (doc/failures/integ2-transfer-error.md). Before the first repair, 15 of 35 y2 steps of the even path were off by up to 0.42 V, which made the dc runs overload.
 
-Three faults stay open. One decision in 71 at tt is off Q(v) by 0.32 LSB. At ff the integrator steps still miss the equations by up to 0.50 V (y1) and 1.18 V (y2) and the dc run overloads, for a reason not yet found. The one sine record, made before the second repair, reads 48.05 dB (doc/failures/sine-sndr-tt.md).
+Two faults stay open. The decision at tt that was off Q(v) by 0.32 LSB is gone with the reworked comparator (design failure note "Comparator: offset referred to v over its budget", section StrongARM regeneration). At ff the integrator steps still miss the equations by up to 0.50 V (y1) and 1.18 V (y2) and the dc run overloads, for a reason not yet found. The one sine record, made before the second repair, reads 48.05 dB (doc/failures/sine-sndr-tt.md).
 
 The static quantizer bench does not see the loop's own slots, and a clocked quantizer testbench that no row reads yet (quantizer_clocked) still finds wrong decisions, up to 0.99 LSB from a threshold at tt (doc/failures/quantizer-clocked-decisions.md). Referred to v through the summing capacitors, the comparator offset is sigma 9.7 mV over 20 samples against the plan's 6 mV (comparator_summing, doc/failures/comparator-offset-at-v.md). An offset-storing preamplifier that reads 1.74 mV at v is on the branch h1-comparator and not merged, because it moves a static quantizer transition to 0.24 LSB and its offset search did not repeat on one sample. The same work measured about 440 nA in each first-cut preamplifier tail, against the 100 nA that the schematic and the power budget assume.
 

@@ -6,36 +6,47 @@ The comparator_summing testbench measures the offset through the summing network
 
 In the first cut the preamplifier drove the StrongARM directly, so its whole offset reached the decision. The input-referred σ was 1.55 mV, of which the 6 µm by 2.5 µm pair gave 1.23 mV, and the pair's input capacitance (about 96 fF per side) held α at 0.44. σ at v = 3 σ_in / α was 9.7 mV for comparator 4 over 20 samples, and the largest offset was 30.3 mV.
 
-## Fix
+## Offset storage
 
-The preamplifier offset is now stored on two coupling capacitors (C3 and C4, 5 µm by 5 µm MIM) between the preamplifier outputs and the StrongARM inputs. While rst is asserted the top plates sit at vcmq, M30 and M31 hold the StrongARM inputs at vcmq, and the capacitors charge to the preamplifier's amplified offset. When rst falls, the StrongARM sees only the change of the preamplifier outputs. What is left is the StrongARM offset divided by the preamplifier gain (about 14) and the charge mismatch of M30 and M31. The comparator has two new inputs for this, az (driven by rst) and vcm (driven by vcmq).
+The preamplifier offset is stored on two coupling capacitors (C3 and C4, 5 µm by 5 µm MIM) between the preamplifier outputs and the StrongARM inputs. While rst is asserted the top plates sit at vcmq, M30 and M31 hold the StrongARM inputs at vcmq, and the capacitors charge to the preamplifier's amplified offset. When rst falls, the StrongARM sees only the change of the preamplifier outputs, attenuated by about 0.7 by its own gate capacitance. What is left is the StrongARM offset divided by that gain and the charge mismatch of M30 and M31. The comparator has two inputs for this, az (driven by rst) and vcm (driven by vcmq).
 
-Because the pair offset is stored, the pair was reduced to 3 µm by 3 µm, which raises α to about 0.58 with the 25 fF units unchanged, so the OTA loads are as before. The StrongARM pair, which no longer loads the summing node, was widened to 4 µm by 0.5 µm.
+Because the pair offset is stored, the pair is 3 µm by 3 µm, which raises α to about 0.6 with the 25 fF units unchanged, so the OTA loads are as before. The StrongARM pair, which no longer loads the summing node, is 4 µm by 0.5 µm. M29 in parallel with M3 switches the preamplifier tail on rst as well as on en, so the preamplifier is biased through the whole period except the 0.2 µs from D1 to D2 after the strobe.
 
-The preamplifier must be settled while the capacitors charge, so M29 in parallel with M3 also switches its tail on rst. The tail is then on for the whole period except the 0.2 µs from D1 to D2 after the strobe. The first-cut tail drew about 440 nA (measured from the supply in the comparator_summing testbench, far above the 100 nA that the quantizer schematic states), so M4 was narrowed from 5 µm to 2 µm for about 140 nA, and the average current falls although the on-time doubles.
+## Preamplifier loads
 
-The testbench now runs with trtol = 1, as the whole-circuit runs do. At the default of 7, one accepted step swapped a fully regenerated StrongARM just before the strobe fell, and a comparator without mismatch read 35 mV at v.
+The loads are diode-connected pfets with a cross-coupled pair in parallel, which raises the gain to G0 / (1 - r) where r is the cross-coupled current over the diode current at equal bias. The first attempt used a 1 µm diode and a 0.6 µm cross-coupled device, both 8 µm long. In the kit a narrow pfet carries more current per width than a wide one, and at the same gate and drain voltages the 0.6 µm device carried 0.96 to 1.9 times the current of the 1 µm device (source-gate voltage from 0.9 down to 0.5 V), so r was close to one. Over 140 preamplifiers with mismatch the gain ranged from 11.6 to 25, and 2.15 µs after an input of 0.15 V was released the outputs were still 0.5 to 0.68 V apart. The static quantizer testbench, whose reset slot is 2.15 µs, then read 0.24 LSB.
+
+The loads are now ten equal units of 0.42 µm by 8 µm: three diode units and two cross-coupled units on each side, so r is 2/3 by count and does not depend on the width effect. The gain is about 7.6, and the tail (M4, 1.5 µm) is about 100 nA, the budget of one preamplifier.
+
+## StrongARM regeneration
+
+With the StrongARM inputs floating on C3 and C4, the regeneration took a few nanoseconds and the solver crossed it in one step at trtol 7, the tolerance of the signoff benches and of the whole-circuit runs (xtrtol 7). In the quantizer deck run on the loads of commit 9ab463f, which has no C5 and C6, comparators 5 and 6 decided against 225 mV and 27 mV at their latch inputs in the same strobe, and the worst transition read 0.154 LSB. At trtol 1 the same deck read 0.064 LSB, and with reltol 1e-4 every decision followed its input, so the errors were numerical. C5 and C6 (3 µm by 3 µm MIM) now load the StrongARM outputs oa and ob, and a window of 96 decisions around transitions 5 to 7 made no wrong decision at trtol 7. In a single-comparator deck with 5 mV at the comparator input, oa crosses half the supply 44 ns after the strobe at tt and at ss (18 ns without C5 and C6), well within the strobe.
 
 ## Results
 
-Results at tt over 20 samples (seeds 1 to 20), with the first cut for comparison:
+All figures are from the schematic. Runs are `signoff sim` at the named corner.
 
-| quantity | first cut | offset storage |
+| row or quantity | figure | run |
 |---|---|---|
-| σ at v, comparator 4 (the row's figure) | 9.7 mV | 1.74 mV |
-| mean and largest at v, comparator 4 | | 0.56 mV, -4.86 mV |
-| σ at v, all seven comparators (140 offsets) | 10.6 mV | 2.67 mV |
-| mean at v, all seven comparators | -0.9 mV | -0.38 mV |
-| largest offset at v | 30.3 mV | -13.9 mV (comparator 1, seed 6) |
-| α, mean and range over the samples | 0.44, 0.35 to 0.47 | 0.58, 0.52 to 0.66 |
-| σ at the comparator input, comparator 4 (σ α/3) | 1.55 mV | 0.32 mV |
+| quantizer_codes, tt, ss and ff | 8 | quantizer, commit da41360 |
+| quantizer_transitions, tt | 0.064 LSB | quantizer, tt, commit da41360 |
+| quantizer_transitions, ss | 0.064 LSB | quantizer, ss, commit da41360 |
+| quantizer_transitions, ff | 0.049 LSB | quantizer, ff, commit da41360 |
+| preamp_hysteresis over 20 samples (140 preamplifiers) | 0.0001 mV at most | preamp, tt, commit da41360 |
+| preamplifier gain over the same 140 | 6.57 to 9.64 | preamp, tt, commit da41360 |
+| comparator_offset, seeds 1 and 2 only | 2.07 mV | comparator_summing, tt, commit da41360 |
+| σ at v of all seven comparators, 2 samples (14 offsets) | 5.7 mV | same runs |
+| largest offset at v | 17.6 mV (comparator 5, seed 1) | same runs |
+| α, comparator 4 | 0.615 and 0.620 | same runs |
 
-The static quantizer testbench without mismatch sees all 8 codes, but its worst transition is 0.24 LSB (transition 1 at -370 mV against -343 mV), against 0.1 LSB. With the 5 µm tail (about 440 nA) and otherwise the same comparator it read 0.037 LSB, so the slower preamplifier does not recover within the 2.15 µs reset slot of that testbench, which is much shorter than the 33 µs slot of the clock generator. Either the tail returns to 5 µm, which draws 1.53 µA more than the first cut over the seven comparators (measured as below, about 220 nA each), or the testbench gets a reset slot as long as the clock generator's.
+Seeds 1 and 2 were each run twice, in two comparator_summing runs of two samples with separate build folders, and every one of the seven offsets and α came out equal to ten digits. The first attempt had given -12.4 mV and then 1.1 mV for comparator 2 of seed 3, most likely through the numerical decisions described above.
 
-The supply current of the comparator_summing testbench without mismatch (clock generator, bias and the seven comparators of the even quantizer), averaged over one period from 92.5 µs, fell from 2.14 µA to 1.61 µA, so one comparator draws about 76 nA less on average.
+The supply current of the comparator_summing testbench without mismatch (clock generator, bias and the seven comparators of the even quantizer), averaged over one period from 92.5 µs, is 1.37 µA, against 1.61 µA for the first attempt with its 2 µm tail, which was measured before the clock generator's D1 to D3 gaps were widened. The preamplifier tail of comparator 4 averages 104 nA over that period and its StrongARM tail 1.7 nA. This run was made from the comparator_summing deck of commit da41360 with mismatch off and a shorter stop time.
 
-The offsets are not Gaussian. Most comparators land within one or two steps of the search (0.4 or 1.1 mV at v), and a few of the 140 lie between 7 and 14 mV, all of them negative. The testbench is also not repeatable at that level: seed 3, run once more with a longer list of saved vectors and nothing else changed, gave 1.1 mV instead of -12.4 mV for comparator 2 and -2.6 mV instead of -0.4 mV for comparator 4 (α 0.5759 against 0.5753). A decision that depends on the earlier ones would do this, for example a preamplifier that is bistable in some mismatch samples, since its cross-coupled loads give more positive feedback at the lower tail current (small-signal gain 14.6 at zero input and 19.6 at 5 mV with the 2 µm tail). This has not been checked.
+The loop testbench at tt on the same commit made 71 decisions, none of them off Q(v), and the integrator steps followed the loop equations within 0.52 mV (y1) and 0.64 mV rms (y2, worst step 1.49 mV). It took 240 timepoints per path period and 30.7 CPU minutes. With the first-cut comparator the same testbench had 3 decisions off Q(v), one of them 0.32 LSB from its threshold.
+
+The offsets are not Gaussian. Ten of the 14 lie within 1.1 mV of zero, and four lie between 4 and 17.6 mV. With the gain lowered from about 16 to 7.6, the StrongARM offset (about 5.7 mV σ at its inputs, from the first attempt's figures) is no longer small after division. Its latch devices M12 to M15 are 1 µm by 0.15 µm, and they are the first to grow if the 20-sample figure misses.
 
 ## Not done
 
-Only tt was run, as the row asks. The 20-sample figures above are for the 2 µm tail, and no mismatch run was made with the 5 µm tail. The StrongARM inputs now rest at vcmq instead of the preamplifier output level, and its decision time at ss, 1.62 V and 0 C against D_s has not been checked again. The clocked quantizer, the loop, dc, power and sine_record runs have not been repeated with the new comparator.
+Each comparator_summing sample costs about 9.5 minutes of one core, so the 20-sample row has not been run on this schematic, and comparator_summing has not been run at ss or ff. The clocked quantizer testbench has not been repeated.
