@@ -31,15 +31,16 @@ The figures below come from `signoff sim` runs of single benches on the schemati
 | dc_error | at most 8 mV | 0.89 mV at tt, 0.0 mV at ss; no value at ff, where the loop fails | dc bench, clean-clone run | pending |
 | integ2_gain_error, integ2_leak (project) | at most 0.5 % | 0.304 %, 0.243 % | integ2 bench, ss | met |
 | integ2_hold (project) | at most 1 mV | 0.717 mV | integ2 bench, tt | met |
-| loop_y1_error, loop_y2_error (project) | at most 10 mV, at most 30 mV rms | 0.46 mV, 0.76 mV | loop bench, tt | met |
-| loop_wrong_far (project) | 0 | 1 (0.32 LSB) | loop bench, tt | pending |
+| loop_y1_error, loop_y2_error (project) | at most 10 mV, at most 30 mV rms | 0.52 mV, 0.64 mV (commit da41360) | loop bench, tt | met |
+| loop_wrong_far (project) | 0 | 0 (commit da41360) | loop bench, tt | met |
 | chop_gap (project) | positive | 211.7 ns | clkgen bench, ff | met |
 | chop_lead (project) | at least 100 ns | 213.1 ns | clkgen bench, ff | met |
 | strobe_lead (project) | at least 20 ns | 147.7 ns | clkgen bench, ff | met |
 | pre_lead (project) | at least 0.5 us | 1.52 us | clkgen bench, ff | met |
 | pre_hold (project) | at least 20 ns | 147.6 ns | clkgen bench, ff | met |
-| quantizer_codes, quantizer_transitions (project) | 8 codes, at most 0.1 LSB | 8, 0.072 LSB | quantizer bench (static ramp of v), tt | met |
-| comparator_offset (project) | sigma at most 2 mV at the comparator input | 1.37 mV over 20 samples | comparator bench, tt | met |
+| quantizer_codes, quantizer_transitions (project) | 8 codes, at most 0.1 LSB | 8, 0.064 LSB (commit da41360) | quantizer bench (static ramp of v), tt and ss | met |
+| comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 2.07 mV over seeds 1 and 2 only (commit da41360) | comparator_summing bench, tt | 20-sample run outstanding |
+| preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV, gain 6.57 to 9.64 (commit da41360) | preamp bench, tt | met |
 | logic_bench | 0 failed checks | 0 over 4,000 lclk edges with 41 overload clears | logic bench (Icarus, RTL) | met |
 | logic_reset | 0 unknown outputs | 0 over 410 checks | logic bench (Icarus, RTL) | met |
 | flow_violations | 0 | 0 | flow bench (stock OpenROAD flow, sky130hd) | met |
