@@ -164,8 +164,8 @@ cq6 q6 0 5f
 cq7 q7 0 5f
 
 * whole-circuit solver settings, which override the signoff options on purpose;
-* trtol is 1 there because the logic's XSPICE devices force it
-.options klu bypass=1 method=gear reltol=3e-3 trtol=1
+* the whole-circuit decks set xtrtol to 7 for their XSPICE devices
+.options klu bypass=1 method=gear reltol=3e-3 trtol=7
 .tran 31.25u {tstop} 0 2u uic
 
 .control

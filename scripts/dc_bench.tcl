@@ -37,16 +37,19 @@ let timepoints_per_period = length(time) * 62.5e-6 / %g
 print timepoints_per_period
 let cm1 = (v(xdut.xeven.y1p) + v(xdut.xeven.y1n))/2
 let cm2 = (v(xdut.y2ep) + v(xdut.y2en))/2
+* common mode averaged over the path period before the release and over the
+* last one, because the quantizer's kicks move it within a period
 meas tran release when v(xdut.clr)=0.9 fall=1 from=0.1m
-meas tran cm1_release find cm1 at=release
-meas tran cm2_release find cm2 at=release
-meas tran cm1_final find cm1 at=%g
-meas tran cm2_final find cm2 at=%g
+let before = release - 62.5e-6
+meas tran cm1_release avg cm1 from=$&before to=$&release
+meas tran cm2_release avg cm2 from=$&before to=$&release
+meas tran cm1_final avg cm1 from=%g to=%g
+meas tran cm2_final avg cm2 from=%g to=%g
 let cm_step_mv = 1000*max(abs(cm1_release - cm1_final), abs(cm2_release - cm2_final))
 print cm_step_mv
 linearize v(code0) v(code1) v(code2) v(path) v(valid)
 wrdata codes.txt v(code0) v(code1) v(code2) v(path) v(valid)
-.endc} [expr {0.9 + $vin / 2.0}] [expr {0.9 - $vin / 2.0}] $stop $stop [expr {$stop - 1e-6}] [expr {$stop - 1e-6}]]
+.endc} [expr {0.9 + $vin / 2.0}] [expr {0.9 - $vin / 2.0}] $stop $stop [expr {$stop - 62.5e-6}] $stop [expr {$stop - 62.5e-6}] $stop]
 
 file delete -force [file join $folder codes.txt]
 set seconds [whole::run $folder dc [whole::deck "cunning-pair at a DC input of $vin V" $body]]
