@@ -61,11 +61,3 @@ C {lab_pin.sym} 380 400 0 0 {name=l28 lab=pa}
 C {lab_pin.sym} 420 430 0 0 {name=l29 lab=vcm}
 C {lab_pin.sym} 420 400 0 0 {name=l30 lab=vss}
 
-T {estimated wire loads} 0 520 0 0 0.25 0.25 {}
-C {capa.sym} 0 600 0 0 {name=cw1 value=2f}
-C {lab_pin.sym} 0 570 0 0 {name=l31 lab=bp}
-C {lab_pin.sym} 0 630 0 0 {name=l32 lab=vss}
-C {capa.sym} 100 600 0 0 {name=cw2 value=2f}
-C {lab_pin.sym} 100 570 0 0 {name=l33 lab=bn}
-C {lab_pin.sym} 100 630 0 0 {name=l34 lab=vss}
-T {bottom plates to their switches} 30 640 0 0 0.2 0.2 {}

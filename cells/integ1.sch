@@ -278,31 +278,6 @@ C {sky130_stdcells/inv_1.sym} 800 1100 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPW
 C {lab_pin.sym} 760 1100 0 0 {name=l387 lab=clr}
 C {lab_pin.sym} 840 1100 0 0 {name=l388 lab=clrb}
 
-T {estimated wire loads} 1000 1020 0 0 0.25 0.25 {}
-C {capa.sym} 1000 1100 0 0 {name=cw1 value=6f}
-C {lab_pin.sym} 1000 1070 0 0 {name=l391 lab=tp}
-C {lab_pin.sym} 1000 1130 0 0 {name=l392 lab=vss}
-C {capa.sym} 1100 1100 0 0 {name=cw2 value=6f}
-C {lab_pin.sym} 1100 1070 0 0 {name=l393 lab=tn}
-C {lab_pin.sym} 1100 1130 0 0 {name=l394 lab=vss}
-C {capa.sym} 1200 1100 0 0 {name=cw3 value=3f}
-C {lab_pin.sym} 1200 1070 0 0 {name=l395 lab=sn}
-C {lab_pin.sym} 1200 1130 0 0 {name=l396 lab=vss}
-C {capa.sym} 1300 1100 0 0 {name=cw4 value=3f}
-C {lab_pin.sym} 1300 1070 0 0 {name=l397 lab=sp}
-C {lab_pin.sym} 1300 1130 0 0 {name=l398 lab=vss}
-C {capa.sym} 1400 1100 0 0 {name=cw5 value=10f}
-C {lab_pin.sym} 1400 1070 0 0 {name=l399 lab=outp}
-C {lab_pin.sym} 1400 1130 0 0 {name=l400 lab=vss}
-C {capa.sym} 1500 1100 0 0 {name=cw6 value=10f}
-C {lab_pin.sym} 1500 1070 0 0 {name=l401 lab=outn}
-C {lab_pin.sym} 1500 1130 0 0 {name=l402 lab=vss}
-C {capa.sym} 1600 1100 0 0 {name=cw7 value=4f}
-C {lab_pin.sym} 1600 1070 0 0 {name=l403 lab=rpg}
-C {lab_pin.sym} 1600 1130 0 0 {name=l404 lab=vss}
-C {capa.sym} 1700 1100 0 0 {name=cw8 value=4f}
-C {lab_pin.sym} 1700 1070 0 0 {name=l405 lab=rng}
-C {lab_pin.sym} 1700 1130 0 0 {name=l406 lab=vss}
 
 T {ota1, pmos input at vcmi} 1800 1250 0 0 0.25 0.25 {}
 C {ota1.sym} 1800 1400 0 0 {name=x_ota}
@@ -319,25 +294,4 @@ C {lab_pin.sym} 1700 1470 0 0 {name=lo10 lab=pbb}
 C {lab_pin.sym} 1800 1290 0 0 {name=lo11 lab=vdd}
 C {lab_pin.sym} 1800 1510 0 0 {name=lo12 lab=vss}
 
-T {estimated wire loads} 0 1170 0 0 0.25 0.25 {}
-C {capa.sym} 0 1250 0 0 {name=cw9 value=5f}
-C {lab_pin.sym} 0 1220 0 0 {name=l407 lab=bsp}
-C {lab_pin.sym} 0 1280 0 0 {name=l408 lab=vss}
-C {capa.sym} 100 1250 0 0 {name=cw10 value=5f}
-C {lab_pin.sym} 100 1220 0 0 {name=l409 lab=bsn}
-C {lab_pin.sym} 100 1280 0 0 {name=l410 lab=vss}
-T {cs bottom-plate buses} 30 1290 0 0 0.2 0.2 {}
-C {capa.sym} 300 1250 0 0 {name=cw11 value=3f}
-C {lab_pin.sym} 300 1220 0 0 {name=l411 lab=vrefp}
-C {lab_pin.sym} 300 1280 0 0 {name=l412 lab=vss}
-C {capa.sym} 400 1250 0 0 {name=cw12 value=3f}
-C {lab_pin.sym} 400 1220 0 0 {name=l413 lab=vrefn}
-C {lab_pin.sym} 400 1280 0 0 {name=l414 lab=vss}
-T {references in from the edge} 330 1290 0 0 0.2 0.2 {}
-C {capa.sym} 600 1250 0 0 {name=cw13 value=8f}
-C {lab_pin.sym} 600 1220 0 0 {name=l415 lab=vcm}
-C {lab_pin.sym} 600 1280 0 0 {name=l416 lab=vss}
-C {capa.sym} 700 1250 0 0 {name=cw14 value=3f}
-C {lab_pin.sym} 700 1220 0 0 {name=l417 lab=vcmi}
-C {lab_pin.sym} 700 1280 0 0 {name=l418 lab=vss}
 T {vcm along the unit row, vcmi} 630 1290 0 0 0.2 0.2 {}

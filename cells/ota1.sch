@@ -200,53 +200,3 @@ C {lab_pin.sym} 20 1270 0 0 {name=l116 lab=cmfb}
 C {lab_pin.sym} 20 1300 0 0 {name=l117 lab=vdd}
 T {minimum switch} 40 1340 0 0 0.2 0.2 {}
 
-T {estimated wire loads} 300 1220 0 0 0.25 0.25 {}
-C {capa.sym} 300 1300 0 0 {name=cw1 value=6f}
-C {lab_pin.sym} 300 1270 0 0 {name=l118 lab=outp}
-C {lab_pin.sym} 300 1330 0 0 {name=l119 lab=vss}
-C {capa.sym} 400 1300 0 0 {name=cw2 value=6f}
-C {lab_pin.sym} 400 1270 0 0 {name=l120 lab=outn}
-C {lab_pin.sym} 400 1330 0 0 {name=l121 lab=vss}
-T {outputs, out to the cell edge} 330 1340 0 0 0.2 0.2 {}
-C {capa.sym} 600 1300 0 0 {name=cw3 value=4f}
-C {lab_pin.sym} 600 1270 0 0 {name=l122 lab=ap}
-C {lab_pin.sym} 600 1330 0 0 {name=l123 lab=vss}
-C {capa.sym} 700 1300 0 0 {name=cw4 value=4f}
-C {lab_pin.sym} 700 1270 0 0 {name=l124 lab=an}
-C {lab_pin.sym} 700 1330 0 0 {name=l125 lab=vss}
-T {first stage, over to m6, m7} 630 1340 0 0 0.2 0.2 {}
-C {capa.sym} 900 1300 0 0 {name=cw5 value=2f}
-C {lab_pin.sym} 900 1270 0 0 {name=l126 lab=zp}
-C {lab_pin.sym} 900 1330 0 0 {name=l127 lab=vss}
-C {capa.sym} 1000 1300 0 0 {name=cw6 value=2f}
-C {lab_pin.sym} 1000 1270 0 0 {name=l128 lab=zn}
-C {lab_pin.sym} 1000 1330 0 0 {name=l129 lab=vss}
-T {zero resistor to miller top} 930 1340 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1300 0 0 {name=cw7 value=2f}
-C {lab_pin.sym} 1200 1270 0 0 {name=l130 lab=sp}
-C {lab_pin.sym} 1200 1330 0 0 {name=l131 lab=vss}
-C {capa.sym} 1300 1300 0 0 {name=cw8 value=2f}
-C {lab_pin.sym} 1300 1270 0 0 {name=l132 lab=sn}
-C {lab_pin.sym} 1300 1330 0 0 {name=l133 lab=vss}
-T {refresh caps, output side} 1230 1340 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1300 0 0 {name=cw9 value=2f}
-C {lab_pin.sym} 1500 1270 0 0 {name=l134 lab=sbp}
-C {lab_pin.sym} 1500 1330 0 0 {name=l135 lab=vss}
-C {capa.sym} 1600 1300 0 0 {name=cw10 value=2f}
-C {lab_pin.sym} 1600 1270 0 0 {name=l136 lab=sbn}
-C {lab_pin.sym} 1600 1330 0 0 {name=l137 lab=vss}
-T {refresh caps, cmfb side} 1530 1340 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1300 0 0 {name=cw11 value=3f}
-C {lab_pin.sym} 1800 1270 0 0 {name=l138 lab=cmfb}
-C {lab_pin.sym} 1800 1330 0 0 {name=l139 lab=vss}
-C {capa.sym} 1900 1300 0 0 {name=cw12 value=5f}
-C {lab_pin.sym} 1900 1270 0 0 {name=l140 lab=cmg}
-C {lab_pin.sym} 1900 1330 0 0 {name=l141 lab=vss}
-T {cm sense, gate line to m8, m9} 1830 1340 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1300 0 0 {name=cw13 value=2f}
-C {lab_pin.sym} 2100 1270 0 0 {name=l142 lab=tail}
-C {lab_pin.sym} 2100 1330 0 0 {name=l143 lab=vss}
-C {capa.sym} 2200 1300 0 0 {name=cw14 value=4f}
-C {lab_pin.sym} 2200 1270 0 0 {name=l144 lab=ibias}
-C {lab_pin.sym} 2200 1330 0 0 {name=l145 lab=vss}
-T {tail, bias line across the cell} 2130 1340 0 0 0.2 0.2 {}
