@@ -7,7 +7,7 @@ CONFIG := signoff/cunning_pair.toml
 LEAVES := bias ota1 ota2 integ1 dacunit integ2 comparator qslice quantizer ladder clkgen
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists logic sine solver test logic-check clean
+.PHONY: all netlists logic layout layout-png sine solver test logic-check clean
 
 all: netlists logic
 
@@ -32,6 +32,22 @@ build/logic/cunning_pair_logic.so: $(LOGIC_SOURCES) | build
 	cd build/logic && ngspice -b vlnggen -- -Wall --top-module cunning_pair_logic $(abspath $(LOGIC_SOURCES))
 	mv build/logic/.so $@
 	@test -s $@
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/integ1.gds
+
+# Magic leaves a failed script with status 0, so the GDS is removed first and
+# must be there afterwards
+build/layout/integ1.gds: layout/integ1.tcl | build
+	rm -rf build/layout
+	$(MAGIC) layout/integ1.tcl < /dev/null > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@test -s $@ || { cat build/layout.log; exit 1; }
+
+layout-png: doc/integ1_layout.png
+
+doc/integ1_layout.png: build/layout/integ1.gds layout/integ1_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/integ1_png.py
 
 sine: all
 	signoff sim $(CONFIG) sine_record --corner tt

@@ -1,7 +1,3 @@
-# integ1 drawn from the kit's device generators, placed and wired by coordinates
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/integ1.tcl
-# Writes build/layout/integ1.gds and integ1.mag with its device cells.
-#
 # Devices stand in rows. Every pin is carried up on metal2 (metal4 from a
 # capacitor) into the channel above its row, where each net has one metal3
 # track. A net that reaches more than one channel, and every port, has a
@@ -198,7 +194,6 @@ proc end_row {} {
     set base [expr {$rowtop + 1.0}]
     lappend channel_base $base
     lappend channel_nets $nets
-    puts "ROW $row from $rowy top $rowtop channel $base"
     set rowy [expr {$base + 0.8 * [llength $nets] + 1.2}]
     set rowtop $rowy
     set rowx 0
