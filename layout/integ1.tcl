@@ -318,9 +318,11 @@ cap o_c4 4.5 o_cmfb outn
 cap o_c2 14.5 o_zn outn
 end_row
 
-# integrating capacitors side by side between the halves
-cap i_cip 19.85 sn outp
-cap i_cin 19.85 sp outn
+# Ci of each side as two halves of equal area, ABBA between the halves
+cap i_cipa 14.03 sn outp
+cap i_cina 14.03 sp outn
+cap i_cinb 14.03 sp outn
+cap i_cipb 14.03 sn outp
 end_row
 
 # Cs and DAC1 of both sides in one array, a ring of dummy units around it.
