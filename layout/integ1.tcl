@@ -227,29 +227,11 @@ for {set k 0} {$k < 8} {incr k} {
 }
 end_row
 
-# sampling, reference, top-plate and clear switches, NMOS
-mos i_m2 nfet_01v8 1 0.15 rng pb vrefn vss
-mos i_m3 nfet_01v8_lvt 0.42 0.15 rpg pa vcm vss
-mos i_m4 nfet_01v8_lvt 0.42 0.15 rng pa vcm vss
-mos i_m5 nfet_01v8 0.84 0.15 bsp pa vinp vss
-mos i_m7 nfet_01v8_lvt 0.84 0.15 bsp pb vcm vss
-mos i_m8 nfet_01v8 0.84 0.15 bsn pa vinn vss
-mos i_m10 nfet_01v8_lvt 0.84 0.15 bsn pb vcm vss
-mos i_m11 nfet_01v8 0.42 0.15 tp pat vcmi vss
-mos i_m12 nfet_01v8 0.42 0.15 tp pbt sn vss
-mos i_m13 nfet_01v8 0.42 0.15 tn pat vcmi vss
-mos i_m14 nfet_01v8 0.42 0.15 tn pbt sp vss
-mos i_m15 nfet_01v8 0.42 0.15 sn clr outp vss
-mos i_m17 nfet_01v8 0.42 0.15 sp clr outn vss
-end_row
-
 # PMOS switches in one well
 set x0 $rowx
 mos i_m1 pfet_01v8 1 0.15 rpg pbb vrefp vdd
 mos i_m6 pfet_01v8 0.84 0.15 bsp pab vinp vdd
 mos i_m9 pfet_01v8 0.84 0.15 bsn pab vinn vdd
-mos i_m16 pfet_01v8 0.42 0.15 sn clrb outp vdd
-mos i_m18 pfet_01v8 0.42 0.15 sp clrb outn vdd
 for {set k 0} {$k < 8} {incr k} {
     mos u${k}_m1 pfet_01v8 0.42 0.15 u${k}_bp u${k}_sb rpg vdd
     mos u${k}_m4 pfet_01v8 0.42 0.15 u${k}_bn s$k rpg vdd
@@ -257,72 +239,14 @@ for {set k 0} {$k < 8} {incr k} {
 nwell_over $x0 [expr {$rowx - 0.8}]
 end_row
 
-# ota1 NMOS: loads mirrored about the centre between dummies, second stage,
-# CMFB switches
-dummy o_dl nfet_01v8 2 2 vss
-mos o_m3 nfet_01v8 2 2 o_ap o_ap vss vss
-mos o_m4 nfet_01v8 1.8 2 o_ap o_an vss vss
-mos o_m14 nfet_01v8 1.8 2 o_an o_ap vss vss
-mos o_m13 nfet_01v8 2 2 o_an o_an vss vss
-dummy o_dr nfet_01v8 2 2 vss
-skip 1.0
-mos o_m6 nfet_01v8 12 1 outp o_ap vss vss
-mos o_m7 nfet_01v8 12 1 outn o_an vss vss
-mos o_m21 nfet_01v8 0.42 0.15 o_sp pa vcm vss
-mos o_m24 nfet_01v8 0.42 0.15 o_sp pb outp vss
-mos o_m31 nfet_01v8 0.42 0.15 o_sn pa vcm vss
-mos o_m34 nfet_01v8 0.42 0.15 o_sn pb outn vss
-end_row
-
-# ota1 PMOS on vdd, then the input pair in its own well on the tail
-set x0 $rowx
-mos o_mb pfet_01v8 2 2 ibias ibias vdd vdd
-mos o_m5 pfet_01v8 1.2 2 o_tail ibias vdd vdd
-mos o_m8 pfet_01v8 5 2 outp o_cmg vdd vdd
-mos o_m9 pfet_01v8 5 2 outn o_cmg vdd vdd
-mos o_m22 pfet_01v8 0.42 0.15 o_sp pab vcm vdd
-mos o_m23 pfet_01v8 0.42 0.15 o_sbp pab ibias vdd
-mos o_m25 pfet_01v8 0.42 0.15 o_sp pbb outp vdd
-mos o_m26 pfet_01v8 0.42 0.15 o_sbp pbb o_cmfb vdd
-mos o_m32 pfet_01v8 0.42 0.15 o_sn pab vcm vdd
-mos o_m33 pfet_01v8 0.42 0.15 o_sbn pab ibias vdd
-mos o_m35 pfet_01v8 0.42 0.15 o_sn pbb outn vdd
-mos o_m36 pfet_01v8 0.42 0.15 o_sbn pbb o_cmfb vdd
-nwell_over $x0 [expr {$rowx - 0.8}]
-skip 2.5
-set x0 $rowx
-# each pair device is two 5 um halves, ABBA
-dummy o_pl pfet_01v8_lvt 5 1 o_tail
-mos o_m1a pfet_01v8_lvt 5 1 o_ap sp o_tail o_tail
-mos o_m2a pfet_01v8_lvt 5 1 o_an sn o_tail o_tail
-mos o_m2b pfet_01v8_lvt 5 1 o_an sn o_tail o_tail
-mos o_m1b pfet_01v8_lvt 5 1 o_ap sp o_tail o_tail
-dummy o_pr pfet_01v8_lvt 5 1 o_tail
-nwell_over $x0 [expr {$rowx - 0.8}]
-end_row
-
-# ota1 resistors: CMFB gate resistor, Miller nulling resistors
-resistor o_r1 1 o_cmg o_cmfb
-skip 1.0
-resistor o_r2 10 o_zp o_ap
-skip 1.0
-resistor o_r3 10 o_zn o_an
-end_row
-
-# ota1 capacitors, mirrored about the centre
-cap o_c1 14.5 o_zp outp
-cap o_c3 4.5 o_cmfb outp
-cap o_c5 3.2 o_sbp o_sp
-cap o_c6 3.2 o_sbn o_sn
-cap o_c4 4.5 o_cmfb outn
-cap o_c2 14.5 o_zn outn
-end_row
-
-# Ci of each side as two halves of equal area, ABBA between the halves
-cap i_cipa 14.03 sn outp
-cap i_cina 14.03 sp outn
-cap i_cinb 14.03 sp outn
-cap i_cipb 14.03 sn outp
+# sampling and reference switches, NMOS
+mos i_m2 nfet_01v8 1 0.15 rng pb vrefn vss
+mos i_m3 nfet_01v8_lvt 0.42 0.15 rpg pa vcm vss
+mos i_m4 nfet_01v8_lvt 0.42 0.15 rng pa vcm vss
+mos i_m5 nfet_01v8 0.84 0.15 bsp pa vinp vss
+mos i_m7 nfet_01v8_lvt 0.84 0.15 bsp pb vcm vss
+mos i_m8 nfet_01v8 0.84 0.15 bsn pa vinn vss
+mos i_m10 nfet_01v8_lvt 0.84 0.15 bsn pb vcm vss
 end_row
 
 # Cs and DAC1 of both sides in one array, a ring of dummy units around it.
@@ -351,14 +275,97 @@ for {set r 0} {$r < 6} {incr r} {
     end_row
 }
 
-# trunks for nets in more than one channel, and for every port
+# Ci of each side as two halves of equal area, ABBA between the halves
+cap i_cipa 14.03 sn outp
+cap i_cina 14.03 sp outn
+cap i_cinb 14.03 sp outn
+cap i_cipb 14.03 sn outp
+end_row
+
+# ota1 NMOS: loads mirrored about the centre between dummies, second stage,
+# CMFB switches, then the top-plate and clear switches of integ1
+dummy o_dl nfet_01v8 2 2 vss
+mos o_m3 nfet_01v8 2 2 o_ap o_ap vss vss
+mos o_m4 nfet_01v8 1.8 2 o_ap o_an vss vss
+mos o_m14 nfet_01v8 1.8 2 o_an o_ap vss vss
+mos o_m13 nfet_01v8 2 2 o_an o_an vss vss
+dummy o_dr nfet_01v8 2 2 vss
+skip 1.0
+mos o_m6 nfet_01v8 12 1 outp o_ap vss vss
+mos o_m7 nfet_01v8 12 1 outn o_an vss vss
+mos o_m21 nfet_01v8 0.42 0.15 o_sp pa vcm vss
+mos o_m24 nfet_01v8 0.42 0.15 o_sp pb outp vss
+mos o_m31 nfet_01v8 0.42 0.15 o_sn pa vcm vss
+mos o_m34 nfet_01v8 0.42 0.15 o_sn pb outn vss
+mos i_m11 nfet_01v8 0.42 0.15 tp pat vcmi vss
+mos i_m12 nfet_01v8 0.42 0.15 tp pbt sn vss
+mos i_m13 nfet_01v8 0.42 0.15 tn pat vcmi vss
+mos i_m14 nfet_01v8 0.42 0.15 tn pbt sp vss
+mos i_m15 nfet_01v8 0.42 0.15 sn clr outp vss
+mos i_m17 nfet_01v8 0.42 0.15 sp clr outn vss
+end_row
+
+# ota1 and clear PMOS on vdd, then the input pair in its own well on the tail
+set x0 $rowx
+mos o_mb pfet_01v8 2 2 ibias ibias vdd vdd
+mos o_m5 pfet_01v8 1.2 2 o_tail ibias vdd vdd
+mos o_m8 pfet_01v8 5 2 outp o_cmg vdd vdd
+mos o_m9 pfet_01v8 5 2 outn o_cmg vdd vdd
+mos o_m22 pfet_01v8 0.42 0.15 o_sp pab vcm vdd
+mos o_m23 pfet_01v8 0.42 0.15 o_sbp pab ibias vdd
+mos o_m25 pfet_01v8 0.42 0.15 o_sp pbb outp vdd
+mos o_m26 pfet_01v8 0.42 0.15 o_sbp pbb o_cmfb vdd
+mos o_m32 pfet_01v8 0.42 0.15 o_sn pab vcm vdd
+mos o_m33 pfet_01v8 0.42 0.15 o_sbn pab ibias vdd
+mos o_m35 pfet_01v8 0.42 0.15 o_sn pbb outn vdd
+mos o_m36 pfet_01v8 0.42 0.15 o_sbn pbb o_cmfb vdd
+mos i_m16 pfet_01v8 0.42 0.15 sn clrb outp vdd
+mos i_m18 pfet_01v8 0.42 0.15 sp clrb outn vdd
+nwell_over $x0 [expr {$rowx - 0.8}]
+skip 2.5
+set x0 $rowx
+# each pair device is two 5 um halves, ABBA
+dummy o_pl pfet_01v8_lvt 5 1 o_tail
+mos o_m1a pfet_01v8_lvt 5 1 o_ap sp o_tail o_tail
+mos o_m2a pfet_01v8_lvt 5 1 o_an sn o_tail o_tail
+mos o_m2b pfet_01v8_lvt 5 1 o_an sn o_tail o_tail
+mos o_m1b pfet_01v8_lvt 5 1 o_ap sp o_tail o_tail
+dummy o_pr pfet_01v8_lvt 5 1 o_tail
+nwell_over $x0 [expr {$rowx - 0.8}]
+
+# The CMFB capacitors and the gate resistor stand in the same row as their
+# switches, because wiring capacitance on the switched plates moves the
+# output common mode.
+skip 2.0
+cap o_c5 3.2 o_sbp o_sp
+cap o_c3 4.5 o_cmfb outp
+cap o_c4 4.5 o_cmfb outn
+cap o_c6 3.2 o_sbn o_sn
+resistor o_r1 1 o_cmg o_cmfb
+end_row
+
+# ota1 Miller nulling resistors
+resistor o_r2 10 o_zp o_ap
+skip 1.0
+resistor o_r3 10 o_zn o_an
+end_row
+
+# ota1 Miller capacitors
+cap o_c1 14.5 o_zp outp
+cap o_c2 14.5 o_zn outn
+end_row
+
+# trunks for nets in more than one channel, and for every port; the
+# summing, output and ota1 inner nets take the places nearest the devices
 set channels_of [dict create]
 foreach p $pins {
     dict lappend channels_of [lindex $p 0] [lindex $p 4]
 }
 set trunk_x [dict create]
 set k 0
-foreach net [lsort [dict keys $channels_of]] {
+set near {tp tn sn sp outp outn o_ap o_an o_sp o_sn o_tail o_zp o_zn}
+foreach net [concat $near [lsort [dict keys $channels_of]]] {
+    if {[dict exists $trunk_x $net] || ![dict exists $channels_of $net]} continue
     set used [lsort -unique [dict get $channels_of $net]]
     if {[llength $used] > 1 || [lsearch $ports $net] >= 0} {
         dict set trunk_x $net [expr {-2.0 - 0.8 * $k}]
