@@ -182,6 +182,10 @@ proc tap {} {
 }
 
 # channels: each row's channel lies above it
+# Tracks and trunks stand 1.4 um apart, well over the metal pitch, because
+# coupling that differs between the two halves' nets integrates into an
+# offset of y1 every period.
+set pitch 1.4
 set channel_base {}
 set channel_nets {}
 
@@ -194,7 +198,7 @@ proc end_row {} {
     set base [expr {$rowtop + 1.0}]
     lappend channel_base $base
     lappend channel_nets $nets
-    set rowy [expr {$base + 0.8 * [llength $nets] + 1.2}]
+    set rowy [expr {$base + $::pitch * [llength $nets] + 1.2}]
     set rowtop $rowy
     set rowx 0
     incr row
@@ -368,7 +372,7 @@ foreach net [concat $near [lsort [dict keys $channels_of]]] {
     if {[dict exists $trunk_x $net] || ![dict exists $channels_of $net]} continue
     set used [lsort -unique [dict get $channels_of $net]]
     if {[llength $used] > 1 || [lsearch $ports $net] >= 0} {
-        dict set trunk_x $net [expr {-2.0 - 0.8 * $k}]
+        dict set trunk_x $net [expr {-2.0 - $pitch * $k}]
         incr k
     }
 }
@@ -379,7 +383,7 @@ for {set ch 0} {$ch < [llength $channel_base]} {incr ch} {
     set base [lindex $channel_base $ch]
     set i 0
     foreach net [lindex $channel_nets $ch] {
-        set y [expr {$base + 0.6 + 0.8 * $i}]
+        set y [expr {$base + 0.6 + $pitch * $i}]
         dict lappend track_y $net $y
         set xs {}
         foreach p $pins {
