@@ -1,8 +1,3 @@
-# Devices stand in rows. Every pin is carried up on metal2 (metal4 from a
-# capacitor) into the channel above its row, where each net has one metal3
-# track. A net that reaches more than one channel, and every port, has a
-# vertical metal2 trunk at the left edge that joins its tracks.
-
 file mkdir build/layout
 cd build/layout
 drc off
@@ -181,10 +176,12 @@ proc tap {} {
     return $x
 }
 
-# channels: each row's channel lies above it
-# Tracks and trunks stand 1.4 um apart, well over the metal pitch, because
-# coupling that differs between the two halves' nets integrates into an
-# offset of y1 every period.
+# Every pin is carried up on metal2 (metal4 from a capacitor) into the
+# channel above its row, where each net has one metal3 track. A net that
+# reaches more than one channel, and every port, has a vertical metal2 trunk
+# at the left edge that joins its tracks. Tracks and trunks stand 1.4 um
+# apart, well over the metal pitch, because coupling that differs between the
+# two halves' nets integrates into an offset of y1 every period.
 set pitch 1.4
 set channel_base {}
 set channel_nets {}
