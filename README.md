@@ -114,6 +114,24 @@ The even path samples in clk high (its phase A) and decides at the rising edge. 
 
 DAC1 takes the code two decisions old, and its DWA pointer advances by that same code. DAC2 takes the newest code. The logic clears both integrators for 32 lclk edges (1 ms, until the OTAs' common-mode loops have settled) after reset and for one path period after eight extreme codes in a row of both paths. Through every clear the code registers and both DAC selects hold codes 4 (even) and 3 (odd), the overload count runs only while valid is high, and valid rises 24 codes after the clear.
 
+## Layout
+
+The first integrator of the even path is drawn by layout/integ1.tcl, a Magic script that places the kit's own device generators (MOSFETs, cap_mim_m3_1 and res_high_po_0p35) and the kit's inv_1 and tap cells, and wires them, by coordinates. `make layout` writes build/layout/integ1.gds and integ1.mag, and `make layout-png` draws doc/integ1_layout.png. The devices stand in rows. Each pin is carried up on metal2 (metal4 from a capacitor) into a channel above its row, where each net has one metal3 track, and the nets that reach more than one channel, and every port, are joined by metal2 trunks at the left edge, where the ports are labelled. Tracks and trunks stand 1.4 um apart. The Cs and DAC1 units of both sides (sixteen a side with the fixed unit) are interleaved as a checkerboard in an array of 4 by 8, inside a ring of 28 dummy units tied to vss. Ci of each side is two halves of equal area (14.03 um square), placed ABBA. Each device of the ota1 input pair is two 5 um halves, placed ABBA in their own well between dummies, and the NMOS loads are mirrored about the centre between dummies. The CMFB capacitors and gate resistor stand beside their switches, and each Miller nulling resistor is ten 20 um segments in series. LVS merges the halves and segments. Drawing integ1 took the estimated wire loads out of the schematics of integ1, ota1 and dacunit (doc/failures/layout-wire-loads.md), so the schematic benches of ota1 and integ1 now run without those loads, while the ota1 and settling figures in the Results table were measured with them.
+
+signoff/integ1.toml, of kind analog, includes the locked signoff/integ1.limits.toml and judges the drawn integ1 by DRC, LVS, extraction and the settling row, which benches/settle.sp measures on the extracted integ1 with the schematics of the blocks around it. The whole circuit still simulates the schematic of integ1 (signoff/pending).
+
+| item | figure | run |
+|---|---|---|
+| DRC | 0 errors, KLayout deck and Magic rules | `signoff run signoff/integ1.toml --only drc` |
+| LVS | match | `--only lvs` |
+| area | 81,672 um2 | `--only lvs` |
+| wiring capacitance | 2,916 fF, of which 124 and 129 fF on the top plates, 104 and 108 fF on the OTA inputs, 155 and 158 fF on the outputs | `--only pex` |
+| settling, extracted | 0.00042 % at tt, 0.032 % at ss, 0.00065 % at ff (limit 0.05 %) | `signoff sim signoff/integ1.toml settle`, one run a corner |
+| output common mode before the step, extracted | 0.824 V at tt, 0.822 V at ss, 0.832 V at ff (0.866, 0.860 and 0.872 V on the schematic with its wire loads, doc/failures/settle-cm-start.md) | `signoff sim signoff/integ1.toml settle`, one run a corner |
+| planted fault (a Cs unit left off the array) | caught by LVS, Cs of 162.24 um2 against 189.28 um2 a side | `--only faults` |
+
+The two halves are not wired alike. Before the step, y1 of the extracted integrator stands 59 mV apart at tt with the input at the level of DAC1 code 0, against 0.3 mV on the schematic, and that offset has not been measured in the loop. The failure notes doc/failures/layout-*.md give the history of the drawing.
+
 ## Repository
 
 | folder | contents |
