@@ -55,6 +55,9 @@ proc skip {gap} {
 
 # one finger, gate contact on top only, so that the source can leave below
 # type: nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
+# The generator centres the device with its gate contact, so the diffusion
+# sits below the cell centre by the shift, and the gate contact begins one
+# gap above the diffusion contacts (both read from the generator's output).
 proc mos {name type w l d g s b} {
     global rowx rowy
     set w [expr {double($w)}]
@@ -161,6 +164,7 @@ proc inverter {name a y} {
     skip 0.46
     box [q $rowx] [q $rowy] [q $rowx] [q $rowy]
     getcell sky130_fd_sc_hd__inv_1
+    identify $name
     pin $a [expr {$rowx + 0.445}] [expr {$rowy + 1.19}] li
     pin $y [expr {$rowx + 0.905}] [expr {$rowy + 1.36}] li
     grow [expr {$rowy + 2.72}]
