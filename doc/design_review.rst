@@ -190,8 +190,10 @@ comparing every integrator step of a whole-circuit run with the loop equations.
        from D3 after the opposite clk edge, about 2 us before the top plates
        are released, until D1 after the strobe.
      - Rows pre_lead and pre_hold (clkgen bench, every corner). The loop
-       bench (make solver). The clocked quantizer bench with the loop's
-       slots at every corner: not yet.
+       bench. Rows quantizer_clocked_codes, quantizer_clocked_transitions and
+       quantizer_wrong_far (the quantizer clocked in the loop's slots at the
+       whole-circuit tolerance, every corner), met at tt and ff and missed
+       at ss.
    * - R15
      - Latched comparators flipped against their inputs in one solver step
        while the strobe, which lasted until D_r, was still high at the phase
@@ -201,13 +203,12 @@ comparing every integrator step of a whole-circuit run with the loop equations.
        edge, about 170 ns before the first phase edge. The static SR latch
        holds the decision from then on. Flips within the strobe remain at
        xtrtol 7: a StrongARM node holds less charge than the default chgtol
-       of 10 fC, so the truncation-error test does not see it jump. The
-       comparator on the branch h1-comparator puts 3 by 3 um MIM capacitors
-       on the StrongARM outputs; not merged yet.
-     - Row strobe_lead (clkgen bench, every corner). The loop bench at the
-       whole-circuit solver settings (one decision at 0.32 LSB at tt; none
-       with chgtol 1e-16 or with the branch's comparator). At ff two
-       StrongARMs were seen to flip 130 ns into the strobe.
+       of 10 fC, so the truncation-error test does not see it jump. 3 by 3
+       um MIM capacitors on the StrongARM outputs now slow the regeneration
+       to about 44 ns, which the test sees.
+     - Row strobe_lead (clkgen bench, every corner). Row loop_wrong_far
+       (loop bench, tt): no decision off Q(v). The clocked quantizer rows at
+       every corner.
    * - R16
      - The whole-circuit solver settings changed the codes within two or
        three decisions of a tight reference.
@@ -231,17 +232,19 @@ comparing every integrator step of a whole-circuit run with the loop equations.
        while the clear after reset lasted 62.5 us.
      - serious
      - The clear after reset lasts 32 lclk edges (1 ms).
-     - cm_step_mv printed by the dc bench at every corner. The row that holds
-       it to 10 mV: not yet, because the clear pulls y2's common mode about
-       90 mV low at ff.
+     - Row clear_cm (dc bench, every corner): the common mode of both
+       even-path OTAs averaged over the path period before the release,
+       against its average over the last period of the run, within 10 mV.
    * - R19
      - The comparator's input capacitance equals its three 25 fF summing
        capacitors (alpha about 0.48), and the offset bench never saw it.
      - serious
      - The offset is to be measured through the summing capacitors and
        referred to v.
-     - Not yet: the offset referred to v through the summing capacitors.
-       Row comparator_offset still reads the comparator input.
+     - Row comparator_offset: comparator 4 of the even quantizer, offset
+       found by a successive approximation through its summing capacitors
+       and referred to v, sigma over 20 samples at most 6 mV. The
+       preamplifier stores its offset in the reset slot.
    * - R20
      - Seventeen dc-length runs and the sine run need about 90 minutes of CI
        on 8 cores, and the dc bench reported elapsed time as CPU time.
@@ -273,8 +276,10 @@ comparing every integrator step of a whole-circuit run with the loop equations.
        was sized for.
      - serious
      - Pair, unit size and ota2 load are chosen together.
-     - Not yet: comparator_offset still reads the comparator input, and the
-       pair, the units and ota2 are unchanged.
+     - The preamplifier pair is 3 by 3 um behind coupling capacitors that
+       store its offset, which keeps the 25 fF units (alpha about 0.62) and
+       ota2's load as they were. Rows comparator_offset, ota2_pm and
+       preamp_hysteresis.
    * - R24
      - With a longer clear a dc run costs about 34 and the sine run about 62
        core-minutes, over signoff's default limit of 30 minutes.
