@@ -158,11 +158,10 @@ cq5 q5 0 5f
 cq6 q6 0 5f
 cq7 q7 0 5f
 
-* The regeneration needs a tighter tolerance than the signoff default: at reltol
-* 1e-3 the transition of a comparator without mismatch sat at -6.5 mV at v.
-* trtol is 1, as in the whole-circuit runs, because at the default of 7 one
-* accepted step swapped a fully regenerated StrongARM just before the strobe fell.
-.options method=gear reltol=1e-4 bypass=0 trtol=1
+* With the MIM loads on the StrongARM outputs the truncation-error test follows
+* the regeneration, and seeds 1 to 8 read within 0.9 mV of a run at reltol 1e-4
+* without bypass at trtol 1, at a third of its cost.
+.options method=gear reltol=1e-3 bypass=1 trtol=7
 .tran 1u {tstop} 0 2u uic
 
 .control
