@@ -7,7 +7,7 @@ CONFIG := signoff/cunning_pair.toml
 LEAVES := bias ota1 ota2 integ1 dacunit integ2 comparator qslice quantizer ladder clkgen
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists logic sine solver test logic-check clean
+.PHONY: all netlists logic sine solver test logic-check model-sweep plots clean
 
 all: netlists logic
 
@@ -44,6 +44,20 @@ solver: all
 
 test:
 	tclsh tests/run.tcl
+
+# model sweep and plots from the parameters of the typical model bench run,
+# written to doc/ and committed
+MODEL_PARAMETERS := model/parameters_tt.txt
+
+model-sweep: doc/model-sweep.txt
+
+doc/model-sweep.txt: $(MODEL_PARAMETERS) model/cunning_pair_model.sv rtl/logic_core.sv scripts/model_sweep.tcl
+	tclsh scripts/model_sweep.tcl $(MODEL_PARAMETERS) $@
+
+plots: doc/model-spectrum.png doc/model-sndr.png
+
+doc/model-spectrum.png doc/model-sndr.png &: doc/model-sweep.txt scripts/model_plots.tcl
+	tclsh scripts/model_plots.tcl $(MODEL_PARAMETERS) doc/model-sweep.txt doc
 
 # the logic bench as a test of its own, for the planted logic fault
 logic-check:

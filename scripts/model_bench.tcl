@@ -10,7 +10,7 @@ source [file join [file dirname [info script]] spectrum.tcl]
 namespace eval model_bench {
     variable seeds {1 2 3 4}
     variable frequency 200.0
-    variable record 8192
+    variable record 16384
 }
 
 proc model_bench::amplitude {dbfs} {
@@ -54,11 +54,13 @@ proc model_bench::main {mode} {
     global env
     set folder $env(SIGNOFF_DIR)
 
-    set corner [blocks::corner $folder]
+    set corner [blocks::corner $folder [expr {$mode ne "mismatch"}]]
     set seconds [dict get $corner seconds]
     print ota1_gain_db [dict get $corner gain1_db] %.3f
     print ota2_gain_db [dict get $corner gain2_db] %.3f
-    print settle_error_pct [dict get $corner settle_pct] %.6f
+    if {$mode ne "mismatch"} {
+        print settle_error_pct [dict get $corner settle_pct] %.6f
+    }
     print ota1_noise_uv [expr {1e6 * [dict get $corner ota1_noise]}] %.2f
     print ota2_noise_uv [expr {1e6 * [dict get $corner ota2_noise]}] %.2f
     print cs_ktc_uv [expr {1e6 * sqrt([dict get $corner cs_ktc])}] %.2f
@@ -81,7 +83,7 @@ proc model_bench::main {mode} {
         lassign [record $binary $folder sfdr $parameters -6.0 16384] levels result
         print sfdr_dbc [spectrum::sfdr_dbc $levels] %.2f
         lassign [record $binary $folder sndr $parameters -3.0 $record] levels result
-        print sndr_db [codes::sndr_db $levels $frequency] %.2f
+        print sndr_db [spectrum::sndr_db $levels $frequency] %.2f
         print ngspice_cpu_minutes [expr {$seconds / 60.0}] %.2f
         print cpu_minutes [expr {[cpu_seconds] / 60.0}] %.2f
         return
@@ -89,7 +91,7 @@ proc model_bench::main {mode} {
 
     # the ideal loop, then every draw with and without noise
     lassign [record $binary $folder ideal [dict create] -3.0 $record] levels result
-    print ideal_sqnr_db [codes::sndr_db $levels $frequency] %.2f
+    print ideal_sqnr_db [spectrum::sndr_db $levels $frequency] %.2f
     set lowest ""
     set lowest_quiet ""
     foreach seed $seeds {
@@ -100,8 +102,10 @@ proc model_bench::main {mode} {
 
         set parameters [blocks::parameters $corner $draw]
         dict set parameters seed $seed
+        write_parameters [file join $folder parameters_seed$seed.txt] $parameters \
+            "model bench at $env(SIGNOFF_CORNER), draw seed $seed"
         lassign [record $binary $folder seed$seed $parameters -3.0 $record] levels result
-        set sndr [codes::sndr_db $levels $frequency]
+        set sndr [spectrum::sndr_db $levels $frequency]
         print sndr_db_seed$seed $sndr %.2f
         print largest_v_seed$seed [dict get $result largest_v] %.4f
         print extreme_share_seed$seed [dict get $result extreme_share] %.5f
@@ -110,7 +114,7 @@ proc model_bench::main {mode} {
         }
 
         lassign [record $binary $folder quiet$seed [blocks::parameters $corner $draw 0] -3.0 $record] levels result
-        set sqnr [codes::sndr_db $levels $frequency]
+        set sqnr [spectrum::sndr_db $levels $frequency]
         print sqnr_db_seed$seed $sqnr %.2f
         if {$lowest_quiet eq "" || $sqnr < $lowest_quiet} {
             set lowest_quiet $sqnr
@@ -121,6 +125,16 @@ proc model_bench::main {mode} {
     print record_codes $record %d
     print ngspice_cpu_minutes [expr {$seconds / 60.0}] %.2f
     print cpu_minutes [expr {[cpu_seconds] / 60.0}] %.2f
+}
+
+# the plusargs of one model run as key value lines, for the sweep
+proc model_bench::write_parameters {file parameters title} {
+    set channel [open $file w]
+    puts $channel "# $title"
+    dict for {key value} $parameters {
+        puts $channel "$key $value"
+    }
+    close $channel
 }
 
 proc model_bench::sigma {values} {

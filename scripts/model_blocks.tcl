@@ -6,7 +6,6 @@ source [file join [file dirname [info script]] whole_circuit.tcl]
 
 namespace eval blocks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable boltzmann 1.380649e-23
 }
 
 # signoff's header text; with a seed, mismatch on and that seed
@@ -264,14 +263,19 @@ proc blocks::draw {folder seed} {
     return $result
 }
 
-# the corner's parameters of the model: gains, settling, noise and clipping
-proc blocks::corner {folder} {
-    variable boltzmann
+# the corner's parameters of the model: gains, settling, noise and clipping;
+# with settle 0 the settling error, about 3e-6 at tt, is taken as zero and its
+# five-minute transient is not run
+proc blocks::corner {folder {with_settle 1}} {
     global env
     set header [header]
     set ota1 [ota $folder ota1 $header]
     set ota2 [ota $folder ota2 $header]
-    set settle [settle $folder $header]
+    if {$with_settle} {
+        set settle [settle $folder $header]
+    } else {
+        set settle [dict create error_pct 0.0 seconds 0.0]
+    }
     set sampling [sampling_noise $folder $header]
 
     # Differential input-referred variance of integ1 per sample: both sides,

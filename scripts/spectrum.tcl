@@ -72,3 +72,16 @@ proc spectrum::sfdr_dbc {values} {
     }
     return [expr {10.0 * log10([lindex $sums $carrier] / $spur)}]
 }
+
+# SNDR over the band as codes::sndr_db, with the in-band residual power summed
+# from Goertzel bins, which is several times faster for long records
+proc spectrum::sndr_db {values frequency} {
+    set fit [codes::sine_fit $values $frequency]
+    set signal [expr {[dict get $fit amplitude] ** 2 / 2.0}]
+    set last [expr {int(floor($codes::band * [llength $values] / $codes::sample_rate + 1e-9))}]
+    set noise [tcl::mathop::+ {*}[bins [dict get $fit residual] $last]]
+    if {$noise <= 0.0} {
+        error "no in-band residual"
+    }
+    return [expr {10.0 * log10($signal / $noise)}]
+}

@@ -140,3 +140,10 @@ test blocks_header_missing {
         error "no error for a missing header: $message"
     }
 }
+
+# the Goertzel SNDR reads exactly what codes::sndr_db reads
+test spectrum_sndr_matches_codes {
+    set levels [lmap code [ideal_loop::run 1024 0.5657 200.0] {ideal_loop::level $code}]
+    near [spectrum::sndr_db $levels 200.0] [codes::sndr_db $levels 200.0] 1e-6 "SNDR"
+    fails {spectrum::sndr_db [lrange $levels 0 9] 200.0} "*at least 16*"
+}

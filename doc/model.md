@@ -1,0 +1,61 @@
+# Real-number model
+
+The model (model/cunning_pair_model.sv) is the loop of the signal-flow table in the architecture, with both paths and the cross-coupling branches, around the logic core of rtl/logic_core.sv, which it instantiates unchanged. It runs in Verilator (`--binary --timing`), where a 16,000-code record takes well under a second. Each step of the model is one decision at a clk edge:
+
+1. The deciding path p forms u = y1 + 2 y2x - L2(cx) and v = u - y2, where y2x is the other path's y2 and L2(cx) the ladder level of the other path's DAC2 select.
+2. Its seven comparators compare v with t_k + o_k, and lclk clocks the thermometer code into the logic core, which updates the DWA pointer, the DAC selects, the clear, the code and valid.
+3. Path p enters phase A: its integ2 integrates, y2 = u - y2, and its integ1 samples the input.
+4. The other path enters phase B: its integ1 integrates, y1 = y1 + 0.5 (vin - L1), with L1 from the DAC1 units that its select names.
+5. While the clear is asserted, y1 and y2 of both paths are held at zero.
+
+## Block effects
+
+| effect | model | source at each corner |
+|---|---|---|
+| OTA finite gain A | integ1: y1 = (y1 (1 + 1/A) + 0.5 (vin - L1)) / (1 + (1 + r1)/A), r1 = 16/14 (Cs and DAC1 against Ci); integ2: y2 = (u - y2 (1 + 1/A)) / (1 + (1 + r2)/A), r2 = 3 | gain_db of the ota1 and ota2 decks |
+| settling | each integ1 step reaches (1 - e) of its final value | error_pct of the settle deck |
+| clipping | y1 and y2 are limited to ±2 min(0.7 V, vdd - 1.1 V) differential, which keeps each side 0.2 V inside either rail | corner supply |
+| comparator offset | o_k at v, seven a path | offset deck, one draw per seed |
+| DAC1 mismatch | each of the nine units a path has its own weight | unit capacitors of the draw |
+| ladder mismatch | taps, thresholds t_k = tap(k+3) - tap(11-k) and DAC2 levels tap(2c) - tap(14-2c) from 14 segment weights | ladder segments of the draw |
+| kT/C and OTA noise | gaussian noise per sample, seeded, on the sampled input, on y1 and on y2 | .noise, see below |
+
+The overload clear, valid and the DWA are those of the logic core. The chops only swap the feedback capacitor of integ2, which the equation for y2 already holds, so the model does not use them.
+
+Parameters enter as plusargs, which scripts/model.tcl builds from a Tcl dict.
+
+| plusarg | meaning |
+|---|---|
+| level, amplitude, frequency, phase | input: level + amplitude sin(2 pi f m / 32 kHz + phase) |
+| overload_level, overload_from, overload_to | input replaced by overload_level for decisions from .. to - 1 |
+| decisions, reset_decisions | length of the run, and lclk edges held in reset (3, as the whole-circuit harness) |
+| gain1, gain2, settle1, clip | OTA gains (linear), settling error (fraction), output limit (V) |
+| sample_noise, y1_noise, y2_noise, seed | noise sigmas (V) and the seed of the noise |
+| offset_e1 .. offset_o7 | comparator offsets at v (V) |
+| unit_e0 .. unit_o8 | DAC1 unit weights, index 8 the fixed unit |
+| segment0 .. segment13 | ladder segment weights |
+
+The model prints the valid codes recorded, the share of codes 0 and 7, the largest |v| while valid, the longest run of extreme codes, how often valid fell, and the decision at which the last clear released.
+
+## Block simulations
+
+scripts/model_blocks.tcl builds every deck from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The ota1, ota2 and settle decks are the block benches of benches/ with their cell includes dropped. The ota decks get one more analysis, a .noise of the differential output in the integrating phase from 10 Hz to 10 MHz. Below 10 Hz the deck's 1 Tohm bias resistors would dominate it.
+
+The offset deck holds 14 qslice instances (seven a path), each with its own summing capacitors, and servoes each threshold pin by the successive approximation of the comparator_summing testbench to within 0.4 mV at v. The slots come from bench sources with 5 ns edges behind 2 kohm, at the tt delays of the clock generator (D1 0.37 us, D2 0.6 us, D3 0.83 us, D_r 2.5 us), and every loop term sits at the common mode behind 3 kohm. The same deck holds the 18 DAC1 unit pairs, read by an AC analysis at 1 MHz, and the 14 ladder segments, read at the operating point, each its own instance so that each draws its own mismatch. Mismatch is switched on and the seed set in the deck's header. It runs at reltol 1e-3 with trtol 1, which gave the same 14 decisions as reltol 1e-4 on seed 1 at 60 % of the CPU time. Without mismatch every slice reads 0.39 mV, within the resolution of the search.
+
+## Noise estimates
+
+ngspice devices are silent in transient, so the model's noise is an estimate from .noise. kT/C is taken from a .noise of one side of Cs (seven units) and of C1, each behind a kit switch, integrated far past the RC corner, so the figure carries the corner's temperature and capacitance. The differential input-referred variance of integ1 per sample is 2 x 2 x kT/Cs x (1 + 9/7), both sides, the sampling and the integrating phase, and the nine DAC1 units charged alongside Cs. integ2 adds 2 x 2 x 3 kT/C1 on y2. An OTA's integrated output noise in its integrating phase is kept on the integrating capacitor only in the share r/(1 + r) that flowed through the input capacitors, 0.53 for integ1 and 0.75 for integ2.
+
+## Bench
+
+The model bench (`tclsh scripts/model_bench.tcl`) runs the block simulations at the corner, four draws (seeds 1 to 4) and the model. Its figure sndr_db is the lowest SNDR over the draws at -3 dBFS and 200 Hz with DWA and the noise estimates, over 8,192 codes from valid, by the window-weighted sine fit of scripts/codes.tcl. sqnr_db is the lowest of the same draws without noise, and ideal_sqnr_db the model without any block effect. The model_mismatch bench runs one draw at the sample's own seed, without the settle transient, and prints SFDR at -6 dBFS over 16,384 codes from the windowed spectrum (scripts/spectrum.tcl), with the SNDR at -3 dBFS beside it. Both print cpu_minutes, the CPU time of the bench with all its children.
+
+## DC agreement
+
+scripts/model_dc.tcl holds `model_dc::mean folder vin ?corner?`, which runs the model at a DC input from the same start as the transistor dc bench (rst_n released on the fourth lclk edge, the clear after reset, valid, 256 codes) and returns their mean referred to the input, in volts. It uses the corner's block figures and neither mismatch nor noise, because the transistor run has neither. Without a corner dict it simulates the blocks at the corner of the signoff run first (about 5 CPU minutes, mostly the settle transient). The dc bench can print the agreement figure as follows:
+
+```
+source [file join [file dirname [info script]] model_dc.tcl]
+puts [format "agree_mv = %.4f" [expr {1000.0 * abs([model_dc::mean $folder $vin] - $mean)}]]
+```
