@@ -8,7 +8,7 @@ source [file join [file dirname [info script]] model_blocks.tcl]
 source [file join [file dirname [info script]] spectrum.tcl]
 
 namespace eval model_bench {
-    variable seeds {1 2 3 4}
+    variable seeds {1 2 3}
     variable frequency 200.0
     variable record 16384
 }

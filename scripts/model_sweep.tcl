@@ -62,6 +62,7 @@ proc model_sweep::main {parameter_file table} {
 
     set rows {}
     set first_failure [dict create 1 "" 0 ""]
+    set first_low [dict create 1 "" 0 ""]
     for {set step 0} {$step <= 24} {incr step} {
         set dbfs [expr {-6.0 + 0.25 * $step}]
         set row [format "%6.2f" $dbfs]
@@ -72,6 +73,9 @@ proc model_sweep::main {parameter_file table} {
                 [expr {100.0 * [dict get $point extreme_share]}] [dict get $point largest_v]]
             if {[dict get $point failed] && [dict get $first_failure $clear] eq ""} {
                 dict set first_failure $clear [format %.2f $dbfs]
+            }
+            if {([dict get $point failed] || [dict get $point sndr] < 63.0) && [dict get $first_low $clear] eq ""} {
+                dict set first_low $clear [format %.2f $dbfs]
             }
         }
         lappend rows $row
@@ -92,6 +96,8 @@ proc model_sweep::main {parameter_file table} {
     foreach clear {1 0} name {"with the clear" "without the clear"} {
         set level [dict get $first_failure $clear]
         puts $channel "# first failure $name: [expr {$level eq {} ? {none up to 0 dBFS} : "$level dBFS"}]"
+        set level [dict get $first_low $clear]
+        puts $channel "# first level under 63 dB or failed $name: [expr {$level eq {} ? {none up to 0 dBFS} : "$level dBFS"}]"
     }
     close $channel
 }

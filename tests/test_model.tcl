@@ -147,3 +147,32 @@ test spectrum_sndr_matches_codes {
     near [spectrum::sndr_db $levels 200.0] [codes::sndr_db $levels 200.0] 1e-6 "SNDR"
     fails {spectrum::sndr_db [lrange $levels 0 9] 200.0} "*at least 16*"
 }
+
+source $root/scripts/model_plots.tcl
+
+test sweep_parameters {
+    set parameters [model_sweep::read_parameters $root/tests/cases/model_parameters.txt]
+    near [dict get $parameters gain1] 1464.5 1e-9 "gain1"
+    near [dict get $parameters offset_e4] -0.0025 1e-12 "offset_e4"
+    fails {model_sweep::read_parameters $root/tests/cases/model_parameters_garbled.txt} "*unparsed line*"
+    fails {model_sweep::read_parameters $root/tests/cases/no_such_file.txt} "*no parameter file*"
+    fails {model_sweep::read_parameters $root/tests/cases/codes_empty.txt} "*empty*"
+}
+
+# a point with the clear fails only when an overload clear trips
+test sweep_point {
+    global model_binary model_folder
+    set point [model_sweep::point $model_binary $model_folder [dict create] -6.0 1]
+    if {[dict get $point failed] || [dict get $point sndr] < 66.0} {
+        error "the ideal model at -6 dBFS reads $point"
+    }
+    set point [model_sweep::point $model_binary $model_folder [dict create] 1.0 1]
+    if {![dict get $point failed] || [dict get $point sndr] ne ""} {
+        error "the ideal model at +1 dBFS did not fail: $point"
+    }
+}
+
+test plots_sweep_garbled {
+    fails {model_plots::sndr $root/tests/cases/model_sweep_garbled.txt [file join $root build tests] x.png} "*unparsed sweep row*"
+    fails {model_plots::sndr $root/tests/cases/no_such_table.txt [file join $root build tests] x.png} "*no sweep table*"
+}

@@ -45,7 +45,8 @@ The figures below come from `signoff sim` runs of single benches on the schemati
 | logic_reset | 0 unknown outputs | 0 over 410 checks | logic bench (Icarus, RTL) | met |
 | flow_violations | 0 | 0 | flow bench (stock OpenROAD flow, sky130hd) | met |
 | flow_setup, flow_hold | at least 0 ns | 28,237.9 ns, 0.211 ns | flow bench, worst of ss_n40C_1v60 and ff_n40C_1v95 with 5 % derate | met |
-| model_sndr, agreement | | not built | | pending |
+| model_sndr | at least 63 dB | MODEL_SNDR_FIGURES | model bench, tt, ss and ff | MODEL_SNDR_STATUS |
+| agreement | at most 8 mV | none | the model's DC procedure exists, the dc bench does not call it yet | pending |
 
 The loop bench compares every decision with Q(v) and every integrator step with the loop equations, y1[n] - y1[n-1] = 0.5 (vin - L(c[n-2])) and y2[n] = v[n-1], from the circuit's own nodes. At tt the steps now follow the equations within 0.46 mV (y1) and 0.76 mV rms (y2), and a fit of the chopper integrator gives a gain of 0.996 and a feedback weight of 0.998. Two repairs of this work brought that about. The clock generator's D2 and D3 now come about 200 ns apart, so the chop always lands before the second integrator integrates (doc/failures/integ2-chop-after-integration-start.md), and the chopper integrator takes its feedback charge at D1, before the quantizer's own A units kick y2, and gets its 2 y2x from two C2 units whose bottom plates are shorted together rather than swapped (doc/failures/integ2-transfer-error.md). Before the first repair, 15 of 35 y2 steps of the even path were off by up to 0.42 V, which made the dc runs overload.
 
@@ -55,7 +56,7 @@ Diagnostic runs of the whole circuit at ff found two mechanisms (doc/failures/lo
 
 The static quantizer bench does not see the loop's own slots, and the clocked quantizer testbench, which no row reads yet, finds wrong decisions at every corner (doc/failures/quantizer-clocked-decisions.md). Referred to v through the summing capacitors, the first-cut comparator offset is sigma 9.7 mV over 20 samples against the plan's 6 mV (comparator_summing, doc/failures/comparator-offset-at-v.md). A repaired comparator stands on the branch h1-comparator and is not merged yet. It stores the preamplifier offset in the reset slot, has unit preamplifier loads with a fixed positive-feedback ratio of 2/3, a 100 nA tail and 3 by 3 um MIM capacitors on the StrongARM outputs, which make the truncation-error test see the latch. On that branch the static quantizer rows are met at tt, ss and ff (worst transition 0.064 LSB), and the loop bench at tt reads no decision off Q(v), with y1 and y2 steps within 0.52 mV and 0.64 mV rms (30.7 CPU minutes). Its offset row through the summing capacitors has been run on two of its 20 samples (2.07 mV), and a 20-sample run costs about 190 CPU minutes, which is why it was not merged ahead of the clean-clone run described below.
 
-The logic bench runs in Icarus on the RTL. Its self-checking testbench drives the logic core with random decisions from a fixed seed and bursts of extreme codes that begin anywhere in the settle time, and checks after every lclk edge that each DAC1 selection is contiguous modulo 8 and is the DWA run of the code two decisions old, that DAC2 takes the newest code, that a clear holds the code registers and selects at 4 (even) and 3 (odd), that an overload clear starts exactly at the eighth extreme decision in a row counted while valid is high, and that the first 24 codes after a clear are not valid. It does not yet run around the real-number model, which is not built. Six slips of logic_core.sv, each applied to a copy (DAC1 from the newest code, DAC2 from the older code, DAC2 not held in a clear, the overload count not gated by valid, valid one code early, the odd pointer advanced by the newest code), each failed it. The reset test holds rst_n low with unknown comparator inputs and checks every output bit of the top module for x or z before and after the release.
+The logic bench runs in Icarus on the RTL. Its self-checking testbench drives the logic core with random decisions from a fixed seed and bursts of extreme codes that begin anywhere in the settle time, and checks after every lclk edge that each DAC1 selection is contiguous modulo 8 and is the DWA run of the code two decisions old, that DAC2 takes the newest code, that a clear holds the code registers and selects at 4 (even) and 3 (odd), that an overload clear starts exactly at the eighth extreme decision in a row counted while valid is high, and that the first 24 codes after a clear are not valid. The real-number model (doc/model.md) instantiates the same logic core, and its overload test requires valid to return after an overload and the codes after the clear to equal those of a fresh start. Six slips of logic_core.sv, each applied to a copy (DAC1 from the newest code, DAC2 from the older code, DAC2 not held in a clear, the overload count not gated by valid, valid one code early, the odd pointer advanced by the newest code), each failed it. The reset test holds rst_n low with unknown comparator inputs and checks every output bit of the top module for x or z before and after the release.
 
 The first of the four planted faults is in the logic (tests/faults/dac1_newest_code.patch): applied to a copy, it makes the even DAC1 take the newest code, and `make logic-check`, the logic bench run as a test of its own, then fails with 1,555 failed checks. It is a command fault, because a fault that names a specification row makes signoff run the whole specification on a clean copy and on the faulty one, dc and loop runs included, which a CI run can't hold. A trial of that form was stopped after it had started the dc runs of the clean copy.
 
@@ -91,6 +92,8 @@ make sine
 make test
 ```
 
+`make model-sweep` sweeps the real-number model from -6 to 0 dBFS into doc/model-sweep.txt, and `make plots` draws the model's spectrum at -3 dBFS and its SNDR against input level into doc/ with gnuplot. Both take the parameters in model/parameters_tt.txt, which a typical run of the model bench wrote.
+
 The project needs `signoff`, the sign-off command installed on the machine, and is judged by it alone: `signoff run signoff/cunning_pair.toml` runs every bench of the configuration at every corner against the locked limits in `signoff/cunning_pair.limits.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The project also needs ngspice 45 with XSPICE and d_cosim, Verilator, xschem, Tcl 8.6 with tcllib (math::linearalgebra solves the sine fit) and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages that it calls, builds everything from source, runs the sign-off, prints the pending list and runs the tests.
 
 ## Design
@@ -121,6 +124,7 @@ DAC1 takes the code two decisions old, and its DWA pointer advances by that same
 | cells | leaf cells as xschem schematics, with symbols for the cells that others instantiate |
 | spice | the path and the top, and the logic wrapper with its bridges and drivers |
 | rtl | the logic in SystemVerilog |
+| model | the real-number model of the modulator in SystemVerilog, around the logic core of rtl, and the typical parameters that the sweep uses |
 | benches | ngspice decks, one per block bench, harness.inc, the whole-circuit harness that the dc, sine, power and loop benches share (rst_n is released at 90 us), and the logic's two Icarus testbenches |
 | scripts | the whole-circuit benches and their measurement scripts in Tcl (code stream, mean, window-weighted sine fit, in-band SNDR, decisions against Q(v)), the logic bench and the flow bench |
 | flow | the design configuration and constraints of the logic for the stock OpenROAD flow |
