@@ -8,7 +8,9 @@ namespace eval blocks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
-# signoff's header text; with a seed, mismatch on and that seed
+# signoff's header text; with a seed, mismatch on and that seed, and without
+# one, mismatch off. The OTA decks need it off: with mismatch their
+# common-mode loop gain measure fails in four of five samples at tt.
 proc blocks::header {{seed ""}} {
     global env
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -19,10 +21,10 @@ proc blocks::header {{seed ""}} {
     set channel [open $env(SIGNOFF_HEADER) r]
     set text [read $channel]
     close $channel
+    if {![regsub -line {^\.param MC_MM_SWITCH=\d+} $text ".param MC_MM_SWITCH=[expr {$seed ne {}}]" text]} {
+        error "no MC_MM_SWITCH in the header"
+    }
     if {$seed ne ""} {
-        if {![regsub -line {^\.param MC_MM_SWITCH=\d+} $text ".param MC_MM_SWITCH=1" text]} {
-            error "no MC_MM_SWITCH in the header"
-        }
         if {![regsub -line {seed=\d+} $text "seed=$seed" text]} {
             set text "$text\n.option seed=$seed"
         }

@@ -68,7 +68,11 @@ proc model_sweep::main {parameter_file table} {
         set row [format "%6.2f" $dbfs]
         foreach clear {1 0} {
             set point [point [dict get $binaries $clear] $folder $parameters $dbfs $clear]
-            set sndr [expr {[dict get $point failed] ? "fails" : [format %.2f [dict get $point sndr]]}]
+            if {[dict get $point failed]} {
+                set sndr fails
+            } else {
+                set sndr [format %.2f [dict get $point sndr]]
+            }
             append row [format " | %7s | %6.2f | %6.3f" $sndr \
                 [expr {100.0 * [dict get $point extreme_share]}] [dict get $point largest_v]]
             if {[dict get $point failed] && [dict get $first_failure $clear] eq ""} {

@@ -176,3 +176,20 @@ test plots_sweep_garbled {
     fails {model_plots::sndr $root/tests/cases/model_sweep_garbled.txt [file join $root build tests] x.png} "*unparsed sweep row*"
     fails {model_plots::sndr $root/tests/cases/no_such_table.txt [file join $root build tests] x.png} "*no sweep table*"
 }
+
+test blocks_header_nominal {
+    global env
+    set saved [array get env SIGNOFF_*]
+    set file [file join $root build tests header_mismatch.spice]
+    set channel [open $file w]
+    puts $channel ".param MC_MM_SWITCH=1\n.option seed=3 reltol=1e-3"
+    close $channel
+    set env(SIGNOFF_HEADER) $file
+    set env(SIGNOFF_NETLIST) $file
+    set text [blocks::header]
+    array unset env SIGNOFF_*
+    array set env $saved
+    if {![string match "*MC_MM_SWITCH=0*" $text]} {
+        error "mismatch left on: $text"
+    }
+}

@@ -59,3 +59,41 @@ scripts/model_dc.tcl holds `model_dc::mean folder vin ?corner?`, which runs the 
 source [file join [file dirname [info script]] model_dc.tcl]
 puts [format "agree_mv = %.4f" [expr {1000.0 * abs([model_dc::mean $folder $vin] - $mean)}]]
 ```
+
+## Results
+
+All figures below are from the model with block figures simulated on the schematics, in `signoff sim` runs of the model bench (three draws, 16,384 codes) on a shared machine. CPU minutes count the whole bench with its children, and the machine's load inflated them (a settle transient took 4.9 CPU minutes alone and about 6 under load).
+
+| corner | OTA DC gain | settling error | SNDR, seeds 1, 2, 3 | sndr_db | sqnr_db | CPU minutes |
+|---|---|---|---|---|---|---|
+| tt | 63.33 dB | 0.00038 % | 67.77, 68.08, 67.93 dB | 67.77 dB | 71.35 dB | 13.25 |
+| ss | 62.87 dB | 0.00328 % | SS_SEEDS | SS_SNDR | SS_SQNR | SS_CPU |
+| ff | 63.66 dB | 0.00048 % | 67.53, 67.77, 67.05 dB | 67.05 dB | 72.43 dB | 11.84 |
+
+The model without any block effect reads 70.41 dB over 16,384 codes (ideal_sqnr_db). Offsets and DAC mismatch leave the SQNR of the draws between 71.35 and 74.70 dB, and the noise estimates take it down to 67 to 69 dB, so noise, not the quantizer, sets the figure.
+
+| noise estimate, sigma per sample | tt | ss | ff |
+|---|---|---|---|
+| sampled input (kT/C of integ1) | 278 uV | 236 uV | 330 uV |
+| y1 (ota1) | 192 uV | 175 uV | 215 uV |
+| y2 (kT/C of integ2 and ota2) | 500 uV | 433 uV | 585 uV |
+
+A first trial of the bench with four draws cost 16.05 CPU minutes at tt and 16.37 at ss, over the 15-minute budget, so the bench draws three.
+
+### Record length
+
+LENGTH_CHECK
+
+### Offset deck against comparator_summing
+
+OFFSET_CHECK
+
+## Sweep and plots
+
+`make model-sweep` writes doc/model-sweep.txt from model/parameters_tt.txt (the lowest draw of the tt run above, seed 1), at 0.25 dB steps from -6 to 0 dBFS, once with the overload clear and once with it compiled out. `make plots` draws doc/model-spectrum.png (the output spectrum at -3 dBFS over 8,192 codes) and doc/model-sndr.png (SNDR against input level from the sweep table).
+
+SWEEP_SUMMARY
+
+## Open items
+
+The model_mismatch bench and its SFDR are described under Bench. MISMATCH_RESULT Cs mismatch between the paths, which would put an image of the input near half the sample rate, and the DAC2 switch resistance are not modelled. The agreement row needs the dc bench to call `model_dc::mean` and to run at -0.5, 0 and +0.5 V, which has not been done.
