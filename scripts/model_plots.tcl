@@ -68,14 +68,14 @@ proc model_plots::sndr {table folder png} {
     if {$rows == 0} {
         error "sweep table $table has no rows"
     }
-    gnuplot [string map [list @data $data @png $png] {
+    gnuplot [string map [list @data $data @png $png @count $model_sweep::record] {
 set terminal png size 640,400
 set output "@png"
 set datafile missing "?"
 set xrange [-6.2:0.2]
 set xlabel "input level (dBFS)"
 set ylabel "SNDR over 1 kHz (dB)"
-set title "model at 200 Hz, 8192 codes from valid"
+set title "model at 200 Hz, @count codes from valid"
 set key bottom left
 plot "@data" using 1:2 with linespoints title "with the overload clear", \
      "@data" using 1:3 with linespoints title "without it", \

@@ -2,7 +2,7 @@
 
 cunning-pair is a two-path, third-order switched-capacitor delta-sigma modulator for one ECG or EEG channel, built in SKY130 on the 1.8 V devices. The noise transfer function (1 - z^-1)^3 (1 + z^-1) is split into an even and an odd path joined by cross-coupling branches. Each path runs at 16 kHz from the bench clock, so the interleaved 3-bit output stream is 32 kS/s, and the oversampling ratio over the 1 kHz band is 16.
 
-Every figure in this document comes from ngspice on the schematics unless it says otherwise. No layout is extracted yet, and the real-number model is not built, so no figure comes from either. The README lists the run behind each row, and the design failure notes in doc/failures give the history of each fault.
+Every figure in this document comes from ngspice on the schematics unless it says otherwise. No layout is extracted yet. The figures marked model come from the real-number model with block figures simulated on the schematics (doc/model.md). The README lists the run behind each row, and the design failure notes in doc/failures give the history of each fault.
 
 ## Block diagram
 
@@ -48,6 +48,18 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 | first-integrator settling | largest step, end of phase | 0.0032 % | worst of tt, ss, ff | met |
 | logic power | flow's default activity | 0.35 uW | ss_n40C_1v60 cells, routed | estimate, not in the power row |
 
+## Model
+
+| parameter | condition | value | corner | status |
+|---|---|---|---|---|
+| SNDR over 1 kHz, model | -3 dBFS, 200 Hz, DWA, lowest of three mismatch draws, with noise estimates | 67.77 dB | tt | met (at least 63 dB) |
+| SNDR over 1 kHz, model | same | DS_SS | ss | DS_SS_STATUS |
+| SNDR over 1 kHz, model | same | 67.05 dB | ff | met |
+| SQNR over 1 kHz, model | same draws without noise | 71.35 dB at least | worst of tt and ff | reported |
+| highest input without an overload clear, model | 200 Hz | -2.5 dBFS | tt parameters | reported |
+
+The model's output spectrum at -3 dBFS is in model-spectrum.png and its SNDR against input level in model-sndr.png, both in this folder.
+
 ## Timing
 
 Each path has phase A while its clock half is high and phase B while it is low. The clock generator delays the phase edges D1 to D3 from each clk edge and times the quantizer's reset slot, its evaluation slot (from D_r) and the strobe.
@@ -73,4 +85,4 @@ The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lc
 | sine_sndr in CI | 73.3 dB at tt outside CI | the record costs 154 CPU minutes |
 | dc_error at ff | no value | comparator latches flip within one solver step, and the loop leaves its range |
 | loop_wrong_far | 1 decision at 0.32 LSB, tt | a latch flip at the accepted solver settings |
-| model_sndr, agreement | none | the real-number model is not built |
+| agreement | none | the dc bench does not compare the model with the transistors yet |

@@ -1,6 +1,6 @@
 # Real-number model
 
-The model (model/cunning_pair_model.sv) is the loop of the signal-flow table in the architecture, with both paths and the cross-coupling branches, around the logic core of rtl/logic_core.sv, which it instantiates unchanged. It runs in Verilator (`--binary --timing`), where a 16,000-code record takes well under a second. Each step of the model is one decision at a clk edge:
+The model (model/cunning_pair_model.sv) is the loop of the signal-flow table in the architecture, with both paths and the cross-coupling branches, around the logic core of rtl/logic_core.sv, which it instantiates unchanged. It runs in Verilator (`--binary --timing`), where a record of 16,384 codes takes well under a second. Each step of the model is one decision at a clk edge:
 
 1. The deciding path p forms u = y1 + 2 y2x - L2(cx) and v = u - y2, where y2x is the other path's y2 and L2(cx) the ladder level of the other path's DAC2 select.
 2. Its seven comparators compare v with t_k + o_k, and lclk clocks the thermometer code into the logic core, which updates the DWA pointer, the DAC selects, the clear, the code and valid.
@@ -41,7 +41,7 @@ The model prints the valid codes recorded, the share of codes 0 and 7, the large
 
 scripts/model_blocks.tcl builds every deck from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The ota1, ota2 and settle decks are the block benches of benches/ with their cell includes dropped. The ota decks get one more analysis, a .noise of the differential output in the integrating phase from 10 Hz to 10 MHz. Below 10 Hz the deck's 1 Tohm bias resistors would dominate it.
 
-The offset deck holds 14 qslice instances (seven a path), each with its own summing capacitors, and servoes each threshold pin by the successive approximation of the comparator_summing testbench to within 0.4 mV at v. The slots come from bench sources with 5 ns edges behind 2 kohm, at the tt delays of the clock generator (D1 0.37 us, D2 0.6 us, D3 0.83 us, D_r 2.5 us), and every loop term sits at the common mode behind 3 kohm. The same deck holds the 18 DAC1 unit pairs, read by an AC analysis at 1 MHz, and the 14 ladder segments, read at the operating point, each its own instance so that each draws its own mismatch. Mismatch is switched on and the seed set in the deck's header. It runs at reltol 1e-3 with trtol 1, which gave the same 14 decisions as reltol 1e-4 on seed 1 at 60 % of the CPU time. Without mismatch every slice reads 0.39 mV, within the resolution of the search.
+The offset deck holds 14 qslice instances (seven a path), each with its own summing capacitors, and servoes each threshold pin by the successive approximation of the comparator_summing testbench to within 0.4 mV at v. The slots come from bench sources with 5 ns edges behind 2 kohm, at the tt delays of the clock generator (D1 0.37 us, D2 0.6 us, D3 0.83 us, D_r 2.5 us), and every loop term sits at the common mode behind 3 kohm. The same deck holds the 18 DAC1 unit pairs, read by an AC analysis at 1 MHz, and the 14 ladder segments, read at the operating point, each its own instance so that each draws its own mismatch. Mismatch is switched on and the seed set in the deck's header. Every other block deck runs without mismatch, because with it the OTA decks' measure of the common-mode loop's unity-gain frequency fails (four of five samples at tt). It runs at reltol 1e-3 with trtol 1, which gave the same 14 decisions as reltol 1e-4 on seed 1 at 60 % of the CPU time. Without mismatch every slice reads 0.39 mV, within the resolution of the search.
 
 ## Noise estimates
 
@@ -49,7 +49,7 @@ ngspice devices are silent in transient, so the model's noise is an estimate fro
 
 ## Bench
 
-The model bench (`tclsh scripts/model_bench.tcl`) runs the block simulations at the corner, four draws (seeds 1 to 4) and the model. Its figure sndr_db is the lowest SNDR over the draws at -3 dBFS and 200 Hz with DWA and the noise estimates, over 8,192 codes from valid, by the window-weighted sine fit of scripts/codes.tcl. sqnr_db is the lowest of the same draws without noise, and ideal_sqnr_db the model without any block effect. The model_mismatch bench runs one draw at the sample's own seed, without the settle transient, and prints SFDR at -6 dBFS over 16,384 codes from the windowed spectrum (scripts/spectrum.tcl), with the SNDR at -3 dBFS beside it. Both print cpu_minutes, the CPU time of the bench with all its children.
+The model bench (`tclsh scripts/model_bench.tcl`) runs the block simulations at the corner, three draws (seeds 1 to 3) and the model. Its figure sndr_db is the lowest SNDR over the draws at -3 dBFS and 200 Hz with DWA and the noise estimates, over 16,384 codes from valid, by the window-weighted sine fit of scripts/codes.tcl with the in-band residual summed from Goertzel bins (spectrum::sndr_db, which reads the same as codes::sndr_db several times faster). sqnr_db is the lowest of the same draws without noise, and ideal_sqnr_db the model without any block effect. The model_mismatch bench runs one draw at the sample's own seed, takes the OTA figures without mismatch and leaves out the settle transient, and prints SFDR at -6 dBFS over 16,384 codes from the windowed spectrum (scripts/spectrum.tcl), with the SNDR at -3 dBFS beside it. Both print cpu_minutes, the CPU time of the bench with all its children.
 
 ## DC agreement
 
@@ -82,17 +82,17 @@ A first trial of the bench with four draws cost 16.05 CPU minutes at tt and 16.3
 
 ### Record length
 
-LENGTH_CHECK
+With model/parameters_tt.txt (the tt draw of seed 1) and three noise seeds, 16,384 codes read 67.77, 67.96 and 68.33 dB and 65,536 codes read 67.87, 67.88 and 67.89 dB, 0.10, 0.08 and 0.44 dB apart. A trial at 8,192 codes had read up to 1.1 dB away from 32,768 codes, so the bench takes 16,384.
 
 ### Offset deck against comparator_summing
 
-OFFSET_CHECK
+The comparator_summing testbench at tt on seeds 1 and 2 gives 14 offsets at v (the figures of the comparator offset failure note): σ 5.68 mV, the largest 17.6 mV, and 10 of 14 within 1.1 mV of zero. The offset deck of the model bench at tt on seeds 1 and 2 gives 28 offsets: σ 4.47 mV, the largest 10.8 mV, and 6 of 28 within 1.1 mV. Only the spread can be compared, because a seed gives each device a draw that depends on the whole deck (the offset deck's own draws changed when the bench's cell list changed). The two σ agree within the scatter of so few samples (a variance ratio of 1.6, where about 2.1 would be significant at 5 %). The shapes differ, though. The comparator_summing offsets cluster near zero with a few large ones, and those of the offset deck are spread more evenly, so the deck may give too few of the large offsets. The deck shares no A and C bottom-plate switches among its slices and takes its slots from bench sources at the tt delays, which are the likely differences. comparator_summing costs about 9.5 CPU minutes for the seven offsets of one sample, and the offset deck about 1.7 CPU minutes for 14, together with the DAC1 units and the ladder.
 
 ## Sweep and plots
 
 `make model-sweep` writes doc/model-sweep.txt from model/parameters_tt.txt (the lowest draw of the tt run above, seed 1), at 0.25 dB steps from -6 to 0 dBFS, once with the overload clear and once with it compiled out. `make plots` draws doc/model-spectrum.png (the output spectrum at -3 dBFS over 8,192 codes) and doc/model-sndr.png (SNDR against input level from the sweep table).
 
-SWEEP_SUMMARY
+On the typical parameters the model stays at 65.6 to 68.3 dB from -6 to -2.5 dBFS. At -2.25 dBFS an overload clear trips within the record, and with the clear compiled out the SNDR falls under 63 dB from -1.75 dBFS, where the loop runs against the OTA clipping (|v| up to 2.7 V). The count of eight never trips at -3 dBFS, where 11.5 % of the codes are 0 or 7 and |v| stays under 0.58 V.
 
 ## Open items
 
