@@ -265,6 +265,23 @@ proc blocks::draw {folder seed} {
     return $result
 }
 
+# noise sigmas per sample from kT/C of one side of Cs and of C1 (V^2) and the
+# OTAs' integrated output noise (V rms)
+proc blocks::noise_estimates {cs_ktc c1_ktc ota1_rms ota2_rms} {
+    # Differential input-referred variance of integ1 per sample: both sides,
+    # the sampling and the integrating phase, with DAC1's nine units charged
+    # alongside the seven of Cs. integ2 takes C1 and its two C2 units.
+    set sample_variance [expr {2.0 * 2.0 * $cs_ktc * (1.0 + 9.0 / 7.0)}]
+
+    # An OTA's output noise at the end of its phase is kept on the integrating
+    # capacitor only in the share that flowed through the input capacitors,
+    # r / (1 + r) with r their ratio to it (16/14 for integ1, 3 for integ2).
+    set y1_noise [expr {$ota1_rms * (16.0 / 14.0) / (1.0 + 16.0 / 14.0)}]
+    set y2_variance [expr {2.0 * 2.0 * $c1_ktc * 3.0 + ($ota2_rms * 0.75) ** 2}]
+    return [dict create sample_noise [expr {sqrt($sample_variance)}] \
+        y1_noise $y1_noise y2_noise [expr {sqrt($y2_variance)}]]
+}
+
 # the corner's parameters of the model: gains, settling, noise and clipping;
 # with settle 0 the settling error, about 3e-6 at tt, is taken as zero and its
 # five-minute transient is not run
@@ -280,18 +297,9 @@ proc blocks::corner {folder {with_settle 1}} {
     }
     set sampling [sampling_noise $folder $header]
 
-    # Differential input-referred variance of integ1 per sample: both sides,
-    # the sampling and the integrating phase, with DAC1's nine units charged
-    # alongside the seven of Cs. integ2 takes C1 and its two C2 units.
     set cs_ktc [dict get $sampling cs_ktc]
     set c1_ktc [dict get $sampling c1_ktc]
-    set sample_variance [expr {2.0 * 2.0 * $cs_ktc * (1.0 + 9.0 / 7.0)}]
-
-    # An OTA's output noise at the end of its phase is kept on the integrating
-    # capacitor only in the share that flowed through the input capacitors,
-    # r / (1 + r) with r their ratio to it (16/14 for integ1, 3 for integ2).
-    set y1_noise [expr {[dict get $ota1 noise_rms] * (16.0 / 14.0) / (1.0 + 16.0 / 14.0)}]
-    set y2_variance [expr {2.0 * 2.0 * $c1_ktc * 3.0 + ([dict get $ota2 noise_rms] * 0.75) ** 2}]
+    set noise [noise_estimates $cs_ktc $c1_ktc [dict get $ota1 noise_rms] [dict get $ota2 noise_rms]]
 
     # outputs clip 0.2 V inside either rail, per side
     set vdd $env(SIGNOFF_VDD)
@@ -306,9 +314,9 @@ proc blocks::corner {folder {with_settle 1}} {
         settle_pct [dict get $settle error_pct] \
         cs_ktc $cs_ktc c1_ktc $c1_ktc \
         ota1_noise [dict get $ota1 noise_rms] ota2_noise [dict get $ota2 noise_rms] \
-        sample_noise [expr {sqrt($sample_variance)}] \
-        y1_noise $y1_noise \
-        y2_noise [expr {sqrt($y2_variance)}] \
+        sample_noise [dict get $noise sample_noise] \
+        y1_noise [dict get $noise y1_noise] \
+        y2_noise [dict get $noise y2_noise] \
         clip [expr {2.0 * $swing}] \
         seconds $seconds]
 }

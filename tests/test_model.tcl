@@ -193,3 +193,12 @@ test blocks_header_nominal {
         error "mismatch left on: $text"
     }
 }
+
+# the tt figures of the model bench: kT/C of 92.10 and 130.24 uV, OTA output
+# noise of 359.40 and 288.07 uV
+test blocks_noise_estimates {
+    set noise [blocks::noise_estimates [expr {92.10e-6 ** 2}] [expr {130.24e-6 ** 2}] 359.40e-6 288.07e-6]
+    near [dict get $noise sample_noise] 278.49e-6 0.05e-6 "sampled input noise"
+    near [dict get $noise y1_noise] 191.68e-6 0.05e-6 "y1 noise"
+    near [dict get $noise y2_noise] 500.23e-6 0.05e-6 "y2 noise"
+}

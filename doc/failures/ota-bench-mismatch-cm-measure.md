@@ -4,7 +4,7 @@ The model_mismatch bench first ran the ota1 and ota2 decks with the sample's mis
 
 ## Cause
 
-The decks settle the switched-capacitor CMFB through an inductor whose value is the settled charge without mismatch. With mismatch the operating point moves, the two phases' gains part by several dB, and the common-mode loop gain is no longer found by the unity-gain measure. The ota rows run without samples, so the decks had never met this.
+The cause has not been traced. With mismatch the operating point of each OTA copy moves, the two phases' gains part by several dB, and the unity-gain measure of the common-mode loop finds no crossing in at least one phase. The ota rows run without samples, so the decks had never met this.
 
 ## Fix
 
