@@ -78,10 +78,13 @@ proc model_bench::main {mode} {
         }
         set draw [blocks::draw $folder $env(SIGNOFF_SEED)]
         set seconds [expr {$seconds + [dict get $draw seconds]}]
-        set parameters [blocks::parameters $corner $draw]
-        dict set parameters seed $env(SIGNOFF_SEED)
+        # SFDR without the noise estimates: with them, the largest sum of nine
+        # bins over a 16,384-code record is a noise peak near 76 dBc
+        set parameters [blocks::parameters $corner $draw 0]
         lassign [record $binary $folder sfdr $parameters -6.0 16384] levels result
         print sfdr_dbc [spectrum::sfdr_dbc $levels] %.2f
+        set parameters [blocks::parameters $corner $draw]
+        dict set parameters seed $env(SIGNOFF_SEED)
         lassign [record $binary $folder sndr $parameters -3.0 $record] levels result
         print sndr_db [spectrum::sndr_db $levels $frequency] %.2f
         print ngspice_cpu_minutes [expr {$seconds / 60.0}] %.2f
