@@ -53,9 +53,9 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 | parameter | condition | value | corner | status |
 |---|---|---|---|---|
 | SNDR over 1 kHz, model | -3 dBFS, 200 Hz, DWA, lowest of three mismatch draws, with noise estimates | 67.77 dB | tt | met (at least 63 dB) |
-| SNDR over 1 kHz, model | same | DS_SS | ss | DS_SS_STATUS |
+| SNDR over 1 kHz, model | same | 68.76 dB | ss | met |
 | SNDR over 1 kHz, model | same | 67.05 dB | ff | met |
-| SQNR over 1 kHz, model | same draws without noise | 71.35 dB at least | worst of tt and ff | reported |
+| SQNR over 1 kHz, model | same draws without noise | 71.35 dB at least | worst of tt, ss and ff | reported |
 | highest input without an overload clear, model | 200 Hz | -2.5 dBFS | tt parameters | reported |
 
 The model's output spectrum at -3 dBFS is in model-spectrum.png and its SNDR against input level in model-sndr.png, both in this folder.

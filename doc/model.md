@@ -67,7 +67,7 @@ All figures below are from the model with block figures simulated on the schemat
 | corner | OTA DC gain | settling error | SNDR, seeds 1, 2, 3 | sndr_db | sqnr_db | CPU minutes |
 |---|---|---|---|---|---|---|
 | tt | 63.33 dB | 0.00038 % | 67.77, 68.08, 67.93 dB | 67.77 dB | 71.35 dB | 13.25 |
-| ss | 62.87 dB | 0.00328 % | SS_SEEDS | SS_SNDR | SS_SQNR | SS_CPU |
+| ss | 62.87 dB | 0.00328 % | 69.17, 68.76, 68.96 dB | 68.76 dB | 71.87 dB | 14.25 |
 | ff | 63.66 dB | 0.00048 % | 67.53, 67.77, 67.05 dB | 67.05 dB | 72.43 dB | 11.84 |
 
 The model without any block effect reads 70.41 dB over 16,384 codes (ideal_sqnr_db). Offsets and DAC mismatch leave the SQNR of the draws between 71.35 and 74.70 dB, and the noise estimates take it down to 67 to 69 dB, so noise, not the quantizer, sets the figure.
@@ -78,7 +78,7 @@ The model without any block effect reads 70.41 dB over 16,384 codes (ideal_sqnr_
 | y1 (ota1) | 192 uV | 175 uV | 215 uV |
 | y2 (kT/C of integ2 and ota2) | 500 uV | 433 uV | 585 uV |
 
-A first trial of the bench with four draws cost 16.05 CPU minutes at tt and 16.37 at ss, over the 15-minute budget, so the bench draws three.
+A first trial of the bench with four draws cost 16.05 CPU minutes at tt and 16.37 at ss, over the 15-minute budget, so the bench draws three. The margin at ss is small on a loaded machine, and the settle transient is most of it.
 
 ### Record length
 
