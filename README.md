@@ -48,7 +48,7 @@ The figures below come from `signoff sim` runs of single benches on the schemati
 | model_sndr | at least 63 dB | 67.05 dB (67.77 at tt, 68.76 at ss), model | model bench, ff, lowest of three draws | met |
 | agreement | at most 8 mV | none | the model's DC procedure exists, the dc bench does not call it yet | pending |
 
-The model bench simulates the OTA gains, the settle case, kT/C and OTA noise by .noise, and three fixed-seed draws of comparator offsets, DAC1 units and ladder segments at the corner, then runs the real-number model (doc/model.md) over 16,384 codes. It costs 11.8 to 14.3 CPU minutes a corner on a shared machine. Without noise the same draws read 71.35 dB at least, so the noise estimates set the figure. The model stays below an overload clear up to -2.5 dBFS (doc/model-sweep.txt). The model_mismatch bench prints SFDR at -6 dBFS for the stretch row model_sfdr, which reads 76.8 dBc on its first sample at tt against 80.
+The model bench simulates the OTA gains, the settle case, kT/C and OTA noise by .noise, and three fixed-seed draws of comparator offsets, DAC1 units and ladder segments at the corner, then runs the real-number model (doc/model.md) over 16,384 codes. It costs 11.8 to 14.3 CPU minutes a corner on a shared machine. Without noise the same draws read 71.35 dB at least, so the noise estimates set the figure. The model stays below an overload clear up to -2.5 dBFS (doc/model-sweep.txt). The model_mismatch bench prints SFDR at -6 dBFS for the stretch row model_sfdr, which reads 76.26 to 78.72 dBc over five samples at tt against 80.
 
 The loop bench compares every decision with Q(v) and every integrator step with the loop equations, y1[n] - y1[n-1] = 0.5 (vin - L(c[n-2])) and y2[n] = v[n-1], from the circuit's own nodes. At tt the steps now follow the equations within 0.46 mV (y1) and 0.76 mV rms (y2), and a fit of the chopper integrator gives a gain of 0.996 and a feedback weight of 0.998. Two repairs of this work brought that about. The clock generator's D2 and D3 now come about 200 ns apart, so the chop always lands before the second integrator integrates (doc/failures/integ2-chop-after-integration-start.md), and the chopper integrator takes its feedback charge at D1, before the quantizer's own A units kick y2, and gets its 2 y2x from two C2 units whose bottom plates are shorted together rather than swapped (doc/failures/integ2-transfer-error.md). Before the first repair, 15 of 35 y2 steps of the even path were off by up to 0.42 V, which made the dc runs overload.
 

@@ -49,7 +49,7 @@ ngspice devices are silent in transient, so the model's noise is an estimate fro
 
 ## Bench
 
-The model bench (`tclsh scripts/model_bench.tcl`) runs the block simulations at the corner, three draws (seeds 1 to 3) and the model. Its figure sndr_db is the lowest SNDR over the draws at -3 dBFS and 200 Hz with DWA and the noise estimates, over 16,384 codes from valid, by the window-weighted sine fit of scripts/codes.tcl with the in-band residual summed from Goertzel bins (spectrum::sndr_db, which reads the same as codes::sndr_db several times faster). sqnr_db is the lowest of the same draws without noise, and ideal_sqnr_db the model without any block effect. The model_mismatch bench runs one draw at the sample's own seed, takes the OTA figures without mismatch and leaves out the settle transient, and prints SFDR at -6 dBFS over 16,384 codes from the windowed spectrum (scripts/spectrum.tcl), with the SNDR at -3 dBFS and the noise estimates beside it. SFDR is taken without the noise estimates, because with them the worst sum of nine bins is a noise peak. Two samples at tt read 76.26 and 75.85 dBc with noise, and the tt draw of seed 1 reads 77.0 dBc with noise and 79.1 dBc without. Both print cpu_minutes, the CPU time of the bench with all its children.
+The model bench (`tclsh scripts/model_bench.tcl`) runs the block simulations at the corner, three draws (seeds 1 to 3) and the model. Its figure sndr_db is the lowest SNDR over the draws at -3 dBFS and 200 Hz with DWA and the noise estimates, over 16,384 codes from valid, by the window-weighted sine fit of scripts/codes.tcl with the in-band residual summed from Goertzel bins (spectrum::sndr_db, which reads the same as codes::sndr_db several times faster). sqnr_db is the lowest of the same draws without noise, and ideal_sqnr_db the model without any block effect. The model_mismatch bench runs one draw at the sample's own seed, takes the OTA figures without mismatch and leaves out the settle transient, and prints SFDR at -6 dBFS over 16,384 codes from the windowed spectrum (scripts/spectrum.tcl), with the SNDR at -3 dBFS and the noise estimates beside it. SFDR is taken without the noise estimates, because with them the worst sum of nine bins is a noise peak. Two samples of a first trial at tt read 76.26 and 75.85 dBc with noise, and the tt draw of seed 1 reads 77.0 dBc with noise and 79.1 dBc without. Both print cpu_minutes, the CPU time of the bench with all its children.
 
 ## DC agreement
 
@@ -96,4 +96,4 @@ On the typical parameters the model stays at 65.6 to 68.3 dB from -6 to -2.5 dBF
 
 ## Open items
 
-The model_mismatch bench and its SFDR are described under Bench. MISMATCH_RESULT Cs mismatch between the paths, which would put an image of the input near half the sample rate, and the DAC2 switch resistance are not modelled. The agreement row needs the dc bench to call `model_dc::mean` and to run at -0.5, 0 and +0.5 V, which has not been done.
+The model_mismatch bench at tt (`signoff sim -j 1` with five samples) reads SFDR of 78.72, 76.82, 76.26, 77.75 and 78.46 dBc, so the stretch row model_sfdr (80 dBc) is missed, with SNDR at -3 dBFS of 67.24 to 68.08 dB and 2.6 to 2.9 CPU minutes a sample. Whether the worst bin sums are harmonics of the mismatch or peaks of the shaped quantization noise has not been checked, and the bench has not been run at ss or ff. Cs mismatch between the paths, which would put an image of the input near half the sample rate, and the DAC2 switch resistance are not modelled. The agreement row needs the dc bench to call `model_dc::mean` and to run at -0.5, 0 and +0.5 V, which has not been done.
