@@ -86,3 +86,83 @@ A looser charge tolerance removes time points faster than work: at chgtol 3e-13 
 No trial was kept. The best safe figure is still the accepted setting, and none of the trials reached the 40 % cut that the 25 and 75 core-minute budgets need.
 
 Not fixed. The sine record runs as make sine and sine_sndr stands pending. The cost is set by six events per half period (clock edge with the decisions, D_s, D1, D2 with the logic, D3, D_r) at 200 to 350 Newton iterations each, and by the failed Newton solves at those events. Solver settings that thin the time points either raise the iterations per point or corrupt the integrator steps, and merging the strobe end into the D1 burst costs more, so a further cut must come from the circuit that moves at the phase edges, starting with the clock generator under its real loads.
+
+## Second starved stages in place of the Schmitt triggers
+
+The comparator rework changed the circuit after the trials above, so the copy was measured again on commit ed5bb40 with the same deck (loop bench at +0.3 V, stop time 0.6 ms, `rusage all` after `run`). Every figure in this section is from the schematic at tt. The machine ran 14 to 20 other simulations at the time, so CPU seconds here cannot be compared with those of the section before, and the iteration and time point counts are the figures to compare. The CPU column is the user and system time of the whole ngspice run divided by 0.6 ms, and about 110 s of it is the expansion of the deck before the transient starts.
+
+### Where the iterations went
+
+The clkgen testbench deck was run at the whole-circuit settings (Gear, reltol 3e-3, bypass, KLU, xtrtol 7, 2 us largest step). Its Schmitt triggers were then cut to plain stacked inverters by removing their two feedback devices, which is a diagnostic only, because such an inverter conducts for microseconds on a slow ramp (R11).
+
+| clkgen testbench, 110 us | iterations | time points | rejected |
+|---|---|---|---|
+| Schmitt triggers | 5,402 | 625 | 176 |
+| feedback devices removed | 3,992 | 591 | 167 |
+| second starved stage, 1 uA, switches W 0.42 L 0.15 | 3,928 | 510 | 122 |
+| 2 uA second starved stage, long switches (below) | 3,298 | 495 | 123 |
+
+The positive feedback of the Schmitt triggers, and not the ramps or the gates after them, cost a quarter of the clock generator's own iterations. Every event that the whole circuit pays for after the clock edge (D_s, D1, D2, D3 and D_r) is the flip of one of those five triggers, and each flip switches the phase, slot or strobe lines of both paths in the same step. In the whole circuit the 2 uA stage removed 28 % of the iterations (below), where each flip lands on the real switch loads rather than on the testbench's estimates.
+
+With the 2 uA stage, a run that stops and resumes at window edges gave, for one rising and one falling half period at 515 us (during the clear after reset):
+
+| window after the clk edge, rising / falling | events | iterations, rising | iterations, falling |
+|---|---|---|---|
+| 0 to 0.25 us / 0 to 0.2 us | clock edge, strobe, decisions, D_s | 651 | 646 |
+| to 0.5 us / to 0.37 us | D1 | 97 | 383 |
+| to 0.75 us / to 0.56 us | D2, lclk and the logic's outputs | 412 | 441 |
+| to 1.2 us / to 1.0 us | D3 | 136 | 106 |
+| to 2.2 us / to 1.3 us | none | 25 | 14 |
+| to 3.0 us / to 2.2 us | D_r | 170 | 175 |
+| rest of the half period | none | 68 | 58 |
+
+The clock edge with the seven decisions and the strobe end is now the largest item, followed by D2 with the logic. D1, D3 and D_r fell to 100 to 175 iterations, except D1 after the falling edge, which comes only about 100 ns after the strobe end. A stop adds a few points after it, so these figures are high by a few percent against an uninterrupted run.
+
+### Trials
+
+| trial | iterations | time points | rejected | CPU s per simulated ms |
+|---|---|---|---|---|
+| accepted settings, Schmitt triggers (ed5bb40) | 37,264 | 3,001 | 743 | 661 |
+| second starved stage, 1 uA, switches W 0.42 L 0.15 | 26,848 | 2,673 | 604 | 536 |
+| 2 uA second starved stage, long switches | 26,986 | 2,619 | 621 | 491 |
+| 2 uA stage, with minbreak 1e-10 | 26,003 | 2,548 | 590 | 473 |
+| 2 uA stage, strobes held low (no decisions, diagnostic) | 19,775 | 2,195 | 498 | 422 |
+| 2 uA stage, the logic's lclk input held low (diagnostic) | 25,813 | 2,344 | 623 | 498 |
+| 2 uA stage, with chgtol 1e-16 | 30,096 | 5,686 | 1,451 | 548 |
+| 2 uA stage, with chgtol 1e-15 | 29,687 | 3,989 | 1,037 | 551 |
+| 2 uA stage, with maxord 3 | 27,576 | 2,602 | 613 | 530 |
+
+With the strobes held low the copy needs 27 % fewer iterations, so the decisions (StrongARM regeneration, the SR latches and what follows them) cost about a quarter of the rest. Holding the logic's clock saves only 4 % of the iterations, although it removes 10 % of the time points. Three quarters of the work is therefore still the clock generator's edges landing on the switches of both paths. A minimum breakpoint spacing of 0.1 ns, which merges the bridges' breakpoints, saved another 4 %, too little to judge in the loop, and a Gear order of up to 3 saved nothing.
+
+A charge tolerance of 1e-16, which lets the truncation-error test see the few femtocoulombs on a StrongARM or SR latch node, nearly doubles the time points but brings the iterations per point down from 10.3 to 5.3. With the second starved stages it costs 17 % less CPU than the accepted settings with the Schmitt triggers, and 1e-15 costs the same with fewer points. That is below the 25 % at which the loop bench is run, so it was not judged in the loop, but it is the setting that removed the far decisions before (see the note on comparator decisions flipped by the solver).
+
+The 1 uA stage with short switches cut as much, but its threshold was set by whichever of its two starving currents was the larger, which is a matter of mismatch. At tt it switched early on the falling clk edge, which gave D1 after 200 ns and D3 after 400 ns, and chop_lead read 93.6 ns against its 100 ns floor. In the 2 uA stage the switches are long (L 1 um) and the pmos is three times as wide as the nmos, so the switches and not the starving devices set the threshold, which read 0.65 V for a falling ramp and 0.70 V for a rising one at tt. The starving current of 2 uA then only bounds the current through the stage while the ramp is mid-rail. A starved stage was also the clock generator's first form (see the note on clock generator simulation cost), where a starving current near the ramp's own made slow intermediate nodes that the solver followed for tens of nanoseconds.
+
+Because the threshold is below mid-rail, the falling clk edge now runs faster than the rising one. Cd2 and Cd3 were enlarged from 2.2 by 2.2 um to 2.4 by 2.4 um, so that D1 to D2 and D2 to D3 stay at 170 ns or more on the falling edge.
+
+| clkgen bench (2 ns step, block settings) | tt | ss | ff | row |
+|---|---|---|---|---|
+| chop_gap | 194.4 ns | 201.1 ns | 184.3 ns | positive |
+| chop_lead | 184.4 ns | 186.7 ns | 178.7 ns | at least 100 ns |
+| strobe_lead | 113.9 ns | 133.1 ns | 89.3 ns | at least 20 ns |
+| pre_lead | 0.997 us | 1.118 us | 0.766 us | at least 0.5 us |
+| pre_hold | 113.7 ns | 132.8 ns | 89.1 ns | at least 20 ns |
+| D1, D2, D3 after the rising edge | 370, 620, 869 ns | 413 ns, not read, not read | 378, 645, 912 ns | |
+| D1, D2, D3 after the falling edge | 274, 468, 654 ns | 300 ns, not read, not read | 250, 433, 614 ns | |
+| D_r, rising and falling | 2.55, 1.65 us | 2.74, 1.81 us | 2.55, 1.38 us | |
+| clock generator supply current | 0.287 uA | 0.251 uA | 0.448 uA | |
+
+Before the change the bench read 229.1, 227.7, 170.4, 1.715 and 170.3 (same units) at tt. The clock generator's supply current at tt fell from 0.45 to 0.29 uA in the clkgen deck at the whole-circuit settings with a 20 ns largest step, because the Schmitt triggers' input stacks conducted without a current limit while the ramps crossed them.
+
+### Loop bench
+
+The 2 uA stage was judged by the loop bench at tt (3.4 ms, +0.3 V), and the unchanged circuit of ed5bb40 was run just after it under the same machine load.
+
+| loop bench, tt | decisions | off Q(v) | farther than 0.1 LSB | y1 error | y2 error | time points per path period | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| Schmitt triggers (ed5bb40) | 71 | 0 | 0 | 0.52 mV | 0.64 mV rms | 240.1 | 33.51 |
+| 2 uA second starved stages | 71 | 4 | 2 (worst 0.38 LSB) | 114.01 mV | 0.69 mV rms | 214.2 | 26.23 |
+
+The one y1 step off its equation is one DAC1 unit (114 mV), two decisions after the even decision at 1.8275 ms, which the check reads as code 7 where Q(v) is 6. The saved outputs show why. The even comparators held code 6 through the strobe and at lclk, where the logic took it. qe7 then rose from 0 to 1.5 V within one solver step from 1.96 to 2.29 us after the clk edge, and on to 1.8 V over the next 130 ns, with no clock generator edge in that interval (the odd path left its reset slot at 2.6 us). DAC1 used code 6 and the check used code 7. A held decision thus changed state well after the logic had sampled it. The other decision farther than 0.1 LSB (even path, 3.39 ms, read as code 3 where Q(v) is 4) is of the same kind: the logic took code 4, and qe3 fell in one step 2.56 us after the edge, as the odd path left its reset slot. The unchanged circuit had no decision off Q(v), so these late flips came with the change, although no clock generator edge falls where the first of them happened. Their cause is not found.
+
+Not kept. The 2 uA second starved stage cut the copy's iterations by 28 % and the loop bench's CPU by 22 % (26.23 against 33.51 minutes) and time points by 11 %, met every clkgen row at tt, ss and ff, and lowered the clock generator's current, but it put two decisions 0.33 and 0.38 LSB off Q(v) and one y1 step off by a DAC1 unit, which the loop_wrong_far and loop_y1_error rows forbid. The Schmitt triggers stay. Even with it the cost would be about 1.3 times lower, short of the 2.5 that the budgets need. The next runs should save the even comparators' StrongARM and SR latch nodes from 1.8 to 1.83 ms with the 2 uA stage, to find what moves qe7 at 2 us, and judge the stage with chgtol 1e-16, which costs 17 % less than the accepted settings on the copy.
