@@ -73,3 +73,12 @@ puts [format "valid_from = %d" $started]
 puts [format "timepoints_per_period = %.1f" [whole::logged $folder dc timepoints_per_period]]
 puts [format "cm_step_mv = %.2f" [whole::logged $folder dc cm_step_mv]]
 puts [format "cpu_minutes = %.2f" [expr {$seconds / 60.0}]]
+
+# the model from the same start at the same input, for the agreement row
+source [file join [file dirname [info script]] model_dc.tcl]
+if {[catch {model_dc::mean $folder $vin} model_mean]} {
+    puts stderr "model run failed: $model_mean"
+    exit 1
+}
+puts [format "model_mean_mv = %.4f" [expr {1000.0 * $model_mean}]]
+puts [format "agree_mv = %.4f" [expr {1000.0 * abs($model_mean - $mean)}]]
