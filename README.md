@@ -18,85 +18,89 @@ cunning-pair is the biopotential ADC of a wearable patch chip: a two-path, third
 
 ## Results
 
-The figures below come from `signoff sim` runs of single benches on the schematics (no layout is extracted yet), and each names its bench and corner. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 70 C, low R and C). Where a row runs at several corners the worst figure is given. The clean-clone run of `.ci/run` is described under Verification.
+The figures below are from `signoff sim` runs of single benches and from the clean-clone run of `.ci/run` described under Verification, each naming its bench and corner. They come from the schematics unless marked extracted or model. The whole circuit simulates the schematic of integ1 and not its extraction. The corners are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and ff (1.98 V, 70 C, low R and C), and where a row runs at several corners the worst figure is given.
 
-| row | limit | figure, schematic | run | status |
+| row | limit | figure | run | status |
 |---|---|---|---|---|
+| model_sndr | at least 63 dB | 67.05 dB at ff (67.77 at tt, 68.76 at ss), model | model bench, lowest of three draws | met |
+| dc_error | at most 8 mV | 0.89 mV at tt and 0.0 mV at ss (commit 7aea243); the loop fails at ff | dc bench | pending at ff |
+| agreement | at most 8 mV at five levels | printed by the dc bench at -0.2 and +0.2 V; the levels -0.5, 0 and +0.5 V are not simulated on transistors | dc bench | pending |
+| settling | at most 0.05 % | 0.032 % at ss, extracted integ1 | settle bench, signoff/integ1.toml | met |
 | ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |
-| ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.3 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
-| ota1_cm_pm, ota2_cm_pm | at least 45 deg | 103.0 deg, 101.7 deg | ota1 and ota2 benches, ff | met |
-| settling | at most 0.05 % | 0.0032 % | settle bench, ss | met |
-| power | at most 20 uW | 13.13 uW | power bench, tt, clean-clone run | met |
-| sine_sndr | at least 60 dB | 73.3 dB, 154.1 CPU minutes (commit 0920480) | sine_record bench, tt | pending: met outside CI, too long for it |
-| dc_error | at most 8 mV | 0.89 mV at tt, 0.0 mV at ss; no value at ff, where the loop fails | dc bench, clean-clone run | pending |
-| integ2_gain_error, integ2_leak (project) | at most 0.5 % | 0.304 %, 0.243 % | integ2 bench, ss | met |
-| integ2_hold (project) | at most 1 mV | 0.717 mV | integ2 bench, tt | met |
-| loop_y1_error, loop_y2_error (project) | at most 10 mV, at most 30 mV rms | 0.52 mV, 0.64 mV (commit da41360) | loop bench, tt | met |
-| loop_wrong_far (project) | 0 | 0 (commit da41360) | loop bench, tt | met |
-| chop_gap (project) | positive | 211.7 ns | clkgen bench, ff | met |
-| chop_lead (project) | at least 100 ns | 213.1 ns | clkgen bench, ff | met |
-| strobe_lead (project) | at least 20 ns | 147.7 ns | clkgen bench, ff | met |
-| pre_lead (project) | at least 0.5 us | 1.52 us | clkgen bench, ff | met |
-| pre_hold (project) | at least 20 ns | 147.6 ns | clkgen bench, ff | met |
-| quantizer_codes, quantizer_transitions (project) | 8 codes, at most 0.1 LSB | 8, 0.064 LSB (commit da41360) | quantizer bench (static ramp of v), tt and ss | met |
-| comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 2.07 mV over seeds 1 and 2 only (commit da41360) | comparator_summing bench, tt | 20-sample run outstanding |
-| preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV, gain 6.57 to 9.64 (commit da41360) | preamp bench, tt | met |
-| logic_bench | 0 failed checks | 0 over 4,000 lclk edges with 41 overload clears | logic bench (Icarus, RTL) | met |
-| logic_reset | 0 unknown outputs | 0 over 410 checks | logic bench (Icarus, RTL) | met |
-| flow_violations | 0 | 0 | flow bench (stock OpenROAD flow, sky130hd) | met |
-| flow_setup, flow_hold | at least 0 ns | 28,237.9 ns, 0.211 ns | flow bench, worst of ss_n40C_1v60 and ff_n40C_1v95 with 5 % derate | met |
-| model_sndr | at least 63 dB | 67.05 dB (67.77 at tt, 68.76 at ss), model | model bench, ff, lowest of three draws | met |
-| agreement | at most 8 mV | none | the model's DC procedure exists, the dc bench does not call it yet | pending |
+| ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.7 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
+| ota1_cm_pm, ota2_cm_pm | at least 45 deg | 105.5 deg, 101.7 deg | ota1 and ota2 benches, ff | met |
+| power | at most 20 uW | 13.13 uW (commit 7aea243, before the comparator rework) | power bench, tt | met |
+| sine_sndr | at least 60 dB | 73.3 dB, 154.1 CPU minutes (commit 0920480, before the comparator rework) | sine_record bench, tt, outside CI | pending: too long for CI |
+| startup | at most 100 us | 9.70 us (commit 7aea243) | startup bench, worst corner | met |
+| logic_bench, logic_reset | 0 | 0 failed checks over 4,000 lclk edges, 0 unknown outputs over 410 checks | logic bench (Icarus, RTL) | met |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 28,237.9 ns, 0.211 ns | flow bench, ss_n40C_1v60 and ff_n40C_1v95 with 5 % derate | met |
+| loop_wrong_far, loop_y1_error, loop_y2_error (project) | 0, 10 mV, 30 mV rms | 0, 0.52 mV, 0.64 mV | loop bench, tt | met |
+| quantizer_codes, quantizer_transitions (project) | 8, at most 0.1 LSB | 8, 0.064 LSB | quantizer bench (static ramp of v), tt and ss | met |
+| quantizer_clocked_codes, quantizer_clocked_transitions, quantizer_wrong_far (project) | 8, at most 0.1 LSB, 0 | 8, 0.151 LSB at ss (0.044 at tt and ff), 2 at ss (0 at tt and ff) | quantizer_clocked bench | pending at ss |
+| comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 5.24 mV | comparator_summing bench, tt | met |
+| preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV | preamp bench, tt | met |
+| clear_cm (project) | at most 10 mV | 5.16 mV at tt, 6.29 mV at ss (2.5 ms runs at +0.2 V) | dc bench in CI; a shortened copy of it | met in the short runs |
+| chop_gap, chop_lead, strobe_lead, pre_lead, pre_hold (project) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | 211.7 ns, 213.1 ns, 147.7 ns, 1.52 us, 147.6 ns | clkgen bench, ff | met |
+| integ2_gain_error, integ2_leak, integ2_hold (project) | 0.5 %, 0.5 %, 1 mV | 0.304 %, 0.243 %, 0.717 mV | integ2 bench, ss and tt | met |
+| model_sndr_goal (stretch) | at least 65 dB | 67.05 dB, model | model bench, ff | met |
+| model_sfdr (stretch) | at least 80 dBc | 76.26 dBc, model | model_mismatch bench, tt, five samples | missed |
 
-The model bench simulates the OTA gains, the settle case, kT/C and OTA noise by .noise, and three fixed-seed draws of comparator offsets, DAC1 units and ladder segments at the corner, then runs the real-number model (doc/model.md) over 16,384 codes. It costs 11.8 to 14.3 CPU minutes a corner on a shared machine. Without noise the same draws read 71.35 dB at least, so the noise estimates set the figure. The model stays below an overload clear up to -2.5 dBFS (doc/model-sweep.txt). The model_mismatch bench prints SFDR at -6 dBFS for the stretch row model_sfdr, which reads 76.26 to 78.72 dBc over five samples at tt against 80.
+### The modulator
 
-The loop bench compares every decision with Q(v) and every integrator step with the loop equations, y1[n] - y1[n-1] = 0.5 (vin - L(c[n-2])) and y2[n] = v[n-1], from the circuit's own nodes. At tt the steps now follow the equations within 0.46 mV (y1) and 0.76 mV rms (y2), and a fit of the chopper integrator gives a gain of 0.996 and a feedback weight of 0.998. Two repairs of this work brought that about. The clock generator's D2 and D3 now come about 200 ns apart, so the chop always lands before the second integrator integrates (doc/failures/integ2-chop-after-integration-start.md), and the chopper integrator takes its feedback charge at D1, before the quantizer's own A units kick y2, and gets its 2 y2x from two C2 units whose bottom plates are shorted together rather than swapped (doc/failures/integ2-transfer-error.md). Before the first repair, 15 of 35 y2 steps of the even path were off by up to 0.42 V, which made the dc runs overload.
+The comparator was reworked for the offset budget at v and for the solver (doc/failures/comparator-offset-at-v.md). Its preamplifier stores its offset on two coupling capacitors in the reset slot, has unit loads with a fixed positive-feedback ratio of 2/3 and a 100 nA tail, and each StrongARM output carries a 3 by 3 um MIM capacitor, so the regeneration takes about 44 ns and the truncation-error test follows it. Through the summing capacitors the offset of comparator 4 is 5.24 mV sigma at v over 20 samples against 6 mV, and the loop bench at tt makes no decision off Q(v).
 
-Three items stay open. One decision in 71 at tt is off Q(v) by 0.32 LSB. At ff the loop leaves its range and the dc run overloads. The sine record at tt, made after both repairs, reads 73.3 dB against 60 (48.05 dB before the second repair), but at 154 CPU minutes it does not fit a CI run (doc/failures/sine-sndr-tt.md).
+Clocked in the loop's own slots at the whole-circuit tolerance, the quantizer meets its rows at tt and ff (worst transition 0.044 LSB). At ss transitions 3, 4 and 5 sit 5.8 to 8.2 mV from their thresholds without mismatch, the worst transition reads 0.151 LSB and two decisions are off Q(v) by more than 0.1 LSB (doc/failures/quantizer-clocked-decisions.md).
 
-Diagnostic runs of the whole circuit at ff found two mechanisms (doc/failures/loop-ff-step-errors.md). Regenerated StrongARMs jump to their other state within one solver step while the strobe is still high and their inputs are steady, and in one step DAC1 took the newest code instead of the one two decisions old. A StrongARM node holds a few femtocoulombs, less than ngspice's default charge tolerance of 10 fC, so the truncation-error test does not see it jump. With chgtol 1e-16 the loop bench at tt has no decision farther than 0.1 LSB from Q(v), at about twice the time points (528 against 251 per path period, 37.7 against 23.1 CPU minutes on a shared machine), and at ff it still fails. The quantizer_clocked testbench at ff reads 25 of 58 codes off Q(v), 15 of them farther than 0.1 LSB.
+At ff the decisions of the loop bench now follow Q(v) (1 of 71 off, within 0.1 LSB), but its integrator steps still miss the loop equations, y1 by up to 796 mV and y2 by 446 mV rms, so dc_error is open there (doc/failures/loop-ff-step-errors.md). The common mode of both even-path OTAs, averaged over a path period, moves 5.16 mV (tt) and 6.29 mV (ss) from the release of the clear to 1.4 ms later. Sampled at single instants, as the dc bench did before, the quantizer's kicks within a period had read 17 to 38 mV (doc/failures/clear-cm-step.md).
 
-The static quantizer bench does not see the loop's own slots, and the clocked quantizer testbench, which no row reads yet, finds wrong decisions at every corner (doc/failures/quantizer-clocked-decisions.md). Referred to v through the summing capacitors, the first-cut comparator offset is sigma 9.7 mV over 20 samples against the plan's 6 mV (comparator_summing, doc/failures/comparator-offset-at-v.md). A repaired comparator stands on the branch h1-comparator and is not merged yet. It stores the preamplifier offset in the reset slot, has unit preamplifier loads with a fixed positive-feedback ratio of 2/3, a 100 nA tail and 3 by 3 um MIM capacitors on the StrongARM outputs, which make the truncation-error test see the latch. On that branch the static quantizer rows are met at tt, ss and ff (worst transition 0.064 LSB), and the loop bench at tt reads no decision off Q(v), with y1 and y2 steps within 0.52 mV and 0.64 mV rms (30.7 CPU minutes). Its offset row through the summing capacitors has been run on two of its 20 samples (2.07 mV), and a 20-sample run costs about 190 CPU minutes, which is why it was not merged ahead of the clean-clone run described below.
+The real-number model (doc/model.md) runs the loop of the plan's signal-flow table around the RTL logic core, with the OTA gains, integ1's settling error, kT/C and OTA noise estimates from .noise, and three fixed-seed draws of comparator offsets, DAC1 units and ladder segments, all simulated at the corner by the model bench (11.8 to 14.3 CPU minutes a corner). Without noise the draws read at least 71.35 dB, so the noise estimates set model_sndr. The model stays clear of an overload up to -2.5 dBFS and trips its first overload clear at -2.25 dBFS (doc/model-sweep.txt). The dc bench runs the model from the same start and input after each transistor run and prints its mean and the difference (agree_mv).
 
-The logic bench runs in Icarus on the RTL. Its self-checking testbench drives the logic core with random decisions from a fixed seed and bursts of extreme codes that begin anywhere in the settle time, and checks after every lclk edge that each DAC1 selection is contiguous modulo 8 and is the DWA run of the code two decisions old, that DAC2 takes the newest code, that a clear holds the code registers and selects at 4 (even) and 3 (odd), that an overload clear starts exactly at the eighth extreme decision in a row counted while valid is high, and that the first 24 codes after a clear are not valid. The real-number model (doc/model.md) instantiates the same logic core, and its overload test requires valid to return after an overload and the codes after the clear to equal those of a fresh start. Six slips of logic_core.sv, each applied to a copy (DAC1 from the newest code, DAC2 from the older code, DAC2 not held in a clear, the overload count not gated by valid, valid one code early, the odd pointer advanced by the newest code), each failed it. The reset test holds rst_n low with unknown comparator inputs and checks every output bit of the top module for x or z before and after the release.
+The logic bench runs in Icarus on the RTL. Its self-checking testbench drives the logic core with random decisions from a fixed seed and bursts of extreme codes, and checks after every lclk edge that each DAC1 selection is contiguous modulo 8 and is the DWA run of the code two decisions old, that DAC2 takes the newest code, that a clear holds the code registers and selects at 4 (even) and 3 (odd), that an overload clear starts exactly at the eighth extreme decision in a row counted while valid is high, and that the first 24 codes after a clear are not valid. The model instantiates the same logic core, and its overload test requires valid to return after an overload and the codes after the clear to equal those of a fresh start. The reset test holds rst_n low with unknown comparator inputs and checks every output bit for x or z.
 
-The first of the four planted faults is in the logic (tests/faults/dac1_newest_code.patch): applied to a copy, it makes the even DAC1 take the newest code, and `make logic-check`, the logic bench run as a test of its own, then fails with 1,555 failed checks. It is a command fault, because a fault that names a specification row makes signoff run the whole specification on a clean copy and on the faulty one, dc and loop runs included, which a CI run can't hold. A trial of that form was stopped after it had started the dc runs of the clean copy.
+The flow bench takes rtl/ through the stock OpenROAD flow on sky130hd (flow/config.mk, scripts/flow_bench.tcl), repairs timing at ss_n40C_1v60 and ff_n40C_1v95 with a hold margin of 0.1 ns, and times the routed block at each corner with OpenRCX parasitics and a 5 % derate. The routed block has 432 cells in 4,018 um2, and the flow's power report gives 0.35 uW at its default activity and the slow corner. That figure is stated apart from the power row, which counts the kit inverters that drive the switches but not the logic core, since the core runs in ngspice as a Verilator model.
 
-The flow bench takes rtl/ through the stock OpenROAD flow on sky130hd (flow/config.mk, with the slang front end), repairs timing at ss_n40C_1v60 and ff_n40C_1v95 with a hold margin of 0.1 ns, and then times the routed block one corner at a time with parasitics extracted by OpenRCX and a 5 % derate (flow/constraint.sdc, scripts/flow_report.tcl). The constraint uses lclk's own period of 31.25 us, so setup slack is large. A first trial with a clock uncertainty of 1 ns for hold as well as setup stopped at the clock tree, where hold repair ran out of buffers. The routed block has 432 cells in 4,018 um2 before fill, and the flow's power report, at its default switching activity and the slow corner, gives 0.35 uW. That figure is the logic's own estimate and is stated apart from the power row, which counts the kit inverters that drive the switches but not the logic core, since the core runs in ngspice as a Verilator model.
+### Planted faults
+
+| fault | slip | caught by |
+|---|---|---|
+| dac1_newest_code (logic) | the even DAC1 takes the newest code | `make logic-check`, 1,555 failed checks |
+| ota2_miller_copied (circuit) | ota2's Miller capacitors drawn at the 4.5 um size of its sense capacitors | ota2_pm, 22.9 deg at tt in a trial on a copy |
+| cs_unit_left_off (layout, signoff/integ1.toml) | one Cs unit a side left off the array | LVS, Cs of 162.24 um2 against 189.28 um2 a side |
+
+The fault that must move a figure of the model is not built (signoff/pending). On a copy, one StrongARM input device at half width moved model_sndr only to 67.56 dB at tt, because it shifts every threshold alike, and the preamplifier's cross-coupled load units drawn as diodes made the model overload, so the model bench ended in an error and not in a figure.
 
 ### Solver settings and simulation cost
 
-Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass, KLU and xtrtol 7 (benches/harness.inc). Trapezoidal integration made comparator latches flip in single time steps, and reltol 5e-3, reltol 1e-2 and xtrtol 20 each put decisions off Q(v) by more than 0.1 LSB (doc/failures/whole-circuit-cost.md). `make solver` runs the loop bench at these settings and at a tight reference (Gear, reltol 1e-4, no bypass, trtol 1, 0.5 us step); the reference run has not been run to completion, so the comparison that the settings must pass is still open. A search of the cost found no setting or circuit change that cuts the CPU time per simulated millisecond by 40 % without putting decisions off Q(v) (doc/failures/whole-circuit-cost.md). About 12.6 Newton iterations are spent per time point, and each of the six events of a half period (the clock edge, D_s, D1, D2, D3 and D_r) costs 210 to 350 iterations.
+Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass, KLU and xtrtol 7 (benches/harness.inc). Trapezoidal integration made comparator latches flip in single time steps, and reltol 5e-3, reltol 1e-2 and xtrtol 20 each put decisions off Q(v) by more than 0.1 LSB. `make solver` runs the loop bench at these settings and at a tight reference (Gear, reltol 1e-4, no bypass, trtol 1, 0.5 us step). The reference has never run to completion, so the comparison that the settings must pass is still open.
+
+About 12.6 Newton iterations are spent per time point, and each of the six events of a half period (the clock edge with the decisions, D_s, D1, D2, D3 and D_r) costs 210 to 350 iterations. The Schmitt triggers of the clock generator cause most of the failed Newton solves at D_s to D_r. Second starved stages in their place cut the iterations of a 0.6 ms copy by 28 % and the loop bench's CPU by 22 %, but the loop bench then had two decisions off Q(v) by more than 0.1 LSB, so the change was not kept (doc/failures/whole-circuit-cost.md).
 
 | quantity | figure | run |
 |---|---|---|
-| MOSFETs in the whole circuit | 1,305 before the integ2 feedback break | counted from the netlists |
-| timepoints per path period | 251 | loop bench, tt |
-| loop bench, 3.4 ms | 23.1 CPU minutes at tt, 18.5 at ff | loop bench |
-| dc bench, 10 ms, 256 codes from valid | 69.0 CPU minutes at tt (commit 88f4b51) | dc bench, tt |
-| sine record, 18.2 ms, 512 codes from valid | 154.1 CPU minutes on a shared machine (commit 0920480) | sine_record bench, tt |
-| power bench, 1.5 ms | 10.0 CPU minutes | power bench, tt |
+| timepoints per path period | 240 at tt, 234.5 at ff | loop bench |
+| loop bench, 3.4 ms | 30.7 CPU minutes at tt, 28.4 at ff | loop bench |
+| dc bench, 10 ms, 256 codes from valid | 90 to 95 CPU minutes (commit 7aea243) | dc bench in CI |
+| sine record, 18.2 ms, 512 codes from valid | 154.1 CPU minutes (commit 0920480) | sine_record bench, tt |
+| comparator_summing, one sample | about 3 CPU minutes | comparator_summing bench |
 
-A whole-circuit run costs about 6.5 minutes of one core per simulated millisecond, so a 256-code run misses the 25-minute budget and the 512-code record the 75-minute one. CPU time is taken from bash's `times` around ngspice, because ngspice 45's own rusage prints no CPU time. The sine record therefore does not run in `signoff run`, and sine_sndr stands in signoff/pending.
+A whole-circuit run costs about 7 minutes of one core per simulated millisecond, so a 256-code run misses the 25-minute budget and the 512-code record the 75-minute one. CPU time is taken from bash's `times` around ngspice, because ngspice 45's own rusage prints no CPU time. The sine record therefore does not run in `signoff run`, and sine_sndr stands in signoff/pending.
 
 ### Verification
 
-One clean-clone run of `.ci/run` (empty HOME, a copy of the shared folder beside it) was made on commit 7aea243, on a machine of 8 cores that other runs shared for its first minutes. It ended SIGNOFF OPEN with exit 0: 22 of 32 spec items passed, and every other item stands in signoff/pending. Its dc runs gave dc_error 0.89 mV (-0.2 V) and 0.0 mV (+0.2 V) at tt and 0.0 mV at both levels at ss, at 90 to 95 CPU minutes each, and valid fell at ff at both levels. Power read 13.13 uW, the two offset samples -4.46 mV, and the loop rows at tt as in the Results table. The tests passed (42 passed, 0 failed). The run took 7,293 s (122 minutes) of wall time, over the 100-minute aim.
-
-The commits after 7aea243 add the logic bench, the flow bench, the planted logic fault, the tcltest runner with the tcllib fit, the datasheet and documentation, and change no circuit or whole-circuit bench. They have not been through a clean-clone run. Their parts were run singly: `signoff sim` of the logic and flow benches (all five rows met), `signoff run --only faults` (the fault caught), and `make test` (52 passed, 0 failed).
+VERIFICATION
 
 ## Use
 
-The first command builds the netlists and the logic library and runs the whole modulator at typical with a -3 dBFS sine, printing its SNDR; it takes two to two and a half hours of one core. The second runs the tests of the measurement scripts.
+The first command runs the real-number model at -3 dBFS and draws its spectrum and its SNDR against input level into doc/ (a few seconds for the -3 dBFS record, about four minutes of CPU with the sweep that the second plot needs). The transistor record of the same input is `make sine`, about two and a half hours of one core. The second command runs the tests of the measurement scripts and the model.
 
 ```
-make sine
+make plots
 make test
 ```
 
-`make model-sweep` sweeps the real-number model from -6 to 0 dBFS into doc/model-sweep.txt, and `make plots` draws the model's spectrum at -3 dBFS and its SNDR against input level into doc/ with gnuplot. Both take the parameters in model/parameters_tt.txt, which a typical run of the model bench wrote.
+`make model-sweep` writes doc/model-sweep.txt, `make layout` draws integ1 into build/layout, `make layout-png` pictures it, and `make solver` runs the loop bench at the whole-circuit settings and at the tight reference. The model's make targets take the parameters in model/parameters_tt.txt, which a typical run of the model bench wrote.
 
-The project needs `signoff`, the sign-off command installed on the machine, and is judged by it alone: `signoff run signoff/cunning_pair.toml` runs every bench of the configuration at every corner against the locked limits in `signoff/cunning_pair.limits.toml`. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The project also needs ngspice 45 with XSPICE and d_cosim, Verilator, xschem, Tcl 8.6 with tcllib (math::linearalgebra solves the sine fit) and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages that it calls, builds everything from source, runs the sign-off, prints the pending list and runs the tests.
+The project needs `signoff`, the sign-off command installed on the machine, and is judged by it alone: `signoff run signoff/cunning_pair.toml` runs every bench of the configuration at every corner against the locked limits in `signoff/cunning_pair.limits.toml`, and `signoff run signoff/integ1.toml` judges the drawn integ1. Only the last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The project also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, xschem, Magic, KLayout, Tcl 8.6 with tcllib, gnuplot and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages that it calls, builds everything from source, runs both sign-off configurations side by side, prints the pending list and runs the tests.
 
 ## Design
 
@@ -107,7 +111,7 @@ The project needs `signoff`, the sign-off command installed on the machine, and 
 | integ1 | xschem | ota1, Cs of seven 57 fF units per side, DAC1 of eight DWA units and one fixed unit, Ci 0.8 pF, gated references shared by the units, clear switch |
 | dacunit | xschem | one DAC1 unit on both sides with its bottom-plate switches |
 | integ2 | xschem | ota2, C1 (y1 - DAC2 of the other path), C2 (2 y2 of the other path from two units a side with their bottom plates shorted in phase A), a pair of feedback capacitors that leave both sides at D1 and return on the other side at D3, clear switch |
-| comparator | xschem | NMOS preamplifier (about 23 dB, biased from D3 after the opposite clk edge until D1 after its strobe), StrongARM latch, SR latch with long feedback devices and a MIM unit on each output |
+| comparator | xschem | NMOS preamplifier (gain about 7.6 from unit loads, three diodes and two cross-coupled a side, 100 nA tail) whose offset is stored on coupling capacitors in the reset slot, StrongARM latch with a MIM unit on each output, SR latch with long feedback devices and a MIM unit on each output |
 | qslice | xschem | one comparator with its own A, B and C summing capacitors per side, the B capacitors' switches and the top-plate reset |
 | quantizer | xschem | seven slices, the shared bottom-plate switches of A and C, and the preamplifier bias |
 | ladder | xschem | 14 res_high_po segments, taps 1 to 13, two 8:1 DAC2 multiplexers |
@@ -146,8 +150,9 @@ The two halves are not wired alike. Before the step, y1 of the extracted integra
 | rtl | the logic in SystemVerilog |
 | model | the real-number model of the modulator in SystemVerilog, around the logic core of rtl, and the typical parameters that the sweep uses |
 | benches | ngspice decks, one per block bench, harness.inc, the whole-circuit harness that the dc, sine, power and loop benches share (rst_n is released at 90 us), and the logic's two Icarus testbenches |
-| scripts | the whole-circuit benches and their measurement scripts in Tcl (code stream, mean, window-weighted sine fit, in-band SNDR, decisions against Q(v)), the logic bench and the flow bench |
+| scripts | the whole-circuit benches and their measurement scripts in Tcl (code stream, mean, window-weighted sine fit, in-band SNDR, decisions against Q(v)), the model bench, sweep and plots, the logic bench and the flow bench |
+| layout | the Magic script that draws integ1, and the KLayout script that pictures it |
 | flow | the design configuration and constraints of the logic for the stock OpenROAD flow |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the two configurations, the locked limits and the pending list |
 | tests | tests of the measurement scripts under tcltest, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc | design review and design failures |
+| doc | datasheet, model description, design review, design failures, the model sweep and the plots |
