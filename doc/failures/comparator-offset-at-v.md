@@ -47,6 +47,10 @@ The loop testbench at tt on the same commit made 71 decisions, none of them off 
 
 The offsets are not Gaussian. Ten of the 14 lie within 1.1 mV of zero, and four lie between 4 and 17.6 mV. With the gain lowered from about 16 to 7.6, the StrongARM offset (about 5.7 mV σ at its inputs, from the first attempt's figures) is no longer small after division. Its latch devices M12 to M15 are 1 µm by 0.15 µm, and they are the first to grow if the 20-sample figure misses.
 
-## Not done
+## Twenty samples
 
-Each comparator_summing sample costs about 9.5 minutes of one core, so the 20-sample row has not been run on this schematic, and comparator_summing has not been run at ss or ff. The clocked quantizer testbench has not been repeated.
+The 20-sample row was run at commit 539487b's settings: 5.24 mV sigma at v for comparator 4 at tt, against 6 mV, so the row is met. The offsets are not Gaussian. Most lie within 3.5 mV, and samples 5 and 6 read -10.1 and -12.4 mV. The spread over all seven comparators is 3.95 to 7.74 mV sigma a comparator, so the StrongARM latch devices (1 um by 0.15 um) remain the first to grow if the margin is needed.
+
+The first 20-sample run, at reltol 1e-4 without bypass and at trtol 1, cost about 9.5 CPU minutes a sample, and 8 of its samples ran into the 30-minute limit on a loaded machine. With the MIM units on the StrongARM outputs the truncation-error test follows the regeneration, so the bench now runs at reltol 1e-3 with bypass and trtol 7, about a third of the cost. Seeds 1 to 8 at both settings agreed within 0.9 mV (2.62 against 1.82 mV at seed 1, -10.12 against -9.24 mV at seed 5, the others within 0.7 mV), against a search resolution of 0.4 mV.
+
+comparator_summing has not been run at ss or ff, since the row is rated at tt.

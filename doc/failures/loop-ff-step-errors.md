@@ -21,3 +21,7 @@ At ff the loop bench (+0.3 V, 3.4 ms) finds integrator steps that miss the loop 
 A flip of a regenerated latch within one step is not physical. The StrongARM nodes hold a few femtocoulombs, below the charge tolerance of 10 fC, so the truncation-error test does not see them jump, and with the trtol of 7 that the whole-circuit decks set, the solver accepts the step. At tt the same change of chgtol to 1e-16 removes the one decision far from Q(v) (none farther than 0.1 LSB, one off by 0.04 LSB), at 1.6 times the CPU time (37.7 against 23.1 CPU minutes under load, 528 against 251 timepoints per path period). See the note on held comparator decisions flipped by the solver.
 
 The second failure at ff is a wrong DAC1 level rather than a disturbed integrator. In the even-path step that ends at 1.4525 ms, y1 moves by -0.13 V where the equation with the code two decisions old (4) gives +0.12 V. Eight DAC1 selects are steady through phase B with six of them asserted, and a step of -0.13 V is what code 6 gives, which is the code of the decision just before (at 1.39 ms). So DAC1 took the newest code instead of the one two decisions old, as if the logic's code register had missed a clock, or the comparators read 5 us after the decision (which the check uses) differed from what the logic latched. That is not resolved yet. The next run should save lclk, the logic's code registers and the SR latch outputs at the moment the logic samples them.
+
+## With the reworked comparator
+
+With 3 by 3 um MIM units on the StrongARM outputs (doc/failures/comparator-offset-at-v.md) the loop bench at ff and +0.3 V made 71 decisions with only one off Q(v), within 0.1 LSB, so the latch flips are gone. The integrator steps still miss the loop equations: y1 by up to 796 mV, y2 by 446 mV rms with a worst step of 2.29 V (schematic, commit ed5bb40, 234.5 timepoints per path period, 28.4 CPU minutes). The DAC1 level of the code two decisions old is the next suspect, as in the step at 1.4525 ms above. Not fixed, so dc_error stays open at ff.

@@ -17,3 +17,15 @@ At the Gear settings and tt, comparator 6 decided low with v 0.99 LSB above its 
 At the trapezoidal settings the summing nodes rang by ±4 mV from one time point to the next after D1, and the strobe and lclk lines by ±10 mV. A comparator with +8 mV at its input (0.45 LSB at v) went high within the strobe and fell back 25 ns later, and the ladder taps read up to 5 mV off. Ten decisions of the same kind at Gear, reltol 1e-4 without bypass and with a 0.2 µs maximum step were all right.
 
 Not fixed yet.
+
+## With the reworked comparator
+
+The testbench now runs at trtol 7, the tolerance that the whole-circuit decks set with xtrtol, and three rows read it at every corner: quantizer_clocked_codes, quantizer_clocked_transitions and quantizer_wrong_far. On the reworked comparator (commit ed5bb40, schematic, signoff sim):
+
+| corner | codes | worst transition | off Q(v) | farther than 0.1 LSB |
+|---|---|---|---|---|
+| tt | 8 | 0.044 LSB | 5 | 0 |
+| ss | 8 | 0.151 LSB | 10 | 2 |
+| ff | 8 | 0.044 LSB | 6 | 0 |
+
+At ss transitions 3, 4 and 5 read -106.5, -8.2 and 108.5 mV against thresholds of -114.3, 0 and 114.3 mV, so the quantizer has a systematic offset of 6 to 8 mV at v there without any mismatch, and the two far decisions lie on the wrong side of those transitions. The static ramp at ss reads 0.064 LSB, so the offset comes with the loop's slots: the first suspect is the preamplifier, slower at ss, whose stored offset has less time to settle before the top plates are released. Not fixed yet.
