@@ -2,7 +2,7 @@
 
 cunning-pair is a two-path, third-order switched-capacitor delta-sigma modulator for one ECG or EEG channel, built in SKY130 on the 1.8 V devices. The noise transfer function (1 - z^-1)^3 (1 + z^-1) is split into an even and an odd path joined by cross-coupling branches. Each path runs at 16 kHz from the bench clock, so the interleaved 3-bit output stream is 32 kS/s, and the oversampling ratio over the 1 kHz band is 16.
 
-Every figure in this document comes from ngspice on the schematics unless it says otherwise. No layout is extracted yet. The figures marked model come from the real-number model with block figures simulated on the schematics (doc/model.md). The README lists the run behind each row, and the design failure notes in doc/failures give the history of each fault.
+Every figure in this document comes from ngspice on the schematics unless it says otherwise. The first integrator of the even path is drawn and extracted, and its settling is given on the extraction; the whole circuit still simulates the schematic of integ1. The figures marked model come from the real-number model with block figures simulated on the schematics (doc/model.md). The README lists the run behind each row, and the design failure notes in doc/failures give the history of each fault.
 
 ## Block diagram
 
@@ -36,16 +36,18 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 
 | parameter | condition | value | corner | status |
 |---|---|---|---|---|
-| SNDR over 1 kHz | -3 dBFS, 200 Hz, 512 codes | 73.3 dB | tt | met outside CI; the record costs 154 CPU minutes |
+| SNDR over 1 kHz | -3 dBFS, 200 Hz, 512 codes | 73.3 dB | tt | met outside CI, before the comparator rework; the record costs 154 CPU minutes |
 | DC error, mean of 256 codes | +0.2 V and -0.2 V | 0.89 mV | tt | met |
 | DC error, mean of 256 codes | +0.2 V and -0.2 V | 0.0 mV | ss | met |
-| DC error, mean of 256 codes | +0.2 V and -0.2 V | no value | ff | not met, the loop leaves its range |
+| DC error, mean of 256 codes | +0.2 V and -0.2 V | no value | ff | not met, the integrator steps leave the loop equations |
 | offset, two mismatch samples | 0 V | -4.46 mV | tt | reported, not bound |
 | power, supply and references | mid-scale input | 13.13 uW | tt | met (at most 20 uW) |
 | OTA DC gain, ota1 and ota2 | | 62.87 dB at least | worst of tt, ss, ff | met |
-| OTA phase margin, ota1 and ota2 | integrator feedback factor and load | 73.3 and 68.7 deg at least | worst of tt, ss, ff | met |
-| OTA common-mode loop phase margin | | 103.0 and 101.7 deg at least | worst of tt, ss, ff | met |
-| first-integrator settling | largest step, end of phase | 0.0032 % | worst of tt, ss, ff | met |
+| OTA phase margin, ota1 and ota2 | integrator feedback factor and load | 73.7 and 68.7 deg at least | worst of tt, ss, ff | met |
+| OTA common-mode loop phase margin | | 105.5 and 101.7 deg at least | worst of tt, ss, ff | met |
+| first-integrator settling, extracted | largest step, end of phase | 0.032 % | ss (0.00042 % tt, 0.00065 % ff) | met (at most 0.05 %) |
+| comparator offset at v, comparator 4 | 20 mismatch samples, through the summing capacitors | 5.24 mV sigma | tt | met (at most 6 mV) |
+| quantizer in the loop's slots, worst transition | no mismatch | 0.044 LSB; 0.151 LSB at ss | tt and ff; ss | not met at ss |
 | logic power | flow's default activity | 0.35 uW | ss_n40C_1v60 cells, routed | estimate, not in the power row |
 
 ## Model
@@ -57,8 +59,17 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 | SNDR over 1 kHz, model | same | 67.05 dB | ff | met |
 | SQNR over 1 kHz, model | same draws without noise | 71.35 dB at least | worst of tt, ss and ff | reported |
 | highest input without an overload clear, model | 200 Hz | -2.5 dBFS | tt parameters | reported |
+| SFDR, model with mismatch and DWA | -6 dBFS, five samples | 76.26 dBc | tt | stretch row missed (at least 80 dBc) |
 
-The model's output spectrum at -3 dBFS is in model-spectrum.png and its SNDR against input level in model-sndr.png, both in this folder.
+![model output spectrum at -3 dBFS](model-spectrum.png)
+
+![model SNDR against input level](model-sndr.png)
+
+## Layout
+
+The first integrator of the even path (ota1, the sampling and DAC switches, the Cs and DAC1 units of both sides interleaved in one array inside dummies, and Ci in common centroid) is drawn in Magic from the kit's device generators. It measures 81,672 um2, passes DRC and LVS, and settles within 0.032 % at ss on its extraction.
+
+![integ1 layout](integ1_layout.png)
 
 ## Timing
 
@@ -83,6 +94,9 @@ The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lc
 | row | best figure | reason |
 |---|---|---|
 | sine_sndr in CI | 73.3 dB at tt outside CI | the record costs 154 CPU minutes |
-| dc_error at ff | no value | comparator latches flip within one solver step, and the loop leaves its range |
-| loop_wrong_far | 1 decision at 0.32 LSB, tt | a latch flip at the accepted solver settings |
-| agreement | none | the dc bench does not compare the model with the transistors yet |
+| dc_error at ff | no value | the integrator steps leave the loop equations at ff |
+| quantizer in the loop's slots at ss | 0.151 LSB, 2 decisions far from Q(v) | a systematic offset of 6 to 8 mV at v at ss |
+| agreement | printed at -0.2 and +0.2 V only | the transistor runs at -0.5, 0 and +0.5 V are not made, at about 90 CPU minutes each |
+| model_sfdr (stretch) | 76.26 dBc, model | not analysed yet |
+
+The DC transfer of the transistors against the model and the OTA loop gain and phase are not plotted yet.
