@@ -7,7 +7,7 @@ CONFIG := signoff/cunning_pair.toml
 LEAVES := bias ota1 ota2 integ1 dacunit integ2 comparator qslice quantizer ladder clkgen
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists logic layout layout-png sine solver test logic-check model-sweep plots clean
+.PHONY: all netlists logic layout layout-png sine solver test logic-check model-sweep plots ota-plot clean
 
 all: netlists logic
 
@@ -57,6 +57,15 @@ sine: all
 solver: all
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) loop_reference --corner tt
+
+# loop gain of both OTAs at tt, from the ota decks run through signoff
+OTA_RUNS := build/signoff/cunning_pair.sim
+
+ota-plot: netlists
+	signoff sim $(CONFIG) ota1 --corner tt
+	signoff sim $(CONFIG) ota2 --corner tt
+	tclsh scripts/ota_plot.tcl $(OTA_RUNS).ota1/spec/ota1/tt/loop_gain.txt \
+		$(OTA_RUNS).ota2/spec/ota2/tt/loop_gain.txt doc/ota-loop-gain.png
 
 test:
 	tclsh tests/run.tcl

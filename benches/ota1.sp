@@ -176,6 +176,9 @@ let gain_db = min(gain_b_db, gain_a_db)
 let pm_deg = min(pm_b_deg, pm_a_deg)
 let cm_pm_deg = min(cm_pm_b_deg, cm_pm_a_deg)
 print gain_db pm_deg cm_pm_deg
+
+* loop gain of both phases for the datasheet plot
+wrdata loop_gain.txt tb_db tb_ph ta_db ta_ph
 .endc
 
 .end

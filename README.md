@@ -98,7 +98,7 @@ make plots
 make test
 ```
 
-`make model-sweep` writes doc/model-sweep.txt, `make layout` draws integ1 into build/layout, `make layout-png` pictures it, and `make solver` runs the loop bench at the whole-circuit settings and at the tight reference. The model's make targets take the parameters in model/parameters_tt.txt, which a typical run of the model bench wrote.
+`make model-sweep` writes doc/model-sweep.txt, `make layout` draws integ1 into build/layout, `make layout-png` pictures it, `make ota-plot` draws the OTAs' loop gain at tt into doc/ota-loop-gain.png, and `make solver` runs the loop bench at the whole-circuit settings and at the tight reference. The model's make targets take the parameters in model/parameters_tt.txt, which a typical run of the model bench wrote.
 
 The project needs `signoff`, the sign-off command installed on the machine, and is judged by it alone: `signoff run signoff/cunning_pair.toml` runs every bench of the configuration at every corner against the locked limits in `signoff/cunning_pair.limits.toml`, and `signoff run signoff/integ1.toml` judges the drawn integ1. Only the last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`. The project also needs ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, xschem, Magic, KLayout, Tcl 8.6 with tcllib, gnuplot and the sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages that it calls, builds everything from source, runs both sign-off configurations side by side, prints the pending list and runs the tests.
 

@@ -50,6 +50,8 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 | quantizer in the loop's slots, worst transition | no mismatch | 0.044 LSB; 0.151 LSB at ss | tt and ff; ss | not met at ss |
 | logic power | flow's default activity | 0.35 uW | ss_n40C_1v60 cells, routed | estimate, not in the power row |
 
+![OTA loop gain and phase at tt](ota-loop-gain.png)
+
 ## Model
 
 | parameter | condition | value | corner | status |
@@ -99,4 +101,4 @@ The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lc
 | agreement | printed at -0.2 and +0.2 V only | the transistor runs at -0.5, 0 and +0.5 V are not made, at about 90 CPU minutes each |
 | model_sfdr (stretch) | 76.26 dBc, model | not analysed yet |
 
-The DC transfer of the transistors against the model and the OTA loop gain and phase are not plotted yet.
+The DC transfer of the transistors against the model is not plotted yet, because the transistor runs at -0.5, 0 and +0.5 V are not made.
