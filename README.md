@@ -25,7 +25,7 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | model_sndr | at least 63 dB | 67.05 dB at ff (67.77 at tt, 68.76 at ss), model | model bench, lowest of three draws | met |
 | dc_error | at most 8 mV | 0.89 mV at tt and 0.0 mV at ss (commit 7aea243); the loop fails at ff | dc bench | pending at ff |
 | agreement | at most 8 mV at five levels | printed by the dc bench at -0.2 and +0.2 V; the levels -0.5, 0 and +0.5 V are not simulated on transistors | dc bench | pending |
-| settling | at most 0.05 % | 0.032 % at ss, extracted integ1 | settle bench, signoff/integ1.toml | met |
+| settling | at most 0.05 % | 0.032 % at ss, extracted integ1, by `signoff sim` | settle bench, signoff/integ1.toml | pending: the deck also holds schematic blocks, which `signoff run` does not accept for a drawn block |
 | ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |
 | ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.7 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
 | ota1_cm_pm, ota2_cm_pm | at least 45 deg | 105.5 deg, 101.7 deg | ota1 and ota2 benches, ff | met |
@@ -58,6 +58,18 @@ The real-number model (doc/model.md) runs the loop of the plan's signal-flow tab
 The logic bench runs in Icarus on the RTL. Its self-checking testbench drives the logic core with random decisions from a fixed seed and bursts of extreme codes, and checks after every lclk edge that each DAC1 selection is contiguous modulo 8 and is the DWA run of the code two decisions old, that DAC2 takes the newest code, that a clear holds the code registers and selects at 4 (even) and 3 (odd), that an overload clear starts exactly at the eighth extreme decision in a row counted while valid is high, and that the first 24 codes after a clear are not valid. The model instantiates the same logic core, and its overload test requires valid to return after an overload and the codes after the clear to equal those of a fresh start. The reset test holds rst_n low with unknown comparator inputs and checks every output bit for x or z.
 
 The flow bench takes rtl/ through the stock OpenROAD flow on sky130hd (flow/config.mk, scripts/flow_bench.tcl), repairs timing at ss_n40C_1v60 and ff_n40C_1v95 with a hold margin of 0.1 ns, and times the routed block at each corner with OpenRCX parasitics and a 5 % derate. The routed block has 432 cells in 4,018 um2, and the flow's power report gives 0.35 uW at its default activity and the slow corner. That figure is stated apart from the power row, which counts the kit inverters that drive the switches but not the logic core, since the core runs in ngspice as a Verilator model.
+
+### Crossed corners
+
+The shortest benches of the OTAs and the bias were run once, outside CI, at four corners that cross the locked ones: ss at 1.98 V and 0 C with high R and C, ff at 1.62 V and 70 C with low R and C, ss at 1.62 V and 0 C with low R and C, and ff at 1.98 V and 70 C with high R and C (a scratch configuration with those corners and the locked rows, `signoff sim`, schematic). Every row held:
+
+| bench | worst figure over the four | limit |
+|---|---|---|
+| ota1 | gain 62.72 dB (ss, low R and C), phase margin 72.9 deg (ff, 1.62 V), CM margin 101.5 deg | 60 dB, 60 deg, 45 deg |
+| ota2 | gain 62.72 dB (ss, low R and C), phase margin 68.4 deg (ff, 1.62 V), CM margin 101.7 deg | 60 dB, 60 deg, 45 deg |
+| startup | 9.75 us (ss, low R and C) | 100 us |
+
+The clock generator, settle, integ2 and quantizer benches were not run at the crossed corners: the runs were stopped to leave the machine to the clean-clone run.
 
 ### Planted faults
 
