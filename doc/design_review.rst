@@ -28,8 +28,9 @@ First review
      - Comparator offset sigma budgeted at 2 mV at its input (preamplifier,
        large pair). The logic clears both integrators after eight extreme
        codes in both paths. The model clips the OTA outputs.
-     - Row comparator_offset (20 mismatch samples). The model sweep from -6 to
-       0 dBFS: not yet.
+     - Row comparator_offset (20 mismatch samples, now through the summing
+       capacitors and referred to v). The model sweep from -6 to 0 dBFS (make
+       model-sweep), whose first overload clear comes at -2.25 dBFS.
    * - R2
      - Summing capacitors A and C shared by the seven comparators join their
        inputs, so the codes are only 0 or 7 and y1 runs to the rail.
@@ -68,13 +69,16 @@ First review
        core would rest on an unchecked netlist.
      - serious
      - A locked limits file of kind analog for the drawn first integrator.
-     - Not yet (the drawn integrator is not built).
+     - signoff/integ1.toml: DRC, LVS, extraction and the planted layout fault
+       pass. The settling row on the extraction is not yet counted, because
+       its deck also holds schematic blocks.
    * - R7
      - DAC1 driven by the newest code puts a pole at -1.618 and the loop
        diverges.
      - minor
      - A code register per path, so DAC1 takes the code two decisions old.
-     - The whole-circuit runs at tt (sine and dc). The logic bench: not yet.
+     - The whole-circuit runs at tt (sine and dc). Row logic_bench, which
+       checks every DAC1 selection against the code two decisions old.
    * - R8
      - Integrators starting at a rail bias the first 256 codes by up to
        23.6 mV.
@@ -94,7 +98,9 @@ First review
        SFDR to 74 to 88 dBc.
      - minor
      - Ladder segments sized for sigma at most 0.2 %.
-     - Not yet (model with ladder mismatch).
+     - The model draws ladder segment mismatch from the kit's res_high_po
+       at the corner. Stretch row model_sfdr reads 76.26 dBc at -6 dBFS,
+       short of 80.
    * - R11
      - A kit inverter after a slow starved ramp conducts for about 2 us.
      - minor
@@ -111,7 +117,8 @@ First review
        72 dB, not 66.5 dB.
      - minor
      - Budget restated against both figures.
-     - Not yet (the model prints SQNR and SNDR with the noise estimates).
+     - The model bench prints SQNR without noise (at least 71.35 dB) and
+       SNDR with the .noise estimates (67.05 dB at worst).
 
 Second review
 -------------
@@ -133,15 +140,15 @@ Second review
      - While clr is asserted, the code registers and both DAC selects are held
        at mid-scale (codes 4 and 3) and the overload count at zero.
      - Logic as built. The model test that overloads the loop and requires
-       valid to return: not yet.
+       valid to return and the codes to restart as from reset (make test).
    * - S2
      - The DWA pointer advanced by the newest code while DAC1 applied the
        delayed one, so units are not used in turn and mismatch is not shaped.
      - serious
      - The pointer advances by the same delayed code that selects the DAC1
        units. Only DAC2 takes the newest code.
-     - Logic as built. The logic bench check that successive DAC1 selections
-       are contiguous modulo 8: not yet.
+     - Logic as built. Row logic_bench, which checks that every DAC1
+       selection is contiguous modulo 8.
    * - S3
      - The binding model row runs without comparator offset or DAC mismatch,
        so the offset budget and the DWA are held by no row.
@@ -149,8 +156,8 @@ Second review
      - The model bench must apply fixed-seed comparator offsets and DAC1 and
        ladder mismatch taken from the corner's block benches, and report the
        lowest SNDR of the draws as model.sndr_db.
-     - Not yet (the model is not built; the rule stands with its pending
-       row).
+     - Row model_sndr: three draws of offsets, DAC1 units and ladder segments
+       from the corner's block simulations, lowest of the three.
    * - S4
      - The extracted first integrator is never simulated in the whole circuit,
        so a routing capacitance that skews the DAC1 units against Cs is not
@@ -159,7 +166,7 @@ Second review
      - The drawn block's configuration runs the dc bench on the whole circuit
        with the extracted even-path integ1, at plus and minus 0.2 V and every
        corner, held to the same 8 mV.
-     - Not yet (the drawn integrator is not built).
+     - Not yet: the whole circuit still simulates the schematic of integ1.
 
 Review of the first transistor-level circuit
 --------------------------------------------
@@ -268,8 +275,8 @@ comparing every integrator step of a whole-circuit run with the loop equations.
      - serious
      - Through every clear the code registers and both DAC selects hold codes
        4 and 3, and the overload count runs only while valid is high.
-     - The dc runs at every corner (no clear after valid). The logic bench:
-       not yet.
+     - The dc runs at every corner (no clear after valid). Row logic_bench,
+       which checks the held codes through clears of any length.
    * - R23
      - alpha of at least 0.6 with the first comparator needs units of at least
        41 fF, which load y2 with about 1.05 pF against the 0.7 pF that ota2
