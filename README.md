@@ -22,16 +22,17 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| model_sndr | at least 63 dB | 67.05 dB at ff (67.77 at tt, 68.76 at ss), model | model bench, lowest of three draws | met |
+| model_sndr | at least 63 dB | 66.61 dB at ff (67.99 at tt, 68.20 at ss), model | model bench, lowest of three draws, clean-clone run | met |
 | dc_error | at most 8 mV | 0.89 mV at tt and 0.0 mV at ss (commit 7aea243); the loop fails at ff | dc bench | pending at ff |
 | agreement | at most 8 mV at five levels | printed by the dc bench at -0.2 and +0.2 V; the levels -0.5, 0 and +0.5 V are not simulated on transistors | dc bench | pending |
 | settling | at most 0.05 % | 0.032 % at ss, extracted integ1, by `signoff sim` | settle bench, signoff/integ1.toml | pending: the deck also holds schematic blocks, which `signoff run` does not accept for a drawn block |
 | ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |
 | ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.7 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
 | ota1_cm_pm, ota2_cm_pm | at least 45 deg | 105.5 deg, 101.7 deg | ota1 and ota2 benches, ff | met |
-| power | at most 20 uW | 13.13 uW (commit 7aea243, before the comparator rework) | power bench, tt | met |
+| power | at most 20 uW | 10.18 uW | power bench, tt, clean-clone run | met |
 | sine_sndr | at least 60 dB | 73.3 dB, 154.1 CPU minutes (commit 0920480, before the comparator rework) | sine_record bench, tt, outside CI | pending: too long for CI |
-| startup | at most 100 us | 9.70 us (commit 7aea243) | startup bench, worst corner | met |
+| startup | at most 100 us | 9.70 us at ss | startup bench, clean-clone run | met |
+| settling, schematic (project configuration) | at most 0.05 % | 0.0031 % at ss | settle bench, clean-clone run | met |
 | logic_bench, logic_reset | 0 | 0 failed checks over 4,000 lclk edges, 0 unknown outputs over 410 checks | logic bench (Icarus, RTL) | met |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 28,237.9 ns, 0.211 ns | flow bench, ss_n40C_1v60 and ff_n40C_1v95 with 5 % derate | met |
 | loop_wrong_far, loop_y1_error, loop_y2_error (project) | 0, 10 mV, 30 mV rms | 0, 0.52 mV, 0.64 mV | loop bench, tt | met |
@@ -42,8 +43,8 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | clear_cm (project) | at most 10 mV | 5.16 mV at tt, 6.29 mV at ss (2.5 ms runs at +0.2 V) | dc bench in CI; a shortened copy of it | met in the short runs |
 | chop_gap, chop_lead, strobe_lead, pre_lead, pre_hold (project) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | 211.7 ns, 213.1 ns, 147.7 ns, 1.52 us, 147.6 ns | clkgen bench, ff | met |
 | integ2_gain_error, integ2_leak, integ2_hold (project) | 0.5 %, 0.5 %, 1 mV | 0.304 %, 0.243 %, 0.717 mV | integ2 bench, ss and tt | met |
-| model_sndr_goal (stretch) | at least 65 dB | 67.05 dB, model | model bench, ff | met |
-| model_sfdr (stretch) | at least 80 dBc | 76.26 dBc, model | model_mismatch bench, tt, five samples | missed |
+| model_sndr_goal (stretch) | at least 65 dB | 66.61 dB, model | model bench, ff, clean-clone run | met |
+| model_sfdr (stretch) | at least 80 dBc | 76.26 dBc, model | model_mismatch bench, tt, five samples, clean-clone run | missed |
 
 ### The modulator
 
@@ -53,7 +54,7 @@ Clocked in the loop's own slots at the whole-circuit tolerance, the quantizer me
 
 At ff the decisions of the loop bench now follow Q(v) (1 of 71 off, within 0.1 LSB), but its integrator steps still miss the loop equations, y1 by up to 796 mV and y2 by 446 mV rms, so dc_error is open there (doc/failures/loop-ff-step-errors.md). The common mode of both even-path OTAs, averaged over a path period, moves 5.16 mV (tt) and 6.29 mV (ss) from the release of the clear to 1.4 ms later. Sampled at single instants, as the dc bench did before, the quantizer's kicks within a period had read 17 to 38 mV (doc/failures/clear-cm-step.md).
 
-The real-number model (doc/model.md) runs the loop of the plan's signal-flow table around the RTL logic core, with the OTA gains, integ1's settling error, kT/C and OTA noise estimates from .noise, and three fixed-seed draws of comparator offsets, DAC1 units and ladder segments, all simulated at the corner by the model bench (11.8 to 14.3 CPU minutes a corner). Without noise the draws read at least 71.35 dB, so the noise estimates set model_sndr. The model stays clear of an overload up to -2.5 dBFS and trips its first overload clear at -2.25 dBFS (doc/model-sweep.txt). The dc bench runs the model from the same start and input after each transistor run and prints its mean and the difference (agree_mv).
+The real-number model (doc/model.md) runs the loop of the plan's signal-flow table around the RTL logic core, with the OTA gains, integ1's settling error, kT/C and OTA noise estimates from .noise, and three fixed-seed draws of comparator offsets, DAC1 units and ladder segments, all simulated at the corner by the model bench (10.8 to 12.5 CPU minutes a corner in the clean-clone run). Without noise the draws read at least 71.35 dB (helper runs before the merge), so the noise estimates set model_sndr. The model stays clear of an overload up to -2.5 dBFS and trips its first overload clear at -2.25 dBFS (doc/model-sweep.txt). The dc bench runs the model from the same start and input after each transistor run and prints its mean and the difference (agree_mv).
 
 The logic bench runs in Icarus on the RTL. Its self-checking testbench drives the logic core with random decisions from a fixed seed and bursts of extreme codes, and checks after every lclk edge that each DAC1 selection is contiguous modulo 8 and is the DWA run of the code two decisions old, that DAC2 takes the newest code, that a clear holds the code registers and selects at 4 (even) and 3 (odd), that an overload clear starts exactly at the eighth extreme decision in a row counted while valid is high, and that the first 24 codes after a clear are not valid. The model instantiates the same logic core, and its overload test requires valid to return after an overload and the codes after the clear to equal those of a fresh start. The reset test holds rst_n low with unknown comparator inputs and checks every output bit for x or z.
 
