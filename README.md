@@ -54,7 +54,7 @@ Clocked in the loop's own slots at the whole-circuit tolerance, the quantizer me
 
 At ff the decisions of the loop bench now follow Q(v) (1 of 71 off, within 0.1 LSB), but its integrator steps still miss the loop equations, y1 by up to 796 mV and y2 by 446 mV rms, so dc_error is open there (doc/failures/loop-ff-step-errors.md). The common mode of both even-path OTAs, averaged over a path period, moves 5.16 mV (tt) and 6.29 mV (ss) from the release of the clear to 1.4 ms later. Sampled at single instants, as the dc bench did before, the quantizer's kicks within a period had read 17 to 38 mV (doc/failures/clear-cm-step.md).
 
-The real-number model (doc/model.md) runs the loop of the plan's signal-flow table around the RTL logic core, with the OTA gains, integ1's settling error, kT/C and OTA noise estimates from .noise, and three fixed-seed draws of comparator offsets, DAC1 units and ladder segments, all simulated at the corner by the model bench (10.8 to 12.5 CPU minutes a corner in the clean-clone run). Without noise the draws read at least 71.35 dB (helper runs before the merge), so the noise estimates set model_sndr. The model stays clear of an overload up to -2.5 dBFS and trips its first overload clear at -2.25 dBFS (doc/model-sweep.txt). The dc bench runs the model from the same start and input after each transistor run and prints its mean and the difference (agree_mv).
+The real-number model (doc/model.md) runs the loop of the plan's signal-flow table around the RTL logic core, with the OTA gains, integ1's settling error, kT/C and OTA noise estimates from .noise, and three fixed-seed draws of comparator offsets, DAC1 units and ladder segments, all simulated at the corner by the model bench (10.8 to 12.5 CPU minutes a corner in the clean-clone run). Without noise the draws read at least 71.35 dB (single model bench runs before the merge), so the noise estimates set model_sndr. The model stays clear of an overload up to -2.5 dBFS and trips its first overload clear at -2.25 dBFS (doc/model-sweep.txt). The dc bench runs the model from the same start and input after each transistor run and prints its mean and the difference (agree_mv).
 
 The logic bench runs in Icarus on the RTL. Its self-checking testbench drives the logic core with random decisions from a fixed seed and bursts of extreme codes, and checks after every lclk edge that each DAC1 selection is contiguous modulo 8 and is the DWA run of the code two decisions old, that DAC2 takes the newest code, that a clear holds the code registers and selects at 4 (even) and 3 (odd), that an overload clear starts exactly at the eighth extreme decision in a row counted while valid is high, and that the first 24 codes after a clear are not valid. The model instantiates the same logic core, and its overload test requires valid to return after an overload and the codes after the clear to equal those of a fresh start. The reset test holds rst_n low with unknown comparator inputs and checks every output bit for x or z.
 
