@@ -100,7 +100,12 @@ A whole-circuit run costs about 7 minutes of one core per simulated millisecond,
 
 ### Verification
 
-VERIFICATION
+One clean-clone run of `.ci/run` was started on commit 539487b, in a clone with nothing beside it and an empty HOME, on a machine of 8 cores that other runs shared for its first half hour. The lock check reads N/A there, because there is no shared folder beside the clone. The two configurations run side by side.
+
+- signoff/integ1.toml ended SIGNOFF FAIL: DRC, LVS, the extraction and the planted layout fault passed, and the settling row failed because its deck holds schematic blocks (doc/failures/layout-settle-deck-cells.md). That row has stood in signoff/pending since commit e541ade, made after the run had started.
+- In signoff/cunning_pair.toml the ota, settle, startup, power, model, model_mismatch, logic and flow benches had finished with the figures in the Results table. The eight dc runs were the longest, and two of them (the offset samples at 0 V) started about 45 minutes after the others, so the run had not finished when this README was last written; its verdict, the dc figures and the test count are not recorded here.
+
+A whole-circuit dc run now costs about 115 CPU minutes with the reworked comparator and the model run that follows it, so the run takes well over the 100-minute aim.
 
 ## Use
 
