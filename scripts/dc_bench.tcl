@@ -11,12 +11,12 @@ if {![string is double -strict $vin] || abs($vin) > 0.8} {
     error "input $vin is outside full scale"
 }
 
-# Until the real-number model exists, the agreement row has nothing to compare
-# the transistors with, so its levels other than +-0.2 V are not simulated: no
-# other row reads them, and a 256-code run costs about an hour of CPU.
+# The levels of the agreement row other than +-0.2 V are not simulated on
+# transistors: no other row reads them, and a 256-code run costs about two
+# hours of CPU.
 # The mismatch samples of the offset row (a seed is set) always run.
 if {$env(SIGNOFF_SEED) eq "" && abs(abs($vin) - 0.2) > 1e-9} {
-    puts stderr "dc at $vin V is read only by the agreement row, and the model that it needs is not built"
+    puts stderr "dc at $vin V is read only by the agreement row, whose transistor runs are not made"
     exit 3
 }
 
