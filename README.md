@@ -23,8 +23,8 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | row | limit | figure | run | status |
 |---|---|---|---|---|
 | model_sndr | at least 63 dB | 66.61 dB at ff (67.99 at tt, 68.20 at ss), model | model bench, lowest of three draws, clean-clone run | met |
-| dc_error | at most 8 mV | 0.89 mV at tt and 0.0 mV at ss (commit 7aea243); at ff valid falls and no mean is read (clean-clone run on 539487b) | dc bench | pending at ff |
-| agreement | at most 8 mV at five levels | printed by the dc bench at -0.2 and +0.2 V; the levels -0.5, 0 and +0.5 V are not simulated on transistors | dc bench | pending |
+| dc_error | at most 8 mV | 1.79 mV at tt, 0.89 mV at ss; at ff valid falls and no mean is read | dc bench, clean-clone run, 100 to 104 CPU minutes a run | pending at ff |
+| agreement | at most 8 mV at five levels | 0.89 mV at worst at -0.2 and +0.2 V (tt and ss), model against schematic; the levels -0.5, 0 and +0.5 V are not simulated on transistors | dc bench, clean-clone run | pending |
 | settling | at most 0.05 % | 0.032 % at ss, extracted integ1, by `signoff sim` | settle bench, signoff/integ1.toml | pending: the deck also holds schematic blocks, which `signoff run` does not accept for a drawn block |
 | ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |
 | ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.7 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
@@ -40,7 +40,7 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | quantizer_clocked_codes, quantizer_clocked_transitions, quantizer_wrong_far (project) | 8, at most 0.1 LSB, 0 | 8, 0.151 LSB at ss (0.044 at tt and ff), 2 at ss (0 at tt and ff) | quantizer_clocked bench | pending at ss |
 | comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 5.24 mV | comparator_summing bench, tt | met |
 | preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV | preamp bench, tt | met |
-| clear_cm (project) | at most 10 mV | 5.16 mV at tt, 6.29 mV at ss (2.5 ms runs at +0.2 V); no figure at ff, where the dc run stops when valid falls | a shortened copy of the dc bench | pending at ff |
+| clear_cm (project) | at most 10 mV | 5.64 mV at tt, 3.33 mV at ss; no figure at ff, where the dc run stops when valid falls | dc bench, clean-clone run | pending at ff |
 | chop_gap, chop_lead, strobe_lead, pre_lead, pre_hold (project) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | 211.7 ns, 213.1 ns, 147.7 ns, 1.52 us, 147.6 ns | clkgen bench, ff | met |
 | integ2_gain_error, integ2_leak, integ2_hold (project) | 0.5 %, 0.5 %, 1 mV | 0.304 %, 0.243 %, 0.717 mV | integ2 bench, ss and tt | met |
 | model_sndr_goal (stretch) | at least 65 dB | 66.61 dB, model | model bench, ff, clean-clone run | met |
@@ -92,7 +92,7 @@ About 12.6 Newton iterations are spent per time point, and each of the six event
 |---|---|---|
 | timepoints per path period | 240 at tt, 234.5 at ff | loop bench |
 | loop bench, 3.4 ms | 30.7 CPU minutes at tt, 28.4 at ff | loop bench |
-| dc bench, 10 ms, 256 codes from valid | 90 to 95 CPU minutes (commit 7aea243) | dc bench in CI |
+| dc bench, 10 ms, 256 codes from valid, then the model | 99 to 104 CPU minutes | dc bench, clean-clone run |
 | sine record, 18.2 ms, 512 codes from valid | 154.1 CPU minutes (commit 0920480) | sine_record bench, tt |
 | comparator_summing, one sample | about 3 CPU minutes | comparator_summing bench |
 
