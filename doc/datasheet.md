@@ -37,11 +37,11 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 | parameter | condition | value | corner | status |
 |---|---|---|---|---|
 | SNDR over 1 kHz | -3 dBFS, 200 Hz, 512 codes | 73.3 dB | tt | met outside CI, before the comparator rework; the record costs 154 CPU minutes |
-| DC error, mean of 256 codes | +0.2 V and -0.2 V | 0.89 mV | tt | met |
-| DC error, mean of 256 codes | +0.2 V and -0.2 V | 0.0 mV | ss | met |
+| DC error, mean of 256 codes | +0.2 V and -0.2 V | 1.79 mV | tt | met (at most 8 mV) |
+| DC error, mean of 256 codes | +0.2 V and -0.2 V | 0.89 mV | ss | met |
 | DC error, mean of 256 codes | +0.2 V and -0.2 V | no value | ff | not met, the integrator steps leave the loop equations |
-| offset, two mismatch samples | 0 V | -4.46 mV | tt | reported, not bound |
-| power, supply and references | mid-scale input | 13.13 uW | tt | met (at most 20 uW) |
+| offset, two mismatch samples | 0 V | -4.46 mV (first-cut comparator) | tt | reported, not bound |
+| power, supply and references | mid-scale input | 10.18 uW | tt | met (at most 20 uW) |
 | OTA DC gain, ota1 and ota2 | | 62.87 dB at least | worst of tt, ss, ff | met |
 | OTA phase margin, ota1 and ota2 | integrator feedback factor and load | 73.7 and 68.7 deg at least | worst of tt, ss, ff | met |
 | OTA common-mode loop phase margin | | 105.5 and 101.7 deg at least | worst of tt, ss, ff | met |
@@ -56,9 +56,9 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 
 | parameter | condition | value | corner | status |
 |---|---|---|---|---|
-| SNDR over 1 kHz, model | -3 dBFS, 200 Hz, DWA, lowest of three mismatch draws, with noise estimates | 67.77 dB | tt | met (at least 63 dB) |
-| SNDR over 1 kHz, model | same | 68.76 dB | ss | met |
-| SNDR over 1 kHz, model | same | 67.05 dB | ff | met |
+| SNDR over 1 kHz, model | -3 dBFS, 200 Hz, DWA, lowest of three mismatch draws, with noise estimates | 67.99 dB | tt | met (at least 63 dB) |
+| SNDR over 1 kHz, model | same | 68.20 dB | ss | met |
+| SNDR over 1 kHz, model | same | 66.61 dB | ff | met |
 | SQNR over 1 kHz, model | same draws without noise | 71.35 dB at least | worst of tt, ss and ff | reported |
 | highest input without an overload clear, model | 200 Hz | -2.5 dBFS | tt parameters | reported |
 | SFDR, model with mismatch and DWA | -6 dBFS, five samples | 76.26 dBc | tt | stretch row missed (at least 80 dBc) |
@@ -98,7 +98,7 @@ The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lc
 | sine_sndr in CI | 73.3 dB at tt outside CI | the record costs 154 CPU minutes |
 | dc_error at ff | no value | the integrator steps leave the loop equations at ff |
 | quantizer in the loop's slots at ss | 0.151 LSB, 2 decisions far from Q(v) | a systematic offset of 6 to 8 mV at v at ss |
-| agreement | printed at -0.2 and +0.2 V only | the transistor runs at -0.5, 0 and +0.5 V are not made, at about 90 CPU minutes each |
+| agreement | 0.89 mV at -0.2 and +0.2 V, tt and ss | the transistor runs at -0.5, 0 and +0.5 V are not made, at about 90 CPU minutes each |
 | model_sfdr (stretch) | 76.26 dBc, model | not analysed yet |
 
 The DC transfer of the transistors against the model is not plotted yet, because the transistor runs at -0.5, 0 and +0.5 V are not made.
