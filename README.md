@@ -35,10 +35,10 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | settling, schematic (project configuration) | at most 0.05 % | 0.0031 % at ss | settle bench, clean-clone run | met |
 | logic_bench, logic_reset | 0 | 0 failed checks over 4,000 lclk edges, 0 unknown outputs over 410 checks | logic bench (Icarus, RTL) | met |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 28,237.9 ns, 0.211 ns | flow bench, ss_n40C_1v60 and ff_n40C_1v95 with 5 % derate | met |
-| loop_wrong_far, loop_y1_error, loop_y2_error (project) | 0, 10 mV, 30 mV rms | 0, 0.52 mV, 0.64 mV | loop bench, tt | met |
+| loop_wrong_far, loop_y1_error, loop_y2_error (project) | 0, 10 mV, 30 mV rms | 0 (3 of 71 decisions off Q(v), each within 0.1 LSB), 0.49 mV, 0.66 mV | loop bench, tt, clean-clone run, 33.8 CPU minutes | met |
 | quantizer_codes, quantizer_transitions (project) | 8, at most 0.1 LSB | 8, 0.064 LSB | quantizer bench (static ramp of v), tt and ss | met |
-| quantizer_clocked_codes, quantizer_clocked_transitions, quantizer_wrong_far (project) | 8, at most 0.1 LSB, 0 | 8, 0.151 LSB at ss (0.044 at tt and ff), 2 at ss (0 at tt and ff) | quantizer_clocked bench | pending at ss |
-| comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 5.24 mV | comparator_summing bench, tt | met |
+| quantizer_clocked_codes, quantizer_clocked_transitions, quantizer_wrong_far (project) | 8, at most 0.1 LSB, 0 | 8, 0.151 LSB at ss (0.044 at tt and ff), 2 at ss (0 at tt and ff) | quantizer_clocked bench, clean-clone run | pending at ss |
+| comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 5.24 mV | comparator_summing bench, tt, clean-clone run | met |
 | preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV | preamp bench, tt | met |
 | clear_cm (project) | at most 10 mV | 5.64 mV at tt, 3.33 mV at ss; no figure at ff, where the dc run stops when valid falls | dc bench, clean-clone run | pending at ff |
 | chop_gap, chop_lead, strobe_lead, pre_lead, pre_hold (project) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | 211.7 ns, 213.1 ns, 147.7 ns, 1.52 us, 147.6 ns | clkgen bench, ff | met |
@@ -91,7 +91,7 @@ About 12.6 Newton iterations are spent per time point, and each of the six event
 | quantity | figure | run |
 |---|---|---|
 | timepoints per path period | 240 at tt, 234.5 at ff | loop bench |
-| loop bench, 3.4 ms | 30.7 CPU minutes at tt, 28.4 at ff | loop bench |
+| loop bench, 3.4 ms | 33.8 CPU minutes at tt (clean-clone run), 28.4 at ff | loop bench |
 | dc bench, 10 ms, 256 codes from valid, then the model | 99 to 104 CPU minutes | dc bench, clean-clone run |
 | sine record, 18.2 ms, 512 codes from valid | 154.1 CPU minutes (commit 0920480) | sine_record bench, tt |
 | comparator_summing, one sample | about 3 CPU minutes | comparator_summing bench |
@@ -103,7 +103,7 @@ A whole-circuit run costs about 7 minutes of one core per simulated millisecond,
 One clean-clone run of `.ci/run` was started on commit 539487b, in a clone with nothing beside it and an empty HOME, on a machine of 8 cores that other runs shared for its first half hour. The lock check reads N/A there, because there is no shared folder beside the clone. The two configurations run side by side.
 
 - signoff/integ1.toml ended SIGNOFF FAIL: DRC, LVS, the extraction and the planted layout fault passed, and the settling row failed because its deck holds schematic blocks (doc/failures/layout-settle-deck-cells.md). That row has stood in signoff/pending since commit e541ade, made after the run had started.
-- In signoff/cunning_pair.toml the ota, settle, startup, power, model, model_mismatch, logic and flow benches had finished with the figures in the Results table. The eight dc runs were the longest, and two of them (the offset samples at 0 V) started about 45 minutes after the others, so the run had not finished when this README was last written; its verdict, the dc figures and the test count are not recorded here.
+- In signoff/cunning_pair.toml the ota, settle, startup, power, model, model_mismatch, logic, flow, loop, quantizer, quantizer_clocked and comparator_summing benches and six of the eight dc runs had finished with the figures in the Results table. At ff valid fell in both dc runs, so neither dc_error nor clear_cm has a figure there, and clear_cm at ff was not yet in signoff/pending, so that run would end SIGNOFF FAIL; the row has stood there since a later commit. The eight dc runs were the longest, and two of them (the offset samples at 0 V) started about 45 minutes after the others, so the run had not finished when this README was last written; its verdict, the dc figures and the test count are not recorded here.
 
 A whole-circuit dc run now costs about 115 CPU minutes with the reworked comparator and the model run that follows it, so the run takes well over the 100-minute aim.
 
