@@ -11,12 +11,18 @@ if {![string is double -strict $vin] || abs($vin) > 0.8} {
     error "input $vin is outside full scale"
 }
 
-# The levels of the agreement row other than +-0.2 V are not simulated on
-# transistors: no other row reads them, and a 256-code run costs about two
-# hours of CPU.
-# The mismatch samples of the offset row (a seed is set) always run.
-if {$env(SIGNOFF_SEED) eq "" && abs(abs($vin) - 0.2) > 1e-9} {
+# What signoff run simulates on transistors. A 256-code run costs about 100
+# minutes of one core, so CI holds only the two runs at tt at -0.2 and +0.2 V.
+# The same bench runs at ss and ff, and the offset row's mismatch samples,
+# when CUNNING_PAIR_ALL_DC is set (make dc-corners, outside CI); the
+# agreement row's levels -0.5, 0 and +0.5 V are not simulated on transistors.
+set all [expr {[info exists env(CUNNING_PAIR_ALL_DC)] && $env(CUNNING_PAIR_ALL_DC) eq "1"}]
+if {abs(abs($vin) - 0.2) > 1e-9 && !($all && $env(SIGNOFF_SEED) ne "")} {
     puts stderr "dc at $vin V is read only by the agreement row, whose transistor runs are not made"
+    exit 3
+}
+if {!$all && ($env(SIGNOFF_CORNER) ne "tt" || $env(SIGNOFF_SEED) ne "")} {
+    puts stderr "dc at $env(SIGNOFF_CORNER) or with mismatch is not simulated in signoff run (about 100 CPU minutes a run); make dc-corners runs it"
     exit 3
 }
 
@@ -28,7 +34,7 @@ Vinn vinn_source 0 %.6f
 .tran 31.25u %g 0 2u uic
 
 .control
-set num_threads=1
+set num_threads=2
 set xtrtol=7
 save v(code0) v(code1) v(code2) v(path) v(valid) v(xdut.xeven.y1p) v(xdut.xeven.y1n)
 + v(xdut.y2ep) v(xdut.y2en) v(xdut.clr)
@@ -52,7 +58,11 @@ wrdata codes.txt v(code0) v(code1) v(code2) v(path) v(valid)
 .endc} [expr {0.9 + $vin / 2.0}] [expr {0.9 - $vin / 2.0}] $stop $stop [expr {$stop - 62.5e-6}] $stop [expr {$stop - 62.5e-6}] $stop]
 
 file delete -force [file join $folder codes.txt]
-set seconds [whole::run $folder dc [whole::deck "cunning-pair at a DC input of $vin V" $body]]
+# the model's block runs go on beside the whole-circuit run
+set blocks [open "|tclsh [file join [file dirname [info script]] model_corner.tcl] $folder 2>@1" r]
+# two threads and a raised priority, because the two dc runs at tt are the
+# longest of signoff run
+set seconds [whole::run $folder dc [whole::deck "cunning-pair at a DC input of $vin V" $body] -5]
 
 set stream [codes::read_stream [file join $folder codes.txt] $vdd]
 set mean [codes::mean [codes::valid_levels $stream 256]]
@@ -76,7 +86,11 @@ puts [format "cpu_minutes = %.2f" [expr {$seconds / 60.0}]]
 
 # the model from the same start at the same input, for the agreement row
 source [file join [file dirname [info script]] model_dc.tcl]
-if {[catch {model_dc::mean $folder $vin} model_mean]} {
+if {[catch {read $blocks} corner] || [catch {close $blocks} message]} {
+    puts stderr "model block runs failed: $corner $message"
+    exit 1
+}
+if {[catch {model_dc::mean $folder $vin [string trim $corner]} model_mean]} {
     puts stderr "model run failed: $model_mean"
     exit 1
 }

@@ -23,3 +23,9 @@ test whole_logged_figure {
 test whole_logged_missing {
     fails {whole::logged $root/tests/cases figures cm_step_mv} "*no cm_step_mv*"
 }
+
+# the dc bench's block runner refuses a folder that is not there
+test whole_model_corner_folder {
+    fails {exec tclsh $root/scripts/model_corner.tcl $root/tests/cases/no_such_folder} "*usage*"
+    fails {exec tclsh $root/scripts/model_corner.tcl} "*usage*"
+}
