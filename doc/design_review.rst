@@ -69,9 +69,8 @@ First review
        core would rest on an unchecked netlist.
      - serious
      - A locked limits file of kind analog for the drawn first integrator.
-     - signoff/integ1.toml: DRC, LVS, extraction and the planted layout fault
-       pass. The settling row on the extraction is not yet counted, because
-       its deck also holds schematic blocks.
+     - signoff/integ1.toml: DRC, LVS, extraction, the settling row on the
+       extraction and the planted layout fault pass.
    * - R7
      - DAC1 driven by the newest code puts a pole at -1.618 and the loop
        diverges.

@@ -25,7 +25,7 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | model_sndr | at least 63 dB | 66.61 dB at ff (67.99 at tt, 68.20 at ss), model | model bench, lowest of three draws, clean-clone run | met |
 | dc_error | at most 8 mV | 1.79 mV at tt, 0.89 mV at ss; at ff valid falls and no mean is read | dc bench, clean-clone run, 100 to 104 CPU minutes a run | pending at ff |
 | agreement | at most 8 mV at five levels | 0.89 mV at worst at -0.2 and +0.2 V (tt and ss), model against schematic; the levels -0.5, 0 and +0.5 V are not simulated on transistors | dc bench, clean-clone run | pending |
-| settling | at most 0.05 % | 0.032 % at ss, extracted integ1, by `signoff sim` | settle bench, signoff/integ1.toml | pending: the deck also holds schematic blocks, which `signoff run` does not accept for a drawn block |
+| settling | at most 0.05 % | 0.035 % at ss, extracted integ1 between bench sources | settle bench, `signoff run signoff/integ1.toml` | met |
 | ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |
 | ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.7 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
 | ota1_cm_pm, ota2_cm_pm | at least 45 deg | 105.5 deg, 101.7 deg | ota1 and ota2 benches, ff | met |
@@ -102,7 +102,7 @@ A whole-circuit run costs about 7 minutes of one core per simulated millisecond,
 
 One clean-clone run of `.ci/run` was started on commit 539487b, in a clone with nothing beside it and an empty HOME, on a machine of 8 cores that other runs shared for its first half hour. The lock check reads N/A there, because there is no shared folder beside the clone. The two configurations run side by side.
 
-- signoff/integ1.toml ended SIGNOFF FAIL: DRC, LVS, the extraction and the planted layout fault passed, and the settling row failed because its deck holds schematic blocks (doc/failures/layout-settle-deck-cells.md). That row has stood in signoff/pending since commit e541ade, made after the run had started.
+- signoff/integ1.toml ended SIGNOFF FAIL: DRC, LVS, the extraction and the planted layout fault passed, and the settling row failed because its deck holds schematic blocks (doc/failures/layout-settle-deck-cells.md). That row stood in signoff/pending from commit e541ade until its bench was replaced by one that holds integ1 alone between bench sources (Layout).
 - In signoff/cunning_pair.toml the ota, settle, startup, power, model, model_mismatch, logic, flow, loop, quantizer, quantizer_clocked and comparator_summing benches and six of the eight dc runs had finished with the figures in the Results table. At ff valid fell in both dc runs, so neither dc_error nor clear_cm has a figure there, and clear_cm at ff was not yet in signoff/pending, so that run would end SIGNOFF FAIL; the row has stood there since a later commit. The eight dc runs were the longest, and two of them (the offset samples at 0 V) started about 45 minutes after the others, so the run had not finished when this README was last written; its verdict, the dc figures and the test count are not recorded here.
 
 A whole-circuit dc run now costs about 115 CPU minutes with the reworked comparator and the model run that follows it, so the run takes well over the 100-minute aim.
@@ -145,7 +145,7 @@ DAC1 takes the code two decisions old, and its DWA pointer advances by that same
 
 The first integrator of the even path is drawn by layout/integ1.tcl, a Magic script that places the kit's own device generators (MOSFETs, cap_mim_m3_1 and res_high_po_0p35) and the kit's inv_1 and tap cells, and wires them, by coordinates. `make layout` writes build/layout/integ1.gds and integ1.mag, and `make layout-png` draws doc/integ1_layout.png. The devices stand in rows. Each pin is carried up on metal2 (metal4 from a capacitor) into a channel above its row, where each net has one metal3 track, and the nets that reach more than one channel, and every port, are joined by metal2 trunks at the left edge, where the ports are labelled. Tracks and trunks stand 1.4 um apart. The Cs and DAC1 units of both sides (sixteen a side with the fixed unit) are interleaved as a checkerboard in an array of 4 by 8, inside a ring of 28 dummy units tied to vss. Ci of each side is two halves of equal area (14.03 um square), placed ABBA. Each device of the ota1 input pair is two 5 um halves, placed ABBA in their own well between dummies, and the NMOS loads are mirrored about the centre between dummies. The CMFB capacitors and gate resistor stand beside their switches, and each Miller nulling resistor is ten 20 um segments in series. LVS merges the halves and segments. Drawing integ1 took the estimated wire loads out of the schematics of integ1, ota1 and dacunit (doc/failures/layout-wire-loads.md), so the schematic benches of ota1 and integ1 now run without those loads, while the ota1 and settling figures in the Results table were measured with them.
 
-signoff/integ1.toml, of kind analog, includes the locked signoff/integ1.limits.toml and judges the drawn integ1 by DRC, LVS, extraction and the settling row, which benches/settle.sp measures on the extracted integ1 with the schematics of the blocks around it. The whole circuit still simulates the schematic of integ1 (signoff/pending).
+signoff/integ1.toml, of kind analog, includes the locked signoff/integ1.limits.toml and judges the drawn integ1 by DRC, LVS, extraction and the settling row. A row of that kind counts only where its bench holds laid-out cells alone, so the settle bench of integ1 (benches/integ1_settle.sp) holds the extracted integ1 between bench sources, while the project configuration keeps benches/settle.sp with the schematics of the blocks around it. Both take the same 0.68 V differential step after the OTA's common-mode loop has settled and read the error from one history. In the bench of integ1 the phases are pulse sources with 1 ns edges through 5 kohm at the clock generator's edge times at ss (D1, D2 and D3 426, 683 and 942 ns after the clock edge), whose late D3 gives the shortest phase B of the three corners. The OTA's 100 nA bias comes through a kit NMOS mirror, vcm and vcmi are taps 7 and 3 of fourteen kit res_high_po segments between the references, each with 100 ohm source resistance, and y1 is loaded by integ2's C1 with its switches and by the seven quantizer summing capacitors a side. The whole circuit still simulates the schematic of integ1 (signoff/pending).
 
 | item | figure | run |
 |---|---|---|
@@ -153,11 +153,11 @@ signoff/integ1.toml, of kind analog, includes the locked signoff/integ1.limits.t
 | LVS | match | `--only lvs` |
 | area | 81,672 um2 | `--only lvs` |
 | wiring capacitance | 2,916 fF, of which 124 and 129 fF on the top plates, 104 and 108 fF on the OTA inputs, 155 and 158 fF on the outputs | `--only pex` |
-| settling, extracted | 0.00042 % at tt, 0.032 % at ss, 0.00065 % at ff (limit 0.05 %) | `signoff sim signoff/integ1.toml settle`, one run a corner |
-| output common mode before the step, extracted | 0.824 V at tt, 0.822 V at ss, 0.832 V at ff (0.866, 0.860 and 0.872 V on the schematic with its wire loads, doc/failures/settle-cm-start.md) | `signoff sim signoff/integ1.toml settle`, one run a corner |
+| settling, extracted | 0.00049 % at tt, 0.035 % at ss, 0.00060 % at ff (limit 0.05 %) | `signoff sim signoff/integ1.toml settle`, one run a corner, and the same figures in one `signoff run signoff/integ1.toml`, SIGNOFF PASS |
+| output common mode before the step, extracted | 0.809 V at tt, 0.807 V at ss, 0.812 V at ff (0.867, 0.863 and 0.869 V on the schematic) | the same runs, and `--schematic` |
 | planted fault (a Cs unit left off the array) | caught by LVS, Cs of 162.24 um2 against 189.28 um2 a side | `--only faults` |
 
-The two halves are not wired alike. Before the step, y1 of the extracted integrator stands 59 mV apart at tt with the input at the level of DAC1 code 0, against 0.3 mV on the schematic, and that offset has not been measured in the loop. The failure notes doc/failures/layout-*.md give the history of the drawing.
+The two halves are not wired alike. Before the step, y1 of the extracted integrator stands 48 mV apart at tt (39 mV at ss, 57 mV at ff) with the input at the level of DAC1 code 0, against 0.3 mV on the schematic, and that offset has not been measured in the loop. With the clock generator's own phases in benches/settle.sp it stood 59 mV apart at tt, and settling read 0.00042 %, 0.032 % and 0.00065 % at tt, ss and ff. The failure notes doc/failures/layout-*.md give the history of the drawing.
 
 ## Repository
 

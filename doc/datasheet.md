@@ -45,7 +45,7 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 | OTA DC gain, ota1 and ota2 | | 62.87 dB at least | worst of tt, ss, ff | met |
 | OTA phase margin, ota1 and ota2 | integrator feedback factor and load | 73.7 and 68.7 deg at least | worst of tt, ss, ff | met |
 | OTA common-mode loop phase margin | | 105.5 and 101.7 deg at least | worst of tt, ss, ff | met |
-| first-integrator settling, extracted | largest step, end of phase | 0.032 % | ss (0.00042 % tt, 0.00065 % ff) | met (at most 0.05 %) |
+| first-integrator settling, extracted | largest step, end of phase, between bench sources | 0.035 % | ss (0.00049 % tt, 0.00060 % ff) | met (at most 0.05 %) |
 | comparator offset at v, comparator 4 | 20 mismatch samples, through the summing capacitors | 5.24 mV sigma | tt | met (at most 6 mV) |
 | quantizer in the loop's slots, worst transition | no mismatch | 0.044 LSB; 0.151 LSB at ss | tt and ff; ss | not met at ss |
 | logic power | flow's default activity | 0.35 uW | ss_n40C_1v60 cells, routed | estimate, not in the power row |
@@ -69,7 +69,7 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 
 ## Layout
 
-The first integrator of the even path (ota1, the sampling and DAC switches, the Cs and DAC1 units of both sides interleaved in one array inside dummies, and Ci in common centroid) is drawn in Magic from the kit's device generators. It measures 81,672 um2, passes DRC and LVS, and settles within 0.032 % at ss on its extraction.
+The first integrator of the even path (ota1, the sampling and DAC switches, the Cs and DAC1 units of both sides interleaved in one array inside dummies, and Ci in common centroid) is drawn in Magic from the kit's device generators. It measures 81,672 um2, passes DRC and LVS, and settles within 0.035 % at ss on its extraction.
 
 ![integ1 layout](integ1_layout.png)
 
