@@ -21,8 +21,12 @@ if {abs(abs($vin) - 0.2) > 1e-9 && !($all && $env(SIGNOFF_SEED) ne "")} {
     puts stderr "dc at $vin V is read only by the agreement row, whose transistor runs are not made"
     exit 3
 }
-if {!$all && ($env(SIGNOFF_CORNER) ne "tt" || $env(SIGNOFF_SEED) ne "")} {
-    puts stderr "dc at $env(SIGNOFF_CORNER) or with mismatch is not simulated in signoff run (about 100 CPU minutes a run); make dc-corners runs it"
+if {!$all && $env(SIGNOFF_SEED) ne ""} {
+    puts stderr "dc with mismatch is not simulated in signoff run (about 100 CPU minutes a run); make dc-corners runs it"
+    exit 3
+}
+if {!$all && $env(SIGNOFF_CORNER) ne "tt"} {
+    puts stderr "dc at $env(SIGNOFF_CORNER) is not simulated in signoff run (about 100 CPU minutes a run); make dc-corners runs it"
     exit 3
 }
 

@@ -79,9 +79,9 @@ The clock generator, settle, integ2 and quantizer benches were not run at the cr
 | dac1_newest_code (logic) | the even DAC1 takes the newest code | `make logic-check`, 1,555 failed checks |
 | ota2_miller_copied (circuit) | ota2's Miller capacitors drawn at the 4.5 um size of its sense capacitors | ota2_pm, 22.9 deg at tt in a trial on a copy |
 | cs_unit_left_off (layout, signoff/integ1.toml) | one Cs unit a side left off the array | LVS, Cs of 162.24 um2 against 189.28 um2 a side |
-| ota2_diode_loads_short_drivers (circuit, carried by the model) | ota2's cross-coupled load units (M4, M14) drawn as diodes and its output devices (M6, M7) at 0.15 um | model_sndr, 53.81 dB at ff (55.28 at tt, 54.92 at ss) with ota2 at 25.78 dB of gain (27.12, 27.31), model bench on a patched copy, one run a corner |
+| ota2_diode_loads_short_drivers (circuit, carried by the model; not in signoff run) | ota2's cross-coupled load units (M4, M14) drawn as diodes and its output devices (M6, M7) at 0.15 um | model_sndr, 53.81 dB at ff (55.28 at tt, 54.92 at ss) with ota2 at 25.78 dB of gain (27.12, 27.31), model bench on a patched copy by `signoff sim`, one run a corner |
 
-The model is far more sensitive to the gain of ota2 than to that of ota1, so the fault that the model must carry is placed in ota2. On the typical parameters (model/parameters_tt.txt, model runs alone) the SNDR holds 66.7 dB with ota1 at 15 dB of gain and falls under 63 dB only below about 9 dB, while ota2 at 34 dB already gives 62.3 dB. None of the single slips that were tried qualified. One StrongARM input device at half width moved model_sndr only to 67.56 dB at tt, because it shifts every threshold alike, and the preamplifier's cross-coupled load units drawn as diodes made the model overload, so the bench ended in an error. In ota2 the cross-coupled load units drawn as diodes leave 41.0 dB of gain, and the output current sources drawn as diodes leave 23.6 dB at tt but no common-mode crossing at ss, where the deck and so the model bench would end in an error. The planted fault therefore combines the diode loads with output devices at the minimum length (doc/failures/model-fault-sensitivity.md).
+The model is far more sensitive to the gain of ota2 than to that of ota1, so the fault that the model must carry is placed in ota2. On the typical parameters (model/parameters_tt.txt, model runs alone) the SNDR holds 66.7 dB with ota1 at 15 dB of gain and falls under 63 dB only below about 9 dB, while ota2 at 34 dB already gives 62.3 dB. None of the single slips that were tried qualified. One StrongARM input device at half width moved model_sndr only to 67.56 dB at tt, because it shifts every threshold alike, and the preamplifier's cross-coupled load units drawn as diodes made the model overload, so the bench ended in an error. In ota2 the cross-coupled load units drawn as diodes leave 41.0 dB of gain, and the output current sources drawn as diodes leave 23.6 dB at tt but no common-mode crossing at ss, where the deck and so the model bench would end in an error. The planted fault therefore combines the diode loads with output devices at the minimum length (doc/failures/model-fault-sensitivity.md). It is not listed as a [[fault]] of signoff/cunning_pair.toml yet, so `signoff run` does not check it: signoff runs its faults after every bench has finished, and the three model bench runs of this fault (10 to 14 CPU minutes each) would follow the two dc runs at tt and take CI past its time. It stands in signoff/pending.
 
 ### Solver settings and simulation cost
 
