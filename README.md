@@ -62,15 +62,20 @@ The flow bench takes rtl/ through the stock OpenROAD flow on sky130hd (flow/conf
 
 ### Crossed corners
 
-The shortest benches of the OTAs and the bias were run once, outside CI, at four corners that cross the locked ones: ss at 1.98 V and 0 C with high R and C, ff at 1.62 V and 70 C with low R and C, ss at 1.62 V and 0 C with low R and C, and ff at 1.98 V and 70 C with high R and C (a scratch configuration with those corners and the locked rows, `signoff sim`, schematic). Every row held:
+The shortest bench of every block was run once, outside CI, at four corners that cross the locked ones: ss at 1.98 V and 0 C with high R and C, ff at 1.62 V and 70 C with low R and C, ss at 1.62 V and 0 C with low R and C, and ff at 1.98 V and 70 C with high R and C (a scratch configuration with those corners and the locked rows, `signoff sim`, schematic). The OTA and bias runs were made on commit f87126d's circuits, the others on commit 0d5d664's, which has the same cells.
 
-| bench | worst figure over the four | limit |
-|---|---|---|
-| ota1 | gain 62.72 dB (ss, low R and C), phase margin 72.9 deg (ff, 1.62 V), CM margin 101.5 deg | 60 dB, 60 deg, 45 deg |
-| ota2 | gain 62.72 dB (ss, low R and C), phase margin 68.4 deg (ff, 1.62 V), CM margin 101.7 deg | 60 dB, 60 deg, 45 deg |
-| startup | 9.75 us (ss, low R and C) | 100 us |
+| bench | worst figure over the four | limit | held |
+|---|---|---|---|
+| ota1 | gain 62.72 dB (ss, low R and C), phase margin 72.9 deg (ff, 1.62 V), CM margin 101.5 deg | 60 dB, 60 deg, 45 deg | yes |
+| ota2 | gain 62.72 dB (ss, low R and C), phase margin 68.4 deg (ff, 1.62 V), CM margin 101.7 deg | 60 dB, 60 deg, 45 deg | yes |
+| startup | 9.75 us (ss, low R and C) | 100 us | yes |
+| clkgen | chop_gap 186.2 ns, chop_lead 183.3 ns, strobe_lead 130.1 ns, pre_lead 1.33 us, pre_hold 129.9 ns (all ff, 1.62 V) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | yes |
+| settle | 0.0018 % (ss, low R and C) | 0.05 % | yes |
+| quantizer (static ramp) | 8 codes, worst transition 0.076 LSB (ss, 1.98 V) | 8, 0.1 LSB | yes |
+| integ2 | gain error 0.312 %, leak 0.251 % (ss, low R and C) | 0.5 %, 0.5 % | yes |
+| integ2 hold | 1.206 mV (ss, low R and C), 1.089 mV (ff, 1.62 V), 0.847 mV (ff, high R and C), 0.387 mV (ss, 1.98 V) | 1 mV | no, at two corners |
 
-The clock generator, settle, integ2 and quantizer benches were not run at the crossed corners: the runs were stopped to leave the machine to the clean-clone run.
+The one miss is the project's integ2_hold row: y2 moves by up to 1.2 mV when the quantizer's own units leave it at D_r, against 1 mV, at ss with low R and C and at ff at 1.62 V. It is not mended. It is the disturbance of the chopper integrator at the end of the reset slot that the loop at ff also shows (doc/failures/loop-ff-step-errors.md), and it stays listed here until that is found.
 
 ### Planted faults
 
