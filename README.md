@@ -75,7 +75,7 @@ The shortest bench of every block was run once, outside CI, at four corners that
 | integ2 | gain error 0.312 %, leak 0.251 % (ss, low R and C) | 0.5 %, 0.5 % | yes |
 | integ2 hold | 1.206 mV (ss, low R and C), 1.089 mV (ff, 1.62 V), 0.847 mV (ff, high R and C), 0.387 mV (ss, 1.98 V) | 1 mV | no, at two corners |
 
-The one miss is the project's integ2_hold row: y2 moves by up to 1.2 mV when the quantizer's own units leave it at D_r, against 1 mV, at ss with low R and C and at ff at 1.62 V. It is not mended. It is the disturbance of the chopper integrator at the end of the reset slot that the loop at ff also shows (doc/failures/loop-ff-step-errors.md), and it stays listed here until that is found.
+The one miss is the project's integ2_hold row: y2 moves by up to 1.2 mV when the quantizer's own units leave it at D_r, against 1 mV, at ss with low R and C and at ff at 1.62 V. It is not mended. The loop at ff also shows the chopper integrator disturbed at the end of the reset slot (doc/failures/loop-ff-step-errors.md), so the two may share a cause, but that has not been shown, and the miss stays listed here until it is.
 
 ### Planted faults
 
