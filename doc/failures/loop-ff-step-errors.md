@@ -26,4 +26,10 @@ The second failure at ff is a wrong DAC1 level rather than a disturbed integrato
 
 With 3 by 3 um MIM units on the StrongARM outputs (doc/failures/comparator-offset-at-v.md) the loop bench at ff and +0.3 V made 71 decisions with only one off Q(v), within 0.1 LSB, so the latch flips are gone. The integrator steps still miss the loop equations: y1 by up to 796 mV, y2 by 446 mV rms with a worst step of 2.29 V (schematic, commit ed5bb40, 234.5 timepoints per path period, 28.4 CPU minutes). The DAC1 level of the code two decisions old is the next suspect, as in the step at 1.4525 ms above. Not fixed, so dc_error stays open at ff.
 
-The first step that misses its equations in that run is the even path's at 1.765 ms: y1 moves by -0.133 V where the code two decisions old (4, at 1.640 ms) gives +0.093 V, which is the step of code 6, the newest even code (1.7025 ms), and y2 misses v[n-1] by -485 mV in the same step. One extra rising edge of lclk while half is high would do both in the logic core: it shifts the even code register a second time, so DAC1 takes the newest code, and it toggles chop_e once more, so the chopper integrator's feedback pair returns on the wrong side. The saved nodes show a burst of time points and a 60 mV dip of the odd DAC2 node at 1704.17 us, 1.67 us after the even clock edge, at the end of the reset slot, which is where such an edge would come from. lclk was not saved in that run, and the run that saves lclk, half and chop_e around that edge was stopped unfinished to leave the machine to the clean-clone run. The logic's input bridge has one threshold at half the supply and no hysteresis.
+The first step that misses its equations in that run is the even path's at 1.765 ms: y1 moves by -0.133 V where the code two decisions old (4, at 1.640 ms) gives +0.093 V, which is the step of code 6, the newest even code (1.7025 ms), and y2 misses v[n-1] by -485 mV in the same step. One extra rising edge of lclk while half is high would have done both in the logic core (ruled out below): it shifts the even code register a second time, so DAC1 takes the newest code, and it toggles chop_e once more, so the chopper integrator's feedback pair returns on the wrong side. The saved nodes show a burst of time points and a 60 mV dip of the odd DAC2 node at 1704.17 us, 1.67 us after the even clock edge, at the end of the reset slot, which is where such an edge would come from. lclk was not saved in that run, and the run that saves lclk, half and chop_e around that edge was stopped unfinished to leave the machine to the clean-clone run. The logic's input bridge has one threshold at half the supply and no hysteresis.
+
+## lclk and the held decisions
+
+A run of the loop bench deck at ff and +0.3 V to 1.78 ms, with lclk, half, the clock generator's c2 and cr, both chops, the even DAC1 selects and the even comparator outputs saved (schematic, commit f87126d, `signoff sim` of a scratch deck), rules out the extra lclk edge. lclk rises exactly once in each of the 57 half periods, and the even DAC1 selects always hold the DWA run of the code that the logic took at lclk one decision earlier, so the logic and DAC1 agree with each other.
+
+What moves is a held decision. At the even clock edge at 1577.50 us, comparator 5 resolves low (qe5 falls between 0.03 and 0.07 us after the edge), lclk rises 0.41 us after the edge and the logic takes code 4. About 2.1 us after the edge, with the strobe low, qe5 rises again to 1.8 V within one solver step, so the quantizer holds code 5 from then until the next strobe. 2.1 us after the edge is the end of the reset slot (D_r) at ff. The loop bench reads each code 5 us after the edge, so it compares the integrator steps with a code that the logic never used, and part of its y1 error at ff comes from that. The y2 residual (y2[n] against v[n-1]) reads node voltages alone and is not explained by it. A held decision must not change before the next strobe, so this is a fault of the circuit and not of the check, and it is the next thing to mend. The same kind of late flip at D_r was seen at tt when the clock generator's Schmitt triggers were replaced by second starved stages (doc/failures/whole-circuit-cost.md).
