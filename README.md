@@ -157,7 +157,7 @@ signoff/integ1.toml, of kind analog, includes the locked signoff/integ1.limits.t
 | output common mode before the step, extracted | 0.809 V at tt, 0.807 V at ss, 0.812 V at ff (0.867, 0.863 and 0.869 V on the schematic) | the same runs, and `--schematic` |
 | planted fault (a Cs unit left off the array) | caught by LVS, Cs of 162.24 um2 against 189.28 um2 a side | `--only faults` |
 
-The two halves are not wired alike. Before the step, y1 of the extracted integrator stands 48 mV apart at tt (39 mV at ss, 57 mV at ff) with the input at the level of DAC1 code 0, against 0.3 mV on the schematic, and that offset has not been measured in the loop. With the clock generator's own phases in benches/settle.sp it stood 59 mV apart at tt, and settling read 0.00042 %, 0.032 % and 0.00065 % at tt, ss and ff. The failure notes doc/failures/layout-*.md give the history of the drawing.
+The two halves are not wired alike. Before the step, y1 of the extracted integrator stands 48 mV apart at tt (39 mV at ss, 57 mV at ff) with the input at the level of DAC1 code 0, against 0.3 mV on the schematic. With the clock generator's own phases in benches/settle.sp it stood 59 mV apart at tt, and settling read 0.00042 %, 0.032 % and 0.00065 % at tt, ss and ff. In the loop bench at tt with the extraction in both paths, the y1 steps miss their equation by 6.25 mV on average and 7.21 mV at worst (0.49 mV worst on the schematic), about 13 mV input-referred, because pbt couples 3.5 fF more to tn than to tp (failure note "integ1 layout: offset from the top-plate switch line"). That run also cost 41.68 CPU minutes against 35.28 on the schematic under the same load, 18 % more, so the project configuration keeps the schematic of integ1 (failure note "integ1 layout: cost of the extraction in the whole circuit"). The failure notes doc/failures/layout-*.md give the history of the drawing.
 
 ## Repository
 
