@@ -23,8 +23,8 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | row | limit | figure | run | status |
 |---|---|---|---|---|
 | model_sndr | at least 63 dB | 66.61 dB at ff (67.99 at tt, 68.20 at ss), model | model bench, lowest of three draws, clean-clone run | met |
-| dc_error | at most 8 mV | 1.79 mV at tt, 0.89 mV at ss; at ff valid falls and no mean is read | dc bench, clean-clone run, 100 to 104 CPU minutes a run | pending at ff |
-| agreement | at most 8 mV at five levels | 0.89 mV at worst at -0.2 and +0.2 V (tt and ss), model against schematic; the levels -0.5, 0 and +0.5 V are not simulated on transistors | dc bench, clean-clone run | pending |
+| dc_error | at most 8 mV | 1.79 mV at tt (-0.2 V; 0.89 mV at +0.2 V); 0.89 mV at ss; at ff valid falls and no mean is read | dc bench: tt from the clean-clone run at commit 20393b6 (136 CPU minutes a run on two threads), ss and ff from the clean-clone run at commit 539487b, since signoff run now simulates tt alone | pending: ss and ff are outside CI, and the loop fails at ff |
+| agreement | at most 8 mV at five levels | 1.79 mV at tt and -0.2 V (0.0 mV at +0.2 V), 0.89 mV at worst at ss, model against schematic; the levels -0.5, 0 and +0.5 V are not simulated on transistors | dc bench, clean-clone runs at commits 20393b6 (tt) and 539487b (ss) | pending |
 | settling | at most 0.05 % | 0.035 % at ss, extracted integ1 between bench sources | settle bench, `signoff run signoff/integ1.toml` | met |
 | ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |
 | ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.7 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
@@ -35,12 +35,12 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | settling, schematic (project configuration) | at most 0.05 % | 0.0031 % at ss | settle bench, clean-clone run | met |
 | logic_bench, logic_reset | 0 | 0 failed checks over 4,000 lclk edges, 0 unknown outputs over 410 checks | logic bench (Icarus, RTL) | met |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 28,237.9 ns, 0.211 ns | flow bench, ss_n40C_1v60 and ff_n40C_1v95 with 5 % derate | met |
-| loop_wrong_far, loop_y1_error, loop_y2_error (project) | 0, 10 mV, 30 mV rms | 0 (3 of 71 decisions off Q(v), each within 0.1 LSB), 0.49 mV, 0.66 mV | loop bench, tt, clean-clone run, 33.8 CPU minutes | met |
+| loop_wrong_far, loop_y1_error, loop_y2_error (project) | 0, 10 mV, 30 mV rms | 0 (3 of 71 decisions off Q(v), each within 0.1 LSB), 0.49 mV, 0.66 mV | loop bench, tt, clean-clone run at commit 20393b6, 29.0 CPU minutes | met |
 | quantizer_codes, quantizer_transitions (project) | 8, at most 0.1 LSB | 8, 0.064 LSB | quantizer bench (static ramp of v), tt and ss | met |
 | quantizer_clocked_codes, quantizer_clocked_transitions, quantizer_wrong_far (project) | 8, at most 0.1 LSB, 0 | 8, 0.151 LSB at ss (0.044 at tt and ff), 2 at ss (0 at tt and ff) | quantizer_clocked bench, clean-clone run | pending at ss |
 | comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 5.24 mV | comparator_summing bench, tt, clean-clone run | met |
 | preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV | preamp bench, tt | met |
-| clear_cm (project) | at most 10 mV | 5.64 mV at tt, 3.33 mV at ss; no figure at ff, where the dc run stops when valid falls | dc bench, clean-clone run | pending at ff |
+| clear_cm (project) | at most 10 mV | 5.64 mV at tt, 3.33 mV at ss; no figure at ff, where the dc run stops when valid falls | dc bench, clean-clone runs at commits 20393b6 (tt) and 539487b (ss) | pending: ss and ff are outside CI, and the loop fails at ff |
 | chop_gap, chop_lead, strobe_lead, pre_lead, pre_hold (project) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | 211.7 ns, 213.1 ns, 147.7 ns, 1.52 us, 147.6 ns | clkgen bench, ff | met |
 | integ2_gain_error, integ2_leak, integ2_hold (project) | 0.5 %, 0.5 %, 1 mV | 0.304 %, 0.243 %, 0.717 mV | integ2 bench, ss and tt | met |
 | model_sndr_goal (stretch) | at least 65 dB | 66.61 dB, model | model bench, ff, clean-clone run | met |
@@ -97,8 +97,8 @@ About 12.6 Newton iterations are spent per time point, and each of the six event
 | quantity | figure | run |
 |---|---|---|
 | timepoints per path period | 240 at tt, 234.5 at ff | loop bench |
-| loop bench, 3.4 ms | 33.8 CPU minutes at tt (clean-clone run), 28.4 at ff | loop bench |
-| dc bench, 10 ms, 256 codes from valid, then the model | 99 to 104 CPU minutes | dc bench, clean-clone run |
+| loop bench, 3.4 ms | 29.0 CPU minutes at tt (clean-clone run at commit 20393b6), 28.4 at ff | loop bench |
+| dc bench, 10 ms, 256 codes from valid, then the model | 99 to 104 CPU minutes on one thread (clean-clone run at commit 539487b); 136 CPU minutes on two threads and about 76 minutes of wall time (clean-clone run at commit 20393b6) | dc bench, tt |
 | sine record, 18.2 ms, 512 codes from valid | 154.1 CPU minutes (commit 0920480) | sine_record bench, tt |
 | comparator_summing, one sample | about 3 CPU minutes | comparator_summing bench |
 
@@ -108,12 +108,13 @@ A whole-circuit run costs about 7 minutes of one core per simulated millisecond,
 
 ### Verification
 
-One clean-clone run of `.ci/run` was started on commit 539487b, in a clone with nothing beside it and an empty HOME, on a machine of 8 cores that other runs shared for its first half hour. The lock check reads N/A there, because there is no shared folder beside the clone. The two configurations run side by side.
+The last clean-clone run of `.ci/run` was made on commit 20393b6, in a clone with nothing beside it and an empty HOME, on a machine of 8 cores. A helper's simulations shared the machine for the first three quarters of the run, at a lower priority for its last half hour. The lock check reads N/A there, because there is no shared folder beside the clone. The run took 4,670 s (78 minutes) and ended with exit status 0.
 
-- signoff/integ1.toml ended SIGNOFF FAIL: DRC, LVS, the extraction and the planted layout fault passed, and the settling row failed because its deck holds schematic blocks (doc/failures/layout-settle-deck-cells.md). That row stood in signoff/pending from commit e541ade until its bench was replaced by one that holds integ1 alone between bench sources (Layout).
-- In signoff/cunning_pair.toml the ota, settle, startup, power, model, model_mismatch, logic, flow, loop, quantizer, quantizer_clocked and comparator_summing benches and six of the eight dc runs had finished with the figures in the Results table. At ff valid fell in both dc runs, so neither dc_error nor clear_cm has a figure there, and clear_cm at ff was not yet in signoff/pending, so that run would end SIGNOFF FAIL; the row has stood there since a later commit. The eight dc runs were the longest, and two of them (the offset samples at 0 V) started about 45 minutes after the others, so the run had not finished when this README was last written; its verdict, the dc figures and the test count are not recorded here.
+- signoff/integ1.toml ended SIGNOFF PASS: DRC, LVS, the extraction, the settling row at tt, ss and ff on the extraction, and the planted layout fault.
+- signoff/cunning_pair.toml ended SIGNOFF OPEN: 31 of 37 spec items passed and both listed faults were caught. The six open items are the rows of signoff/pending (dc_error, clear_cm and agreement, whose ss, ff and extra-level runs are not made; sine_sndr; quantizer_clocked_transitions and quantizer_wrong_far at ss). Its spec stage took 4,604 s, set by the two dc runs at tt.
+- `make test` gave 74 passed, 0 failed.
 
-A whole-circuit dc run now costs about 115 CPU minutes with the reworked comparator and the model run that follows it, so the run takes well over the 100-minute aim.
+The commits after 20393b6 change documents, failure notes, a comment of signoff/integ1.toml and the reasons in signoff/pending, and no circuit, bench or script.
 
 ## Use
 
