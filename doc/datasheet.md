@@ -103,6 +103,6 @@ The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lc
 | dc_error, clear_cm and agreement at ss and ff | ss met in an earlier clean-clone run | CI makes the two dc runs at tt alone, at about 136 CPU minutes each on two threads |
 | integ2 hold at crossed corners (project row) | 1.21 mV at ss with low R and C, 1.09 mV at ff and 1.62 V | against 1 mV; the cause is not found |
 | planted circuit fault carried by the model | written and shown on a copy (model_sndr 53.81 to 55.28 dB) | not a fault of signoff run, whose fault stage would follow the dc runs and take CI past its time |
-| whole circuit with the extracted integ1 | 0 far decisions at tt, but y1 steps 6.25 mV high on average | crossing of the pbt and tn tracks in the switch channel; not adopted |
+| whole circuit with the extracted integ1 | 0 far decisions at tt, but y1 steps 6.25 mV high on average | the pbt track couples 5.64 fF to tn and 2.10 fF to tp in the switch channel; not adopted |
 
 The DC transfer of the transistors against the model is not plotted yet, because the transistor runs at -0.5, 0 and +0.5 V are not made.
