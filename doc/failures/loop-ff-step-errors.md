@@ -33,3 +33,9 @@ The first step that misses its equations in that run is the even path's at 1.765
 A run of the loop bench deck at ff and +0.3 V to 1.78 ms, with lclk, half, the clock generator's c2 and cr, both chops, the even DAC1 selects and the even comparator outputs saved (schematic, commit f87126d, `signoff sim` of a scratch deck), rules out the extra lclk edge. lclk rises exactly once in each of the 57 half periods, and the even DAC1 selects always hold the DWA run of the code that the logic took at lclk one decision earlier, so the logic and DAC1 agree with each other.
 
 What moves is a held decision. At the even clock edge at 1577.50 us, comparator 5 resolves low (qe5 falls between 0.03 and 0.07 us after the edge), lclk rises 0.41 us after the edge and the logic takes code 4. About 2.1 us after the edge, with the strobe low, qe5 rises again to 1.8 V within one solver step, so the quantizer holds code 5 from then until the next strobe. 2.1 us after the edge is the end of the reset slot (D_r) at ff. The loop bench reads each code 5 us after the edge, so it compares the integrator steps with a code that the logic never used, and part of its y1 error at ff comes from that. The y2 residual (y2[n] against v[n-1]) reads node voltages alone and is not explained by it. A held decision must not change before the next strobe, so this is a fault of the circuit and not of the check, and it is the next thing to mend. The same kind of late flip at D_r was seen at tt when the clock generator's Schmitt triggers were replaced by second starved stages (doc/failures/whole-circuit-cost.md).
+
+## Cause found, fix not yet landed
+
+A longer run with more nodes saved (schematic, ff, loop bench deck at +0.3 V, 3.4 ms, commit f87126d) found two bistable stages that change state within single solver steps of 370 to 420 ns at the end of the reset slot. The Schmitt trigger of the D_r delay rose and fell back within one pass of its ramp after the rising edges at 2140, 2452.5 and 2702.5 us, so lclk (the exclusive OR of c2 and cr) gave the logic a second rising edge with half high. The even code register shifted twice and chop_e toggled twice, and the next even step put y2 on the wrong side (-0.150 V against v[n-1] of 0.159 V) and y1 one DAC1 unit off. The comparators' SR latches, held only by their long keepers while the strobe is low, swapped a held decision in the same kind of step (qe5 at 1579.62 us, above). With a step that long, the node capacitances no longer hold either stage, and at the whole-circuit trtol the truncation-error test accepts the jump. The earlier run above that saw no extra lclk edge stopped at 1.78 ms.
+
+A fix was made and run outside the landed circuit: the D_r delay ends in a second starved stage without hysteresis, and the SR latch is set and reset through inverters and held by a cross-coupled keeper pair limited to about 25 nA. On that circuit the loop bench at ff read 71 decisions, 3 off Q(v), none farther than 0.1 LSB, y1 error 5.57 mV and y2 error 0.63 mV rms, against 793 mV and 337 mV rms before (231.1 time points per path period, 31.9 CPU minutes). It has not been through the block benches at every corner, a dc run or a clean-clone CI run, so it is not in the cells yet, and dc_error at ff stays open.
