@@ -23,7 +23,7 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | row | limit | figure | run | status |
 |---|---|---|---|---|
 | model_sndr | at least 63 dB | 66.61 dB at ff (67.99 at tt, 68.20 at ss), model | model bench, lowest of three draws, clean-clone run | met |
-| dc_error | at most 8 mV | 1.79 mV at tt (-0.2 V; 0.89 mV at +0.2 V); 0.89 mV at ss; at ff valid falls and no mean is read | dc bench: tt from the clean-clone run at commit 20393b6 (136 CPU minutes a run on two threads), ss and ff from the clean-clone run at commit 539487b, since signoff run now simulates tt alone | pending: ss and ff are outside CI, and the loop fails at ff |
+| dc_error | at most 8 mV | 1.79 mV at tt (-0.2 V; 0.89 mV at +0.2 V); 0.89 mV at ss; at ff valid falls and no mean is read | dc bench: tt from the clean-clone run at commit 20393b6 (136 CPU minutes a run on two threads), ss and ff from the clean-clone run at commit 539487b, since signoff run now simulates tt alone | fails with the drawn integ1 at tt, ss and ff (about 13 mV at tt, loop bench estimate); pending: ss and ff are outside CI, and the loop fails at ff |
 | agreement | at most 8 mV at five levels | 1.79 mV at tt and -0.2 V (0.0 mV at +0.2 V), 0.89 mV at worst at ss, model against schematic; the levels -0.5, 0 and +0.5 V are not simulated on transistors | dc bench, clean-clone runs at commits 20393b6 (tt) and 539487b (ss) | pending |
 | settling | at most 0.05 % | 0.035 % at ss, extracted integ1 between bench sources | settle bench, `signoff run signoff/integ1.toml` | met |
 | ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |

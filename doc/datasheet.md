@@ -37,9 +37,9 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 | parameter | condition | value | corner | status |
 |---|---|---|---|---|
 | SNDR over 1 kHz | -3 dBFS, 200 Hz, 512 codes | 73.3 dB | tt | met outside CI, before the comparator rework; the record costs 154 CPU minutes |
-| DC error, mean of 256 codes | +0.2 V and -0.2 V | 1.79 mV | tt | met (at most 8 mV) |
-| DC error, mean of 256 codes | +0.2 V and -0.2 V | 0.89 mV | ss | met outside CI (CI simulates tt alone for its cost) |
-| DC error, mean of 256 codes | +0.2 V and -0.2 V | no value | ff | not met, the integrator steps leave the loop equations; outside CI |
+| DC error, mean of 256 codes | +0.2 V and -0.2 V | 1.79 mV | tt | met with the schematic integ1; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate) |
+| DC error, mean of 256 codes | +0.2 V and -0.2 V | 0.89 mV | ss | met with the schematic integ1; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate) |
+| DC error, mean of 256 codes | +0.2 V and -0.2 V | no value | ff | not met, the integrator steps leave the loop equations; outside CI; fails with the drawn integ1 |
 | offset, two mismatch samples | 0 V | -4.46 mV (first-cut comparator) | tt | reported, not bound |
 | power, supply and references | mid-scale input | 10.18 uW | tt | met (at most 20 uW) |
 | OTA DC gain, ota1 and ota2 | | 62.87 dB at least | worst of tt, ss, ff | met |
@@ -103,6 +103,6 @@ The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lc
 | dc_error, clear_cm and agreement at ss and ff | ss met in an earlier clean-clone run | CI makes the two dc runs at tt alone, at about 136 CPU minutes each on two threads |
 | integ2 hold at crossed corners (project row) | 1.21 mV at ss with low R and C, 1.09 mV at ff and 1.62 V | against 1 mV; the cause is not found |
 | planted circuit fault carried by the model | written and shown on a copy (model_sndr 53.81 to 55.28 dB) | not a fault of signoff run, whose fault stage would follow the dc runs and take CI past its time |
-| whole circuit with the extracted integ1 | 0 far decisions at tt, but y1 steps 6.25 mV high on average | the pbt track couples 5.64 fF to tn and 2.10 fF to tp in the switch channel; not adopted |
+| dc_error with the drawn integ1 | about 13 mV input-referred at tt (loop bench estimate) | fails at tt, ss and ff; the pbt track couples 5.64 fF to tn and 2.10 fF to tp |
 
 The DC transfer of the transistors against the model is not plotted yet, because the transistor runs at -0.5, 0 and +0.5 V are not made.

@@ -16,3 +16,7 @@ The coupling comes from the channel above the switch row. Its metal3 tracks foll
 ## Fix
 
 Not made. The tracks of that channel must give pbt the same neighbours on the tp and tn sides (for example tp, pbt, tn in that order, or a vss track between pbt and each top plate), so that the two couplings agree within about 0.4 fF (under 1.5 mV input-referred). The extraction must then be checked again by DRC, LVS and the settle benches of both configurations.
+
+## In the documents
+
+The datasheet, the README's results table and the dc_error reason in signoff/pending gave dc_error as met at tt and ss from runs on the schematic integ1, without saying that the drawn integ1 misses the row. They now say that dc_error is met with the schematic integ1 and fails with the drawn integ1 at tt, ss and ff, with the loop bench estimate of about 13 mV input-referred at tt as the figure.
