@@ -38,7 +38,7 @@ Vinn vinn_source 0 %.6f
 .tran 31.25u %g 0 2u uic
 
 .control
-set num_threads=2
+set num_threads=1
 set xtrtol=7
 save v(code0) v(code1) v(code2) v(path) v(valid) v(xdut.xeven.y1p) v(xdut.xeven.y1n)
 + v(xdut.y2ep) v(xdut.y2en) v(xdut.clr)
@@ -64,9 +64,7 @@ wrdata codes.txt v(code0) v(code1) v(code2) v(path) v(valid)
 file delete -force [file join $folder codes.txt]
 # the model's block runs go on beside the whole-circuit run
 set blocks [open "|tclsh [file join [file dirname [info script]] model_corner.tcl] $folder 2>@1" r]
-# two threads and a raised priority, because the two dc runs at tt are the
-# longest of signoff run
-set seconds [whole::run $folder dc [whole::deck "cunning-pair at a DC input of $vin V" $body] -5]
+set seconds [whole::run $folder dc [whole::deck "cunning-pair at a DC input of $vin V" $body]]
 
 set stream [codes::read_stream [file join $folder codes.txt] $vdd]
 set mean [codes::mean [codes::valid_levels $stream 256]]

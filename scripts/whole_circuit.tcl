@@ -66,18 +66,15 @@ proc whole::children_seconds {text} {
 }
 
 # runs the deck in folder, fails on any simulator error, and returns the CPU
-# seconds of ngspice. A negative niceness raises a long run above the short
-# benches that share the machine; where it is not permitted, the run goes on at
-# the default priority.
-proc whole::run {folder name text {niceness 0}} {
+# seconds of ngspice
+proc whole::run {folder name text} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set channel [open $deck w]
     puts $channel $text
     close $channel
-    set script {cd "$1" && { [ "$3" -eq 0 ] || renice -n "$3" -p $$ > /dev/null 2>&1 || true; }
-        ngspice -b "$2.sp" > "$2.log" 2>&1; status=$?; times; exit $status}
-    if {[catch {exec bash -c $script bash $folder $name $niceness} output]} {
+    set script {cd "$1" && { ngspice -b "$2.sp" > "$2.log" 2>&1; status=$?; times; exit $status; }}
+    if {[catch {exec bash -c $script bash $folder $name} output]} {
         error "ngspice failed on $deck: see $log"
     }
     set channel [open $log r]

@@ -104,7 +104,7 @@ About 12.6 Newton iterations are spent per time point, and each of the six event
 
 A whole-circuit run costs about 7 minutes of one core per simulated millisecond, so a 256-code run misses the 25-minute budget and the 512-code record the 75-minute one.
 
-`signoff run` therefore simulates the dc bench on transistors at tt alone, at -0.2 and +0.2 V. The runs at ss and ff and the offset row's two mismatch samples exit at once with a message, so dc_error, clear_cm and agreement stand in signoff/pending, and `make dc-corners` runs them outside CI. Each of the two tt runs uses two threads of ngspice's OpenMP device evaluation and a niceness of -5, because the two runs set the length of CI. A 0.5 ms copy of the whole circuit at tt (unloaded machine) took 274 s on one thread, 210 s on two (408 CPU seconds) and 167 s on four (639 CPU seconds), so two threads shorten a run by about a quarter for half as much CPU again. The model's block runs for the agreement row go on beside the transistor run. The dc run at tt and +0.2 V took 155.7 CPU minutes on two threads and 81 minutes of wall time on a machine that ran six to eight other simulations (signoff sim, commit 49a13c9). CPU time is taken from bash's `times` around ngspice, because ngspice 45's own rusage prints no CPU time. The sine record therefore does not run in `signoff run`, and sine_sndr stands in signoff/pending.
+`signoff run` therefore simulates the dc bench on transistors at tt alone, at -0.2 and +0.2 V. The runs at ss and ff and the offset row's two mismatch samples exit at once with a message, so dc_error, clear_cm and agreement stand in signoff/pending, and `make dc-corners` runs them outside CI. Each run, the two tt runs included, is one ngspice thread at the default priority, and the two tt runs set the length of CI. The model's block runs for the agreement row go on beside the transistor run. CPU time is taken from bash's `times` around ngspice, because ngspice 45's own rusage prints no CPU time. The sine record therefore does not run in `signoff run`, and sine_sndr stands in signoff/pending.
 
 ### Verification
 

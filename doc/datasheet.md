@@ -100,7 +100,7 @@ The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lc
 | quantizer in the loop's slots at ss | 0.151 LSB, 2 decisions far from Q(v) | a systematic offset of 6 to 8 mV at v at ss |
 | agreement | 0.89 mV at -0.2 and +0.2 V, tt and ss | the transistor runs at -0.5, 0 and +0.5 V are not made, at about 90 CPU minutes each |
 | model_sfdr (stretch) | 76.26 dBc, model | not analysed yet |
-| dc_error, clear_cm and agreement at ss and ff | ss met in an earlier clean-clone run | CI makes the two dc runs at tt alone, at about 136 CPU minutes each on two threads |
+| dc_error, clear_cm and agreement at ss and ff | ss met in an earlier clean-clone run | CI makes the two dc runs at tt alone, at about 100 CPU minutes each on one thread |
 | integ2 hold at crossed corners (project row) | 1.21 mV at ss with low R and C, 1.09 mV at ff and 1.62 V | against 1 mV; the cause is not found |
 | planted circuit fault carried by the model | written and shown on a copy (model_sndr 53.81 to 55.28 dB) | not a fault of signoff run, whose fault stage would follow the dc runs and take CI past its time |
 | dc_error with the drawn integ1 | about 13 mV input-referred at tt (loop bench estimate) | fails at tt, ss and ff; the pbt track couples 5.64 fF to tn and 2.10 fF to tp |
