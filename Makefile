@@ -52,9 +52,8 @@ doc/integ1_layout.png: build/layout/integ1.gds layout/integ1_png.py
 sine: all
 	signoff sim $(CONFIG) sine_record --corner tt
 
-# the dc runs that signoff run leaves out for their cost: ss and ff at -0.2 and
-# +0.2 V, and the offset row's two mismatch samples at 0 V (each about 100
-# minutes of one core)
+# the dc runs that signoff run leaves out (signoff/pending gives the reason): ss
+# and ff at -0.2 and +0.2 V, and the offset row's two mismatch samples at 0 V
 dc-corners: all
 	CUNNING_PAIR_ALL_DC=1 signoff sim $(CONFIG) dc --corner ss --at vin=-0.2,0.2
 	CUNNING_PAIR_ALL_DC=1 signoff sim $(CONFIG) dc --corner ff --at vin=-0.2,0.2

@@ -23,24 +23,24 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | row | limit | figure | run | status |
 |---|---|---|---|---|
 | model_sndr | at least 63 dB | 66.61 dB at ff (67.99 at tt, 68.20 at ss), model | model bench, lowest of three draws, clean-clone run | met |
-| dc_error | at most 8 mV | 1.79 mV at tt (-0.2 V; 0.89 mV at +0.2 V); 0.89 mV at ss; at ff valid falls and no mean is read | dc bench: tt from the clean-clone run at commit 20393b6 (136 CPU minutes a run on two threads), ss and ff from the clean-clone run at commit 539487b, since signoff run now simulates tt alone | fails with the drawn integ1 at tt, ss and ff (about 13 mV at tt, loop bench estimate); pending: ss and ff are outside CI, and the loop fails at ff |
-| agreement | at most 8 mV at five levels | 1.79 mV at tt and -0.2 V (0.0 mV at +0.2 V), 0.89 mV at worst at ss, model against schematic; the levels -0.5, 0 and +0.5 V are not simulated on transistors | dc bench, clean-clone runs at commits 20393b6 (tt) and 539487b (ss) | pending |
+| dc_error | at most 8 mV | 1.79 mV at tt (-0.2 V; 0.89 mV at +0.2 V); 0.89 mV at ss; at ff valid falls and no mean is read | dc bench: tt from the clean-clone run at commit 6c2900a (27.8 and 26.6 CPU minutes, one thread a run), ss and ff from the clean-clone run at commit 539487b, since signoff run now simulates tt alone | fails with the drawn integ1 at tt, ss and ff (about 13 mV at tt, loop bench estimate); pending: ss and ff are outside CI, and the loop fails at ff |
+| agreement | at most 8 mV at five levels | 1.79 mV at tt and -0.2 V (0.0 mV at +0.2 V), 0.89 mV at worst at ss, model against schematic; the levels -0.5, 0 and +0.5 V are not simulated on transistors | dc bench, clean-clone runs at commits 6c2900a (tt) and 539487b (ss) | pending |
 | settling | at most 0.05 % | 0.035 % at ss, extracted integ1 between bench sources | settle bench, `signoff run signoff/integ1.toml` | met |
 | ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |
 | ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.7 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
 | ota1_cm_pm, ota2_cm_pm | at least 45 deg | 105.5 deg, 101.7 deg | ota1 and ota2 benches, ff | met |
 | power | at most 20 uW | 10.18 uW | power bench, tt, clean-clone run | met |
-| sine_sndr | at least 60 dB | 73.3 dB, 154.1 CPU minutes (commit 0920480, before the comparator rework) | sine_record bench, tt, outside CI | pending: too long for CI |
+| sine_sndr | at least 60 dB | 73.3 dB, 154.1 CPU minutes on the earlier machine (commit 0920480, before the comparator rework) | sine_record bench, tt, outside CI | pending: not in signoff run |
 | startup | at most 100 us | 9.70 us at ss | startup bench, clean-clone run | met |
 | settling, schematic (project configuration) | at most 0.05 % | 0.0031 % at ss | settle bench, clean-clone run | met |
 | logic_bench, logic_reset | 0 | 0 failed checks over 4,000 lclk edges, 0 unknown outputs over 410 checks | logic bench (Icarus, RTL) | met |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 28,237.9 ns, 0.211 ns | flow bench, ss_n40C_1v60 and ff_n40C_1v95 with 5 % derate | met |
-| loop_wrong_far, loop_y1_error, loop_y2_error (project) | 0, 10 mV, 30 mV rms | 0 (3 of 71 decisions off Q(v), each within 0.1 LSB), 0.49 mV, 0.66 mV | loop bench, tt, clean-clone run at commit 20393b6, 29.0 CPU minutes | met |
+| loop_wrong_far, loop_y1_error, loop_y2_error (project) | 0, 10 mV, 30 mV rms | 0 (3 of 71 decisions off Q(v), each within 0.1 LSB), 0.49 mV, 0.66 mV | loop bench, tt, clean-clone run at commit 6c2900a, 10.8 CPU minutes | met |
 | quantizer_codes, quantizer_transitions (project) | 8, at most 0.1 LSB | 8, 0.064 LSB | quantizer bench (static ramp of v), tt and ss | met |
 | quantizer_clocked_codes, quantizer_clocked_transitions, quantizer_wrong_far (project) | 8, at most 0.1 LSB, 0 | 8, 0.151 LSB at ss (0.044 at tt and ff), 2 at ss (0 at tt and ff) | quantizer_clocked bench, clean-clone run | pending at ss |
 | comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 5.24 mV | comparator_summing bench, tt, clean-clone run | met |
 | preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV | preamp bench, tt | met |
-| clear_cm (project) | at most 10 mV | 5.64 mV at tt, 3.33 mV at ss; no figure at ff, where the dc run stops when valid falls | dc bench, clean-clone runs at commits 20393b6 (tt) and 539487b (ss) | pending: ss and ff are outside CI, and the loop fails at ff |
+| clear_cm (project) | at most 10 mV | 5.64 mV at tt, 3.33 mV at ss; no figure at ff, where the dc run stops when valid falls | dc bench, clean-clone runs at commits 6c2900a (tt) and 539487b (ss) | pending: ss and ff are outside CI, and the loop fails at ff |
 | chop_gap, chop_lead, strobe_lead, pre_lead, pre_hold (project) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | 211.7 ns, 213.1 ns, 147.7 ns, 1.52 us, 147.6 ns | clkgen bench, ff | met |
 | integ2_gain_error, integ2_leak, integ2_hold (project) | 0.5 %, 0.5 %, 1 mV | 0.304 %, 0.243 %, 0.717 mV | integ2 bench, ss and tt | met |
 | model_sndr_goal (stretch) | at least 65 dB | 66.61 dB, model | model bench, ff, clean-clone run | met |
@@ -54,7 +54,7 @@ Clocked in the loop's own slots at the whole-circuit tolerance, the quantizer me
 
 At ff the decisions of the loop bench now follow Q(v) (1 of 71 off, within 0.1 LSB), but its integrator steps still miss the loop equations, y1 by up to 796 mV and y2 by 446 mV rms, so dc_error is open there (doc/failures/loop-ff-step-errors.md). The common mode of both even-path OTAs, averaged over a path period, moves 5.16 mV (tt) and 6.29 mV (ss) from the release of the clear to 1.4 ms later. Sampled at single instants, as the dc bench did before, the quantizer's kicks within a period had read 17 to 38 mV (doc/failures/clear-cm-step.md).
 
-The real-number model (doc/model.md) runs the loop of the plan's signal-flow table around the RTL logic core, with the OTA gains, integ1's settling error, kT/C and OTA noise estimates from .noise, and three fixed-seed draws of comparator offsets, DAC1 units and ladder segments, all simulated at the corner by the model bench (10.8 to 12.5 CPU minutes a corner in the clean-clone run). Without noise the draws read at least 71.35 dB (single model bench runs before the merge), so the noise estimates set model_sndr. The model stays clear of an overload up to -2.5 dBFS and trips its first overload clear at -2.25 dBFS (doc/model-sweep.txt). The dc bench runs the model from the same start and input after each transistor run and prints its mean and the difference (agree_mv).
+The real-number model (doc/model.md) runs the loop of the plan's signal-flow table around the RTL logic core, with the OTA gains, integ1's settling error, kT/C and OTA noise estimates from .noise, and three fixed-seed draws of comparator offsets, DAC1 units and ladder segments, all simulated at the corner by the model bench (2.8 to 3.3 CPU minutes a corner in the clean-clone run at commit 6c2900a). Without noise the draws read at least 71.35 dB (single model bench runs before the merge), so the noise estimates set model_sndr. The model stays clear of an overload up to -2.5 dBFS and trips its first overload clear at -2.25 dBFS (doc/model-sweep.txt). The dc bench runs the model from the same start and input after each transistor run and prints its mean and the difference (agree_mv).
 
 The logic bench runs in Icarus on the RTL. Its self-checking testbench drives the logic core with random decisions from a fixed seed and bursts of extreme codes, and checks after every lclk edge that each DAC1 selection is contiguous modulo 8 and is the DWA run of the code two decisions old, that DAC2 takes the newest code, that a clear holds the code registers and selects at 4 (even) and 3 (odd), that an overload clear starts exactly at the eighth extreme decision in a row counted while valid is high, and that the first 24 codes after a clear are not valid. The model instantiates the same logic core, and its overload test requires valid to return after an overload and the codes after the clear to equal those of a fresh start. The reset test holds rst_n low with unknown comparator inputs and checks every output bit for x or z.
 
@@ -86,7 +86,7 @@ The one miss is the project's integ2_hold row: y2 moves by up to 1.2 mV when the
 | cs_unit_left_off (layout, signoff/integ1.toml) | one Cs unit a side left off the array | LVS, Cs of 162.24 um2 against 189.28 um2 a side |
 | ota2_diode_loads_short_drivers (circuit, carried by the model; not in signoff run) | ota2's cross-coupled load units (M4, M14) drawn as diodes and its output devices (M6, M7) at 0.15 um | model_sndr, 53.81 dB at ff (55.28 at tt, 54.92 at ss) with ota2 at 25.78 dB of gain (27.12, 27.31), model bench on a patched copy by `signoff sim`, one run a corner |
 
-The model is far more sensitive to the gain of ota2 than to that of ota1, so the fault that the model must carry is placed in ota2. On the typical parameters (model/parameters_tt.txt, model runs alone) the SNDR holds 66.7 dB with ota1 at 15 dB of gain and falls under 63 dB only below about 9 dB, while ota2 at 34 dB already gives 62.3 dB. None of the single slips that were tried qualified. One StrongARM input device at half width moved model_sndr only to 67.56 dB at tt, because it shifts every threshold alike, and the preamplifier's cross-coupled load units drawn as diodes made the model overload, so the bench ended in an error. In ota2 the cross-coupled load units drawn as diodes leave 41.0 dB of gain, and the output current sources drawn as diodes leave 23.6 dB at tt but no common-mode crossing at ss, where the deck and so the model bench would end in an error. The planted fault therefore combines the diode loads with output devices at the minimum length (doc/failures/model-fault-sensitivity.md). It is not listed as a [[fault]] of signoff/cunning_pair.toml yet, so `signoff run` does not check it: signoff runs its faults after every bench has finished, and the three model bench runs of this fault (10 to 14 CPU minutes each) would follow the two dc runs at tt and take CI past its time. It stands in signoff/pending.
+The model is far more sensitive to the gain of ota2 than to that of ota1, so the fault that the model must carry is placed in ota2. On the typical parameters (model/parameters_tt.txt, model runs alone) the SNDR holds 66.7 dB with ota1 at 15 dB of gain and falls under 63 dB only below about 9 dB, while ota2 at 34 dB already gives 62.3 dB. None of the single slips that were tried qualified. One StrongARM input device at half width moved model_sndr only to 67.56 dB at tt, because it shifts every threshold alike, and the preamplifier's cross-coupled load units drawn as diodes made the model overload, so the bench ended in an error. In ota2 the cross-coupled load units drawn as diodes leave 41.0 dB of gain, and the output current sources drawn as diodes leave 23.6 dB at tt but no common-mode crossing at ss, where the deck and so the model bench would end in an error. The planted fault therefore combines the diode loads with output devices at the minimum length (doc/failures/model-fault-sensitivity.md). It is not listed as a [[fault]] of signoff/cunning_pair.toml yet, so `signoff run` does not check it: signoff runs its faults after every bench has finished, and on the earlier machine the three model bench runs of this fault (10 to 14 CPU minutes each) would have followed the two dc runs at tt and taken CI past its time. A model bench run now costs about 3 CPU minutes (clean-clone run at commit 6c2900a), so the fault would fit; it stands in signoff/pending until it is added.
 
 ### Solver settings and simulation cost
 
@@ -97,24 +97,24 @@ About 12.6 Newton iterations are spent per time point, and each of the six event
 | quantity | figure | run |
 |---|---|---|
 | timepoints per path period | 240 at tt, 234.5 at ff | loop bench |
-| loop bench, 3.4 ms | 29.0 CPU minutes at tt (clean-clone run at commit 20393b6), 28.4 at ff | loop bench |
-| dc bench, 10 ms, 256 codes from valid, then the model | 99 to 104 CPU minutes on one thread (clean-clone run at commit 539487b); 136 CPU minutes on two threads and about 76 minutes of wall time (clean-clone run at commit 20393b6) | dc bench, tt |
-| sine record, 18.2 ms, 512 codes from valid | 154.1 CPU minutes (commit 0920480) | sine_record bench, tt |
+| loop bench, 3.4 ms | 10.8 CPU minutes at tt (clean-clone run at commit 6c2900a); 29.0 at tt and 28.4 at ff on the earlier machine (clean-clone run at commit 20393b6) | loop bench |
+| dc bench, 10 ms, 256 codes from valid, then the model | 27.8 and 26.6 CPU minutes at tt, one thread a run (clean-clone run at commit 6c2900a); 99 to 104 CPU minutes on the earlier machine (clean-clone run at commit 539487b) | dc bench, tt |
+| sine record, 18.2 ms, 512 codes from valid | 154.1 CPU minutes on the earlier machine (commit 0920480); not timed since | sine_record bench, tt |
 | comparator_summing, one sample | about 3 CPU minutes | comparator_summing bench |
 
-A whole-circuit run costs about 7 minutes of one core per simulated millisecond, so a 256-code run misses the 25-minute budget and the 512-code record the 75-minute one.
+In the clean-clone run at commit 6c2900a, on a machine of 8 cores, a whole-circuit run cost 2.7 to 3.2 minutes of one core per simulated millisecond, so a 256-code run sits about 11 % over the 25-minute budget. The earlier figures in the table came from a slower machine, on which the same runs cost about 7 minutes per simulated millisecond; the decisions below were made there.
 
 `signoff run` therefore simulates the dc bench on transistors at tt alone, at -0.2 and +0.2 V. The runs at ss and ff and the offset row's two mismatch samples exit at once with a message, so dc_error, clear_cm and agreement stand in signoff/pending, and `make dc-corners` runs them outside CI. Each run, the two tt runs included, is one ngspice thread at the default priority, and the two tt runs set the length of CI. The model's block runs for the agreement row go on beside the transistor run. CPU time is taken from bash's `times` around ngspice, because ngspice 45's own rusage prints no CPU time. The sine record therefore does not run in `signoff run`, and sine_sndr stands in signoff/pending.
 
 ### Verification
 
-The last clean-clone run of `.ci/run` was made on commit 20393b6, in a clone with nothing beside it and an empty HOME, on a machine of 8 cores. A helper's simulations shared the machine for the first three quarters of the run, at a lower priority for its last half hour. The lock check reads N/A there, because there is no shared folder beside the clone. The run took 4,670 s (78 minutes) and ended with exit status 0.
+The last clean-clone run of `.ci/run` whose figures this README quotes was made on commit 6c2900a, in a clone with a read-only copy of the shared folder beside it (so the lock check ran and passed) and an empty HOME, on a machine of 8 cores (AMD EPYC) with nothing else running. Every ngspice run was one thread at the default priority. The run took 1,741 s (29 minutes) and ended with exit status 0.
 
 - signoff/integ1.toml ended SIGNOFF PASS: DRC, LVS, the extraction, the settling row at tt, ss and ff on the extraction, and the planted layout fault.
-- signoff/cunning_pair.toml ended SIGNOFF OPEN: 31 of 37 spec items passed and both listed faults were caught. The six open items are the rows of signoff/pending (dc_error, clear_cm and agreement, whose ss, ff and extra-level runs are not made; sine_sndr; quantizer_clocked_transitions and quantizer_wrong_far at ss). Its spec stage took 4,604 s, set by the two dc runs at tt.
+- signoff/cunning_pair.toml ended SIGNOFF OPEN: 31 of 37 spec items passed and both listed faults were caught. The six open items are the rows of signoff/pending (dc_error, clear_cm and agreement, whose ss, ff and extra-level runs are not made; sine_sndr; quantizer_clocked_transitions and quantizer_wrong_far at ss). Its spec stage took 1,712 s, set by the two dc runs at tt (27.8 and 26.6 CPU minutes).
 - `make test` gave 74 passed, 0 failed.
 
-The commits after 20393b6 change documents, failure notes, a comment of signoff/integ1.toml and the reasons in signoff/pending, and no circuit, bench or script.
+The figures of that run that this README quotes equal those of the clean-clone run at commit 20393b6, which ran the dc bench on two threads; only the CPU times differ. The commits after 6c2900a change documents, the reasons in signoff/pending, the comments of the Makefile and the dc bench, and the dc bench's messages for the runs it leaves out, and no circuit or measurement.
 
 ## Use
 

@@ -36,7 +36,7 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 
 | parameter | condition | value | corner | status |
 |---|---|---|---|---|
-| SNDR over 1 kHz | -3 dBFS, 200 Hz, 512 codes | 73.3 dB | tt | met outside CI, before the comparator rework; the record costs 154 CPU minutes |
+| SNDR over 1 kHz | -3 dBFS, 200 Hz, 512 codes | 73.3 dB | tt | met outside CI, before the comparator rework; not in signoff run |
 | DC error, mean of 256 codes | +0.2 V and -0.2 V | 1.79 mV | tt | met with the schematic integ1; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate) |
 | DC error, mean of 256 codes | +0.2 V and -0.2 V | 0.89 mV | ss | met with the schematic integ1; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate) |
 | DC error, mean of 256 codes | +0.2 V and -0.2 V | no value | ff | not met, the integrator steps leave the loop equations; outside CI; fails with the drawn integ1 |
@@ -95,14 +95,14 @@ The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lc
 
 | row | best figure | reason |
 |---|---|---|
-| sine_sndr in CI | 73.3 dB at tt outside CI | the record costs 154 CPU minutes |
+| sine_sndr in CI | 73.3 dB at tt outside CI, before the comparator rework | the record is not in signoff run; it cost 154 CPU minutes on an earlier, slower machine |
 | dc_error at ff | no value | the integrator steps leave the loop equations at ff |
 | quantizer in the loop's slots at ss | 0.151 LSB, 2 decisions far from Q(v) | a systematic offset of 6 to 8 mV at v at ss |
-| agreement | 0.89 mV at -0.2 and +0.2 V, tt and ss | the transistor runs at -0.5, 0 and +0.5 V are not made, at about 90 CPU minutes each |
+| agreement | 0.89 mV at -0.2 and +0.2 V, tt and ss | the transistor runs at -0.5, 0 and +0.5 V are not made |
 | model_sfdr (stretch) | 76.26 dBc, model | not analysed yet |
-| dc_error, clear_cm and agreement at ss and ff | ss met in an earlier clean-clone run | CI makes the two dc runs at tt alone, at about 100 CPU minutes each on one thread |
+| dc_error, clear_cm and agreement at ss and ff | ss met in an earlier clean-clone run | CI makes the two dc runs at tt alone (27.8 and 26.6 CPU minutes, clean-clone run at commit 6c2900a) |
 | integ2 hold at crossed corners (project row) | 1.21 mV at ss with low R and C, 1.09 mV at ff and 1.62 V | against 1 mV; the cause is not found |
-| planted circuit fault carried by the model | written and shown on a copy (model_sndr 53.81 to 55.28 dB) | not a fault of signoff run, whose fault stage would follow the dc runs and take CI past its time |
+| planted circuit fault carried by the model | written and shown on a copy (model_sndr 53.81 to 55.28 dB) | not a fault of signoff run yet |
 | dc_error with the drawn integ1 | about 13 mV input-referred at tt (loop bench estimate) | fails at tt, ss and ff; the pbt track couples 5.64 fF to tn and 2.10 fF to tp |
 
 The DC transfer of the transistors against the model is not plotted yet, because the transistor runs at -0.5, 0 and +0.5 V are not made.

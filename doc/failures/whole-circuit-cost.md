@@ -2,6 +2,8 @@
 
 With the solver settings that keep comparator decisions intact (Gear, reltol 3e-3, bypass, xtrtol 7), a whole-circuit run takes about 240 time points per path period at 11 to 12 Newton iterations per point, or about 6.5 minutes of one core per simulated millisecond at tt. The 10 ms dc run then costs about an hour and the 18.2 ms sine record about two, against budgets of 25 and 75 minutes, and the sine record alone would take longer than a CI run may.
 
+Those CPU times, and the ones in the tables below, were measured on an earlier machine. In the clean-clone run at commit 6c2900a, on a machine of 8 cores (AMD EPYC) with one ngspice thread a run and nothing else running, the same circuit and settings cost 2.7 to 3.2 minutes of one core per simulated millisecond: 27.8 and 26.6 CPU minutes for the two 10 ms dc runs at tt (same figures as before: 1.79 and 0.89 mV), 10.8 for the 3.4 ms loop bench (29.0 at commit 20393b6) and 2.8 to 3.3 for a model bench run (10.8 to 12.5), and .ci/run took 29 minutes. The loop bench takes about as many time points per path period as before (241.4 against 240), and the figures are the same, so the machine, not the circuit or the solver's path, made the difference. A 256-code run is then about 11 % over its 25-minute budget. Which runs CI leaves out was decided on the earlier figures; signoff/pending says which of them would now fit.
+
 Where the time points fall in a period (loop bench, tt):
 
 | after each clk edge | time points per path period |
