@@ -118,7 +118,7 @@ The figures of that run that this README quotes equal those of the clean-clone r
 
 ## Use
 
-The first command runs the real-number model at -3 dBFS and draws its spectrum and its SNDR against input level into doc/ (a few seconds for the -3 dBFS record, about four minutes of CPU with the sweep that the second plot needs). The transistor record of the same input is `make sine`, about two and a half hours of one core. The second command runs the tests of the measurement scripts and the model.
+The first command runs the real-number model at -3 dBFS and draws its spectrum and its SNDR against input level into doc/ (a few seconds for the -3 dBFS record, about four minutes of CPU with the sweep that the second plot needs). The transistor record of the same input is `make sine`, which took about two and a half hours of one core on the earlier machine and has not been timed on the faster one. The second command runs the tests of the measurement scripts and the model.
 
 ```
 make plots
