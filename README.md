@@ -114,7 +114,7 @@ The last clean-clone run of `.ci/run` whose figures this README quotes was made 
 - signoff/cunning_pair.toml ended SIGNOFF OPEN: 31 of 37 spec items passed and both listed faults were caught. The six open items are the rows of signoff/pending (dc_error, clear_cm and agreement, whose ss, ff and extra-level runs are not made; sine_sndr; quantizer_clocked_transitions and quantizer_wrong_far at ss). Its spec stage took 1,712 s, set by the two dc runs at tt (27.8 and 26.6 CPU minutes).
 - `make test` gave 74 passed, 0 failed.
 
-The figures of that run that this README quotes equal those of the clean-clone run at commit 20393b6, which ran the dc bench on two threads; only the CPU times differ. The commits after 6c2900a change documents, the reasons in signoff/pending, the comments of the Makefile and the dc bench, and the dc bench's messages for the runs it leaves out, and no circuit or measurement.
+The figures of that run that this README quotes equal those of the clean-clone run at commit 20393b6, which ran the dc bench on two threads; only the CPU times differ. The commits after 6c2900a change documents, the reasons in signoff/pending, the comments of the Makefile and the dc bench, and the dc bench's messages for the runs it leaves out, and no circuit or measurement. A second clean-clone run of `.ci/run` on commit 0866ca4, which holds those changes, in the same setting, took 1,724 s and ended the same way: SIGNOFF PASS for integ1, SIGNOFF OPEN for cunning_pair with the same 31 of 37 items and both faults caught, the dc runs at tt at 27.5 and 26.0 CPU minutes with the same figures, and 74 passed, 0 failed.
 
 ## Use
 
