@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {clock generator: starved ramps into schmitt triggers, so that every delayed edge is one sharp regenerative flip} 0 -260 0 0 0.3 0.3 {}
+T {clock generator: short starved ramps into schmitt triggers, so that every delayed edge is one sharp regenerative flip; the long d_r ramp into a second starved stage} 0 -260 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -220 0 0 {name=p1 lab=clk}
 C {iopin.sym} -600 -190 0 0 {name=p2 lab=ibias}
 C {opin.sym} -600 -160 0 0 {name=p3 lab=half}
@@ -230,8 +230,8 @@ C {lab_pin.sym} 1480 800 0 0 {name=l_Md3s6g lab=c3}
 C {lab_pin.sym} 1520 770 0 0 {name=l_Md3s6s lab=w_d3}
 C {lab_pin.sym} 1520 800 0 0 {name=l_Md3s6b lab=vdd}
 
-T {starved delay dr, d r 2.5us at 100na} 0 950 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1050 0 0 {name=Mdrps W=1 L=4 model=pfet_01v8}
+T {starved delay dr, d_r about 2.5 us at 100 na; the charging source is longer, so that the rising ramp reaches the single threshold as late as the falling one} 0 950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1050 0 0 {name=Mdrps W=1 L=6 model=pfet_01v8}
 C {lab_pin.sym} 20 1080 0 0 {name=l_Mdrpsd lab=sp_dr}
 C {lab_pin.sym} -20 1050 0 0 {name=l_Mdrpsg lab=ibias}
 C {lab_pin.sym} 20 1020 0 0 {name=l_Mdrpss lab=vdd}
@@ -254,37 +254,38 @@ C {lab_pin.sym} 470 1050 0 0 {name=l_Mdrnsb lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1050 0 0 {name=Cdr W=10.5 L=10.5 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 600 1020 0 0 {name=l_Cdrt lab=rr}
 C {lab_pin.sym} 600 1080 0 0 {name=l_Cdrb lab=vss}
-T {schmitt trigger} 750 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 1050 0 0 {name=Mdrs1 W=0.42 L=0.5 model=nfet_01v8}
-C {lab_pin.sym} 770 1020 0 0 {name=l_Mdrs1d lab=x_dr}
-C {lab_pin.sym} 730 1050 0 0 {name=l_Mdrs1g lab=rr}
-C {lab_pin.sym} 770 1080 0 0 {name=l_Mdrs1s lab=vss}
-C {lab_pin.sym} 770 1050 0 0 {name=l_Mdrs1b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1050 0 0 {name=Mdrs2 W=0.42 L=0.5 model=nfet_01v8}
-C {lab_pin.sym} 920 1020 0 0 {name=l_Mdrs2d lab=cr}
-C {lab_pin.sym} 880 1050 0 0 {name=l_Mdrs2g lab=rr}
-C {lab_pin.sym} 920 1080 0 0 {name=l_Mdrs2s lab=x_dr}
-C {lab_pin.sym} 920 1050 0 0 {name=l_Mdrs2b lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 1050 0 0 {name=Mdrs3 W=0.42 L=1 model=nfet_01v8}
-C {lab_pin.sym} 1070 1020 0 0 {name=l_Mdrs3d lab=vdd}
-C {lab_pin.sym} 1030 1050 0 0 {name=l_Mdrs3g lab=cr}
-C {lab_pin.sym} 1070 1080 0 0 {name=l_Mdrs3s lab=x_dr}
-C {lab_pin.sym} 1070 1050 0 0 {name=l_Mdrs3b lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1050 0 0 {name=Mdrs4 W=0.84 L=0.5 model=pfet_01v8}
-C {lab_pin.sym} 1220 1080 0 0 {name=l_Mdrs4d lab=w_dr}
-C {lab_pin.sym} 1180 1050 0 0 {name=l_Mdrs4g lab=rr}
-C {lab_pin.sym} 1220 1020 0 0 {name=l_Mdrs4s lab=vdd}
-C {lab_pin.sym} 1220 1050 0 0 {name=l_Mdrs4b lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1350 1050 0 0 {name=Mdrs5 W=0.84 L=0.5 model=pfet_01v8}
-C {lab_pin.sym} 1370 1080 0 0 {name=l_Mdrs5d lab=cr}
-C {lab_pin.sym} 1330 1050 0 0 {name=l_Mdrs5g lab=rr}
-C {lab_pin.sym} 1370 1020 0 0 {name=l_Mdrs5s lab=w_dr}
-C {lab_pin.sym} 1370 1050 0 0 {name=l_Mdrs5b lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1050 0 0 {name=Mdrs6 W=0.42 L=1 model=pfet_01v8}
-C {lab_pin.sym} 1520 1080 0 0 {name=l_Mdrs6d lab=vss}
-C {lab_pin.sym} 1480 1050 0 0 {name=l_Mdrs6g lab=cr}
-C {lab_pin.sym} 1520 1020 0 0 {name=l_Mdrs6s lab=w_dr}
-C {lab_pin.sym} 1520 1050 0 0 {name=l_Mdrs6b lab=vdd}
+T {second starved stage and two inverters, no hysteresis} 750 950 0 0 0.2 0.2 {}
+T {A schmitt trigger here is bistable over the 0.3 to 0.5 us that this slow ramp spends inside its hysteresis, and a long solver step} 750 1150 0 0 0.2 0.2 {}
+T {there flipped it early and back, which gave the logic an extra lclk edge. This stage has one state for every input voltage.} 750 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 750 1050 0 0 {name=Mdrq1 W=2 L=0.5 model=pfet_01v8}
+C {lab_pin.sym} 770 1080 0 0 {name=l_Mdrq1d lab=sq_dr}
+C {lab_pin.sym} 730 1050 0 0 {name=l_Mdrq1g lab=ibias}
+C {lab_pin.sym} 770 1020 0 0 {name=l_Mdrq1s lab=vdd}
+C {lab_pin.sym} 770 1050 0 0 {name=l_Mdrq1b lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1050 0 0 {name=Mdrq2 W=0.42 L=1 model=pfet_01v8}
+C {lab_pin.sym} 920 1080 0 0 {name=l_Mdrq2d lab=dq_dr}
+C {lab_pin.sym} 880 1050 0 0 {name=l_Mdrq2g lab=rr}
+C {lab_pin.sym} 920 1020 0 0 {name=l_Mdrq2s lab=sq_dr}
+C {lab_pin.sym} 920 1050 0 0 {name=l_Mdrq2b lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 1050 0 0 {name=Mdrq3 W=1.26 L=1 model=nfet_01v8}
+C {lab_pin.sym} 1070 1020 0 0 {name=l_Mdrq3d lab=dq_dr}
+C {lab_pin.sym} 1030 1050 0 0 {name=l_Mdrq3g lab=rr}
+C {lab_pin.sym} 1070 1080 0 0 {name=l_Mdrq3s lab=nq_dr}
+C {lab_pin.sym} 1070 1050 0 0 {name=l_Mdrq3b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1050 0 0 {name=Mdrq4 W=4 L=0.5 model=nfet_01v8}
+C {lab_pin.sym} 1220 1020 0 0 {name=l_Mdrq4d lab=nq_dr}
+C {lab_pin.sym} 1180 1050 0 0 {name=l_Mdrq4g lab=vbn}
+C {lab_pin.sym} 1220 1080 0 0 {name=l_Mdrq4s lab=vss}
+C {lab_pin.sym} 1220 1050 0 0 {name=l_Mdrq4b lab=vss}
+C {sky130_stdcells/inv_1.sym} 1400 1050 0 0 {name=xdrq1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1360 1050 0 0 {name=l_xdrq1a lab=dq_dr}
+C {lab_pin.sym} 1440 1050 0 0 {name=l_xdrq1y lab=dqn_dr}
+C {sky130_stdcells/inv_1.sym} 1600 1050 0 0 {name=xdrq2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1560 1050 0 0 {name=l_xdrq2a lab=dqn_dr}
+C {lab_pin.sym} 1640 1050 0 0 {name=l_xdrq2y lab=cr}
+T {limit about 2 uA} 780 1090 0 0 0.2 0.2 {}
+T {long switches set the threshold} 930 1090 0 0 0.2 0.2 {}
+T {limit about 3 uA} 1230 1090 0 0 0.2 0.2 {}
 
 T {clock buffers and complements} 0 1200 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 0 1300 0 0 {name=xck1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
@@ -562,3 +563,9 @@ C {lab_pin.sym} 300 3700 0 0 {name=lw24m lab=vss}
 C {capa.sym} 400 3670 0 0 {name=cw25 value=4f}
 C {lab_pin.sym} 400 3640 0 0 {name=lw25p lab=vbn}
 C {lab_pin.sym} 400 3700 0 0 {name=lw25m lab=vss}
+C {capa.sym} 500 3670 0 0 {name=cw26 value=3f}
+C {lab_pin.sym} 500 3640 0 0 {name=lw26p lab=dq_dr}
+C {lab_pin.sym} 500 3700 0 0 {name=lw26m lab=vss}
+C {capa.sym} 600 3670 0 0 {name=cw27 value=2f}
+C {lab_pin.sym} 600 3640 0 0 {name=lw27p lab=dqn_dr}
+C {lab_pin.sym} 600 3700 0 0 {name=lw27m lab=vss}

@@ -597,12 +597,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 20 630 0 0 {name=l97 sig_type=std_logic lab=q}
-C {lab_pin.sym} -20 600 0 0 {name=l98 sig_type=std_logic lab=oa}
+C {lab_pin.sym} -20 600 0 0 {name=l98 sig_type=std_logic lab=oab}
 C {lab_pin.sym} 20 570 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=l100 sig_type=std_logic lab=vdd}
 T {minimum set} 30 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M21
-L=8
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -617,9 +617,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 630 0 0 {name=l101 sig_type=std_logic lab=q}
 C {lab_pin.sym} 180 600 0 0 {name=l102 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 220 570 0 0 {name=l103 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 570 0 0 {name=l103 sig_type=std_logic lab=kp}
 C {lab_pin.sym} 220 600 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {long feedback} 230 640 0 0 0.2 0.2 {}
+T {keeper} 230 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=M22
 L=0.15
 W=0.42
@@ -635,12 +635,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 420 570 0 0 {name=l105 sig_type=std_logic lab=q}
-C {lab_pin.sym} 380 600 0 0 {name=l106 sig_type=std_logic lab=oa}
-C {lab_pin.sym} 420 630 0 0 {name=l107 sig_type=std_logic lab=na}
+C {lab_pin.sym} 380 600 0 0 {name=l106 sig_type=std_logic lab=obn}
+C {lab_pin.sym} 420 630 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {minimum set} 430 640 0 0 0.2 0.2 {}
+T {minimum reset} 430 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M23
-L=8
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -653,11 +653,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 570 0 0 {name=l109 sig_type=std_logic lab=na}
+C {lab_pin.sym} 620 570 0 0 {name=l109 sig_type=std_logic lab=q}
 C {lab_pin.sym} 580 600 0 0 {name=l110 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 620 630 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 630 0 0 {name=l111 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 620 600 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {long feedback} 630 640 0 0 0.2 0.2 {}
+T {keeper} 630 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M24
 L=0.15
 W=0.42
@@ -673,12 +673,12 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 820 630 0 0 {name=l113 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 780 600 0 0 {name=l114 sig_type=std_logic lab=ob}
+C {lab_pin.sym} 780 600 0 0 {name=l114 sig_type=std_logic lab=obb}
 C {lab_pin.sym} 820 570 0 0 {name=l115 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 820 600 0 0 {name=l116 sig_type=std_logic lab=vdd}
 T {minimum set} 830 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=M25
-L=8
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -693,9 +693,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1020 630 0 0 {name=l117 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 980 600 0 0 {name=l118 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1020 570 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 570 0 0 {name=l119 sig_type=std_logic lab=kp}
 C {lab_pin.sym} 1020 600 0 0 {name=l120 sig_type=std_logic lab=vdd}
-T {long feedback} 1030 640 0 0 0.2 0.2 {}
+T {keeper} 1030 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=M26
 L=0.15
 W=0.42
@@ -711,12 +711,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 570 0 0 {name=l121 sig_type=std_logic lab=qb}
-C {lab_pin.sym} 1180 600 0 0 {name=l122 sig_type=std_logic lab=ob}
-C {lab_pin.sym} 1220 630 0 0 {name=l123 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1180 600 0 0 {name=l122 sig_type=std_logic lab=oan}
+C {lab_pin.sym} 1220 630 0 0 {name=l123 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {minimum set} 1230 640 0 0 0.2 0.2 {}
+T {minimum reset} 1230 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=M27
-L=8
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -729,13 +729,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 570 0 0 {name=l125 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 1420 570 0 0 {name=l125 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 1380 600 0 0 {name=l126 sig_type=std_logic lab=q}
-C {lab_pin.sym} 1420 630 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 630 0 0 {name=l127 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 1420 600 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {long feedback} 1430 640 0 0 0.2 0.2 {}
-T {latch feedback long, and both sides loaded by a mim unit, so that the held} 0 720 0 0 0.2 0.2 {}
-T {decision cannot swap within one solver step} 0 740 0 0 0.2 0.2 {}
+T {keeper} 1430 640 0 0 0.2 0.2 {}
+T {Each side is set and reset through two inverters from the strongarm outputs, so that q rises exactly when qb falls,} 0 700 0 0 0.2 0.2 {}
+T {and is held only by a keeper limited to about 25 nA.} 0 720 0 0 0.2 0.2 {}
+T {A full-strength latch could swap within one long solver step, and did at the end of the reset slot. The keepers cannot move q or qb} 0 740 0 0 0.2 0.2 {}
+T {by more than 0.2 V in a 0.4 us step, and still hold them at 10x the leakage of the set devices at ff and 70 C.} 0 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 840 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 810 0 0 {name=l129 sig_type=std_logic lab=q}
 C {lab_pin.sym} 0 870 0 0 {name=l130 sig_type=std_logic lab=vss}
@@ -795,8 +797,252 @@ C {capa.sym} 2400 1060 0 0 {name=cw13 value=1f m=1}
 C {lab_pin.sym} 2400 1030 0 0 {name=l157 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 2400 1090 0 0 {name=l158 sig_type=std_logic lab=vss}
 C {capa.sym} 2600 1060 0 0 {name=cw14 value=0.5f m=1}
-C {lab_pin.sym} 2600 1030 0 0 {name=l159 sig_type=std_logic lab=na}
+C {lab_pin.sym} 2600 1030 0 0 {name=l159 sig_type=std_logic lab=kn}
 C {lab_pin.sym} 2600 1090 0 0 {name=l160 sig_type=std_logic lab=vss}
 C {capa.sym} 2800 1060 0 0 {name=cw15 value=0.5f m=1}
-C {lab_pin.sym} 2800 1030 0 0 {name=l161 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 2800 1030 0 0 {name=l161 sig_type=std_logic lab=kp}
 C {lab_pin.sym} 2800 1090 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {output inverters, limiters and their bias} 1600 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=M38
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 570 0 0 {name=l240 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 600 0 0 {name=l241 sig_type=std_logic lab=oa}
+C {lab_pin.sym} 1620 630 0 0 {name=l242 sig_type=std_logic lab=oan}
+C {lab_pin.sym} 1620 600 0 0 {name=l243 sig_type=std_logic lab=vdd}
+T {minimum inverter} 1630 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=M39
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 570 0 0 {name=l244 sig_type=std_logic lab=oan}
+C {lab_pin.sym} 1780 600 0 0 {name=l245 sig_type=std_logic lab=oa}
+C {lab_pin.sym} 1820 630 0 0 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 600 0 0 {name=l247 sig_type=std_logic lab=vss}
+T {matches m38} 1830 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 600 0 0 {name=M40
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 570 0 0 {name=l248 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 600 0 0 {name=l249 sig_type=std_logic lab=ob}
+C {lab_pin.sym} 2020 630 0 0 {name=l250 sig_type=std_logic lab=obn}
+C {lab_pin.sym} 2020 600 0 0 {name=l251 sig_type=std_logic lab=vdd}
+T {minimum inverter} 2030 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 600 0 0 {name=M41
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 570 0 0 {name=l252 sig_type=std_logic lab=obn}
+C {lab_pin.sym} 2180 600 0 0 {name=l253 sig_type=std_logic lab=ob}
+C {lab_pin.sym} 2220 630 0 0 {name=l254 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 600 0 0 {name=l255 sig_type=std_logic lab=vss}
+T {matches m40} 2230 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 600 0 0 {name=M42
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 570 0 0 {name=l256 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 600 0 0 {name=l257 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 2420 630 0 0 {name=l258 sig_type=std_logic lab=kp}
+C {lab_pin.sym} 2420 600 0 0 {name=l259 sig_type=std_logic lab=vdd}
+T {keeper limiter} 2430 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 600 0 0 {name=M43
+L=12
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 570 0 0 {name=l260 sig_type=std_logic lab=kn}
+C {lab_pin.sym} 2580 600 0 0 {name=l261 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2620 630 0 0 {name=l262 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 600 0 0 {name=l263 sig_type=std_logic lab=vss}
+T {keeper limiter, about 25 nA} 2630 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=M44
+L=12
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 570 0 0 {name=l264 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 2780 600 0 0 {name=l265 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2820 630 0 0 {name=l266 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 600 0 0 {name=l267 sig_type=std_logic lab=vss}
+T {matches m43} 2830 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 600 0 0 {name=M45
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 570 0 0 {name=l268 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2980 600 0 0 {name=l269 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 3020 630 0 0 {name=l270 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 3020 600 0 0 {name=l271 sig_type=std_logic lab=vdd}
+T {diode} 3030 640 0 0 0.2 0.2 {}
+C {capa.sym} 3000 1060 0 0 {name=cw16 value=0.5f m=1}
+C {lab_pin.sym} 3000 1030 0 0 {name=l272 sig_type=std_logic lab=oan}
+C {lab_pin.sym} 3000 1090 0 0 {name=l273 sig_type=std_logic lab=vss}
+C {capa.sym} 3200 1060 0 0 {name=cw17 value=0.5f m=1}
+C {lab_pin.sym} 3200 1030 0 0 {name=l274 sig_type=std_logic lab=obn}
+C {lab_pin.sym} 3200 1090 0 0 {name=l275 sig_type=std_logic lab=vss}
+C {capa.sym} 3400 1060 0 0 {name=cw18 value=0.5f m=1}
+C {lab_pin.sym} 3400 1030 0 0 {name=l276 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 3400 1090 0 0 {name=l277 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 800 0 0 {name=M46
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 770 0 0 {name=l278 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 800 0 0 {name=l279 sig_type=std_logic lab=oan}
+C {lab_pin.sym} 1620 830 0 0 {name=l280 sig_type=std_logic lab=oab}
+C {lab_pin.sym} 1620 800 0 0 {name=l281 sig_type=std_logic lab=vdd}
+T {minimum inverter} 1630 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=M47
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 770 0 0 {name=l282 sig_type=std_logic lab=oab}
+C {lab_pin.sym} 1780 800 0 0 {name=l283 sig_type=std_logic lab=oan}
+C {lab_pin.sym} 1820 830 0 0 {name=l284 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 800 0 0 {name=l285 sig_type=std_logic lab=vss}
+T {matches m46} 1830 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 800 0 0 {name=M48
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 770 0 0 {name=l286 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 800 0 0 {name=l287 sig_type=std_logic lab=obn}
+C {lab_pin.sym} 2020 830 0 0 {name=l288 sig_type=std_logic lab=obb}
+C {lab_pin.sym} 2020 800 0 0 {name=l289 sig_type=std_logic lab=vdd}
+T {minimum inverter} 2030 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 800 0 0 {name=M49
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 770 0 0 {name=l290 sig_type=std_logic lab=obb}
+C {lab_pin.sym} 2180 800 0 0 {name=l291 sig_type=std_logic lab=obn}
+C {lab_pin.sym} 2220 830 0 0 {name=l292 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 800 0 0 {name=l293 sig_type=std_logic lab=vss}
+T {matches m48} 2230 840 0 0 0.2 0.2 {}
+C {capa.sym} 3600 1060 0 0 {name=cw19 value=0.5f m=1}
+C {lab_pin.sym} 3600 1030 0 0 {name=l294 sig_type=std_logic lab=oab}
+C {lab_pin.sym} 3600 1090 0 0 {name=l295 sig_type=std_logic lab=vss}
+C {capa.sym} 3800 1060 0 0 {name=cw20 value=0.5f m=1}
+C {lab_pin.sym} 3800 1030 0 0 {name=l296 sig_type=std_logic lab=obb}
+C {lab_pin.sym} 3800 1090 0 0 {name=l297 sig_type=std_logic lab=vss}

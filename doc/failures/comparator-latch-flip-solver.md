@@ -19,3 +19,7 @@ Trapezoidal integration, and any trtol above 1, let the solver take a step acros
 ## With xtrtol 7
 
 The whole-circuit decks later set xtrtol to 7 again, because trtol 1 doubled the cost of every run. At those settings the flips came back. At ff two StrongARMs of the odd quantizer jumped to their other state within one 1 ns step, 130 ns into the strobe, with their inputs unchanged (whole circuit at ff, comparator nodes saved). The nodes of a StrongARM hold a few femtocoulombs, less than the default chgtol of 1e-14 C, so the truncation-error test does not see them move. With chgtol 1e-16 the loop bench at tt has no decision farther than 0.1 LSB from Q(v) (against one at 0.32 LSB at the accepted settings), at 1.6 times the CPU time. The accepted settings are unchanged for now, and the loop_wrong_far row stays pending.
+
+## At the end of the reset slot
+
+At ff a held decision also swapped with the strobe low, 2.1 us after the strobe, within one 374 ns step in which the D_r trigger of the clock generator switched. The StrongARM outputs stayed at the supply through that step, so the SR latch alone had moved: in so long a step its 50 fF outputs no longer hold it, and its full-strength feedback makes the swapped state a solution of the step. The latch is now held by keepers limited to about 25 nA, which cannot move its outputs by more than 0.2 V in a 0.4 us step (see the note on the loop at ff).

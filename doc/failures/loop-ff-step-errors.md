@@ -1,41 +1,53 @@
-# Loop at ff: integrator steps off the loop equations
+# Loop at ff: bistable stages flipped by long solver steps
 
-At ff the loop bench (+0.3 V, 3.4 ms) finds integrator steps that miss the loop equations, and the dc run at ff and +0.2 V overloads. Before the chopper integrator's feedback break, the worst y1 step was off by 0.64 V and y2 by 1.94 V, with 8 decisions off Q(v) by more than 0.1 LSB. After it, y1 is off by up to 0.50 V, y2 by up to 1.18 V, and 6 decisions are off. At tt the same bench reads 0.46 mV and 0.76 mV rms.
+At ff the loop bench (+0.3 V, 3.4 ms) found integrator steps far off the loop equations, and both dc runs at ff ended in an overload clear. Two bistable circuits changed state within single long solver steps at the end of the reset slot (D_r): the Schmitt trigger of the D_r delay, which flipped early and back and so gave the logic an extra lclk edge, and the SR latches of the comparators, which swapped a held decision after the logic had taken it. Neither is physical. The D_r delay now ends in a stage without hysteresis, and the SR latch is held by keepers too weak to swap it within one step.
 
 ## What the runs show
 
+All runs in this note are on the schematic at ff, with the loop bench deck at +0.3 V and extra saves (clock generator nodes, slot lines, three even comparators and both second integrators), unless a run is named otherwise. The unchanged circuit is that of commit f87126d.
+
 | observation | run |
 |---|---|
-| Several y1 steps are off by one DAC1 unit (0.114 V), as if DAC1 had used one unit fewer than the code two decisions old. | loop bench, ff, before the feedback break |
-| The DAC2 nodes match the other path's newest code at every decision outside the clears, so the logic takes the codes that the comparators latched. | same run |
-| Once a y2 step goes wrong, y2 runs to about 1.9 V differential, the codes stick at 0 and 7, and the overload clear fires. | both ff runs |
-| The start of the evaluation slot (D_r), read from the kick that the A units give y1, falls 1.0 to 2.1 us after the clock edge at ff and 1.1 to 2.7 us at tt, and moves from period to period. The clkgen bench, at a 2 ns largest step, reads 2.41 us at ff and 2.69 us at tt. | loop bench, tt and ff |
-| Until the loop leaves its range (about 2 ms), every y1 step is within 15 mV of its equation and every y2 step within 5 mV. The y1 error follows the DAC level (about -14 mV at code 0, +6 mV at code 7), so the first integrator's gain is about 2.7 % low at ff. A loop model with that gain error stays in range, so it is not the cause. | loop bench, ff, after the feedback break |
-| The loop leaves its range through wrong decisions: the second odd decision after the clear reads code 2 at v = 47 mV (Q(v) = 4). | same run |
-| In that decision both comparator 1 and comparator 3 regenerate correctly (comparator 3 with +18 mV at its summing node, output node oa at 2 mV), and 130 ns later, with the strobe still high and the inputs unchanged, both StrongARMs jump to their other state within one 1 ns step that follows a 32 ns step. The SR latches then follow. | whole circuit at ff to 1.19 ms, comparator nodes saved |
-| The quantizer_clocked testbench at ff, at the whole-circuit settings, reads 25 of 58 codes off Q(v), 15 of them farther than 0.1 LSB, and a worst transition 7.4 LSB from its threshold. | quantizer_clocked, ff |
-| With chgtol 1e-16 (default 1e-14) the loop bench at ff still fails (y1 off by 452 mV, y2 309 mV rms), now first through an even-path step in which y1 and y2 are both off (by 0.23 and 0.47 V) at 1.45 ms. | loop deck at ff with chgtol 1e-16, 30.3 CPU minutes |
+| The D_r Schmitt trigger output cr rose and fell back within one pass of its ramp three times (after the rising edges at 2140, 2452.5 and 2702.5 us). After the edge at 2140 us a 376 ns step ended with cr at 1.67 V while the ramp rr stood at 0.92 V, inside the trigger's hysteresis (it flipped at 0.73 V later in the same half period), and 36 ns later cr was back at 0.10 V. | unchanged circuit, 3.4 ms |
+| lclk is the exclusive OR of c2 and cr, so it fell and rose again, and the logic took a second rising lclk edge with half high. chop_e toggled a second time and the even code register shifted again. In the next even step y2 came out with the wrong sign (-0.150 V against v[n-1] = 0.159 V) and y1 was off by one DAC1 unit (-114 mV), and the overload followed from the later glitches. | same run |
+| At 1579.62 us, 2.1 us after the even decision at 1577.50 us, qe5 rose from 0 to 1.78 V and its complement fell from 1.98 to 0.07 V within one 374 ns step, the step in which cr switched. The strobe was low, both StrongARM outputs stayed at the supply, and the comparator's other nodes, vcmq and vbn did not move. The logic had taken code 4 at lclk, DAC1 used 4, and the loop bench, which reads the codes 5 us after the edge, read 5. | same run |
+| The loop bench figures of the unchanged circuit: 71 decisions, 4 off Q(v), 1 farther than 0.1 LSB (0.416 LSB), y1 error 793.36 mV, y2 error 337.44 mV rms (worst 1.83 V), 239.9 time points per path period, 32.6 CPU minutes. | same run |
+| The cr edge fell inside one step longer than 100 ns in 45 of 112 half periods (up to 421 ns), so the switch of cr and the whole reset-slot stagger (top plates, bottom plates, evaluation) were solved in that one step. | same run |
 
-## Cause so far
+The earlier readings in this note (a DAC1 level of the newest code, y2 off by -485 mV at 1.765 ms on commit ed5bb40) are the same two faults: an extra lclk edge shifts the code register, so DAC1 takes the newest code, and toggles the chop, so y2 changes sign.
 
-A flip of a regenerated latch within one step is not physical. The StrongARM nodes hold a few femtocoulombs, below the charge tolerance of 10 fC, so the truncation-error test does not see them jump, and with the trtol of 7 that the whole-circuit decks set, the solver accepts the step. At tt the same change of chgtol to 1e-16 removes the one decision far from Q(v) (none farther than 0.1 LSB, one off by 0.04 LSB), at 1.6 times the CPU time (37.7 against 23.1 CPU minutes under load, 528 against 251 timepoints per path period). See the note on held comparator decisions flipped by the solver.
+## Cause
 
-The second failure at ff is a wrong DAC1 level rather than a disturbed integrator. In the even-path step that ends at 1.4525 ms, y1 moves by -0.13 V where the equation with the code two decisions old (4) gives +0.12 V. Eight DAC1 selects are steady through phase B with six of them asserted, and a step of -0.13 V is what code 6 gives, which is the code of the decision just before (at 1.39 ms). So DAC1 took the newest code instead of the one two decisions old, as if the logic's code register had missed a clock, or the comparators read 5 us after the decision (which the check uses) differed from what the logic latched. That is not resolved yet. The next run should save lclk, the logic's code registers and the SR latch outputs at the moment the logic samples them.
+Both stages have two stable states over a range of their inputs: the Schmitt trigger while its input is inside the hysteresis, and the SR latch whenever the strobe is low. In a time step of a few hundred nanoseconds the capacitances on their nodes no longer hold them, because C/h of a 50 fF node at 374 ns is about 0.13 uS against tens of microsiemens in the devices, so the step is solved almost as an operating point and Newton can settle in either state. With the trtol of 7 that the whole-circuit decks set (xtrtol), the truncation-error test accepts such a jump. The quiet stretch before D_r lets the step grow to several hundred nanoseconds, and at ff the D_r ramp spends 0.3 to 0.5 us inside the trigger's hysteresis, which is why the faults came at the end of the reset slot. The second starved stage tried in the clock generator for simulation cost (see the note on whole-circuit runs) showed the same late latch flips at tt for the same reason.
 
-## With the reworked comparator
+## Fix
 
-With 3 by 3 um MIM units on the StrongARM outputs (doc/failures/comparator-offset-at-v.md) the loop bench at ff and +0.3 V made 71 decisions with only one off Q(v), within 0.1 LSB, so the latch flips are gone. The integrator steps still miss the loop equations: y1 by up to 796 mV, y2 by 446 mV rms with a worst step of 2.29 V (schematic, commit ed5bb40, 234.5 timepoints per path period, 28.4 CPU minutes). The DAC1 level of the code two decisions old is the next suspect, as in the step at 1.4525 ms above. Not fixed, so dc_error stays open at ff.
+| cell | change |
+|---|---|
+| clkgen | The D_r Schmitt trigger is replaced by a second starved stage (long switches, pfet 0.42/1 and nfet 1.26/1, limited to about 2 and 3 uA) and two kit inverters. Its output is a single-valued function of rr, so no step can flip it early. D1 to D3 and D_s keep their Schmitt triggers, whose short ramps cross the hysteresis while the solver is still taking steps of tens of nanoseconds after the clock edge. No extra edge of c1, c2, c3 or the strobes was seen in any run. |
+| comparator | The SR latch is set and reset through two inverters from the StrongARM outputs (q rises exactly when qb falls) and held by a cross-coupled keeper pair whose current is limited to about 25 nA by a pfet and an nfet mirrored from vbn. Within a step of 0.4 us the keepers can move the 50 fF outputs by at most 0.2 V, so the held state is the only solution of the step, and they still hold the outputs at about ten times the leakage of the set devices at ff and 70 C. A first version drove q from oa directly and qb through one inverter, so a StrongARM output that only dipped to mid-supply left q and qb both high for the keepers to resolve over microseconds. |
 
-The first step that misses its equations in that run is the even path's at 1.765 ms: y1 moves by -0.133 V where the code two decisions old (4, at 1.640 ms) gives +0.093 V, which is the step of code 6, the newest even code (1.7025 ms), and y2 misses v[n-1] by -485 mV in the same step. One extra rising edge of lclk while half is high would have done both in the logic core (ruled out below): it shifts the even code register a second time, so DAC1 takes the newest code, and it toggles chop_e once more, so the chopper integrator's feedback pair returns on the wrong side. The saved nodes show a burst of time points and a 60 mV dip of the odd DAC2 node at 1704.17 us, 1.67 us after the even clock edge, at the end of the reset slot, which is where such an edge would come from. lclk was not saved in that run, and the run that saves lclk, half and chop_e around that edge was stopped unfinished to leave the machine to the clean-clone run. The logic's input bridge has one threshold at half the supply and no hysteresis.
+The latch bias adds about 28 nA a comparator at tt (0.4 uA for 14 comparators), and the D_r stage draws about 10 nA on average against about 130 nA for the trigger it replaces. D_r moves earlier, most after the falling edge, because the stage has one threshold (about 0.65 V at tt) where the trigger had two. The clkgen testbench reads D_r at 2.63, 2.84 and 2.25 us after the rising edge and 1.57, 1.64 and 1.75 us after the falling edge at tt, ss and ff, and pre_lead, the time from D3 to D_r after the falling edge, at 0.74, 0.76 and 0.97 us against its floor of 0.5 us (1.715 us at tt with the trigger).
 
-## lclk and the held decisions
+## Results
 
-A run of the loop bench deck at ff and +0.3 V to 1.78 ms, with lclk, half, the clock generator's c2 and cr, both chops, the even DAC1 selects and the even comparator outputs saved (schematic, commit f87126d, `signoff sim` of a scratch deck), rules out the extra lclk edge. lclk rises exactly once in each of the 57 half periods, and the even DAC1 selects always hold the DWA run of the code that the logic took at lclk one decision earlier, so the logic and DAC1 agree with each other.
+Whole-circuit runs on the schematic at ff with extra saves (the loop bench deck, figures computed by the loop bench's own procedures):
 
-What moves is a held decision. At the even clock edge at 1577.50 us, comparator 5 resolves low (qe5 falls between 0.03 and 0.07 us after the edge), lclk rises 0.41 us after the edge and the logic takes code 4. About 2.1 us after the edge, with the strobe low, qe5 rises again to 1.8 V within one solver step, so the quantizer holds code 5 from then until the next strobe. 2.1 us after the edge is the end of the reset slot (D_r) at ff. The loop bench reads each code 5 us after the edge, so it compares the integrator steps with a code that the logic never used, and part of its y1 error at ff comes from that. The y2 residual (y2[n] against v[n-1]) reads node voltages alone and is not explained by it. A held decision must not change before the next strobe, so this is a fault of the circuit and not of the check, and it is the next thing to mend. The same kind of late flip at D_r was seen at tt when the clock generator's Schmitt triggers were replaced by second starved stages (doc/failures/whole-circuit-cost.md).
+| circuit | decisions | off Q(v) | farther than 0.1 LSB | y1 error | y2 error rms (worst) | time points per path period | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| unchanged | 71 | 4 | 1 (0.416 LSB) | 793.36 mV | 337.44 mV (1828 mV) | 239.9 | 32.6 |
+| first latch version, D_r trigger unchanged | 71 | 2 | 0 (worst 0.004 LSB) | 6.10 mV | 0.63 mV (1.34 mV) | 234.7 | 34.7 |
+| both changes | 71 | 3 | 0 (worst 0.029 LSB) | 5.57 mV | 0.63 mV (1.31 mV) | 231.1 | 31.9 |
 
-## Cause found, fix not yet landed
+The run with the first latch version still showed one D_r glitch, during the clear after reset, where it did no harm. With both changes every half period had exactly one lclk edge and one edge of each chop, and no held decision changed after its strobe. The D_r edge still falls inside long steps (82 of 106 edges in steps over 100 ns, up to 395 ns), which is now harmless, but it makes D_r vary by up to one step: 1.87 to 2.23 us after the rising edges and 1.33 to 1.51 us after the falling edges in that run.
 
-A longer run with more nodes saved (schematic, ff, loop bench deck at +0.3 V, 3.4 ms, commit f87126d) found two bistable stages that change state within single solver steps of 370 to 420 ns at the end of the reset slot. The Schmitt trigger of the D_r delay rose and fell back within one pass of its ramp after the rising edges at 2140, 2452.5 and 2702.5 us, so lclk (the exclusive OR of c2 and cr) gave the logic a second rising edge with half high. The even code register shifted twice and chop_e toggled twice, and the next even step put y2 on the wrong side (-0.150 V against v[n-1] of 0.159 V) and y1 one DAC1 unit off. The comparators' SR latches, held only by their long keepers while the strobe is low, swapped a held decision in the same kind of step (qe5 at 1579.62 us, above). With a step that long, the node capacitances no longer hold either stage, and at the whole-circuit trtol the truncation-error test accepts the jump. The earlier run above that saw no extra lclk edge stopped at 1.78 ms.
+The loop bench itself, `signoff sim signoff/cunning_pair.toml loop` at commit c9b7f60 (schematic):
 
-A fix was made and run outside the landed circuit: the D_r delay ends in a second starved stage without hysteresis, and the SR latch is set and reset through inverters and held by a cross-coupled keeper pair limited to about 25 nA. On that circuit the loop bench at ff read 71 decisions, 3 off Q(v), none farther than 0.1 LSB, y1 error 5.57 mV and y2 error 0.63 mV rms, against 793 mV and 337 mV rms before (231.1 time points per path period, 31.9 CPU minutes). It has not been through the block benches at every corner, a dc run or a clean-clone CI run, so it is not in the cells yet, and dc_error at ff stays open.
+| corner | decisions | off Q(v) | farther than 0.1 LSB | y1_error_mv | y2_error_mv (worst) | time points per path period | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| ff | 71 | 3 | 0 (worst 0.029 LSB) | 5.57 | 0.63 (1.31) | 231.1 | 28.5 |
+| tt | 71 | 2 | 0 (worst 0.013 LSB) | 0.44 | 0.70 (1.29) | 236.6 | 32.3 |
+
+The ff run repeats the diagnostic run with both changes exactly. The power bench at tt reads 10.84 uW (10.18 uW before), of which the quantizers draw 2.20 uA and the clock generator 0.30 uA.
+
+The block benches of the comparator, quantizer and clock generator at every corner, and the loop bench at ss, are still to be run on this circuit.

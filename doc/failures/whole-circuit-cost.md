@@ -165,6 +165,6 @@ The 2 uA stage was judged by the loop bench at tt (3.4 ms, +0.3 V), and the unch
 | Schmitt triggers (ed5bb40) | 71 | 0 | 0 | 0.52 mV | 0.64 mV rms | 240.1 | 33.51 |
 | 2 uA second starved stages | 71 | 4 | 2 (worst 0.38 LSB) | 114.01 mV | 0.69 mV rms | 214.2 | 26.23 |
 
-The one y1 step off its equation is one DAC1 unit (114 mV), two decisions after the even decision at 1.8275 ms, which the check reads as code 7 where Q(v) is 6. The saved outputs show why. The even comparators held code 6 through the strobe and at lclk, where the logic took it. qe7 then rose from 0 to 1.5 V within one solver step from 1.96 to 2.29 us after the clk edge, and on to 1.8 V over the next 130 ns, with no clock generator edge in that interval (the odd path left its reset slot at 2.6 us). DAC1 used code 6 and the check used code 7. A held decision thus changed state well after the logic had sampled it. The other decision farther than 0.1 LSB (even path, 3.39 ms, read as code 3 where Q(v) is 4) is of the same kind: the logic took code 4, and qe3 fell in one step 2.56 us after the edge, as the odd path left its reset slot. The unchanged circuit had no decision off Q(v), so these late flips came with the change, although no clock generator edge falls where the first of them happened. Their cause is not found.
+The one y1 step off its equation is one DAC1 unit (114 mV), two decisions after the even decision at 1.8275 ms, which the check reads as code 7 where Q(v) is 6. The saved outputs show why. The even comparators held code 6 through the strobe and at lclk, where the logic took it. qe7 then rose from 0 to 1.5 V within one solver step from 1.96 to 2.29 us after the clk edge, and on to 1.8 V over the next 130 ns, with no clock generator edge in that interval (the odd path left its reset slot at 2.6 us). DAC1 used code 6 and the check used code 7. A held decision thus changed state well after the logic had sampled it. The other decision farther than 0.1 LSB (even path, 3.39 ms, read as code 3 where Q(v) is 4) is of the same kind: the logic took code 4, and qe3 fell in one step 2.56 us after the edge, as the odd path left its reset slot. The unchanged circuit had no decision off Q(v), so these late flips came with the change, although no clock generator edge falls where the first of them happened. Their cause is not found. They were later explained by the loop at ff (see the note on the loop at ff): an SR latch whose outputs are held only by its own full-strength feedback can swap within any long solver step, with or without a clock edge in it, and the second starved stages changed where the long steps fell. The latch has since been rebuilt with current-limited keepers, and the D_r delay now ends in a second starved stage of this kind, but the other four delays keep their Schmitt triggers and the trial above was not repeated.
 
 Not kept. The 2 uA second starved stage cut the copy's iterations by 28 % and the loop bench's CPU by 22 % (26.23 against 33.51 minutes) and time points by 11 %, met every clkgen row at tt, ss and ff, and lowered the clock generator's current, but it put two decisions 0.33 and 0.38 LSB off Q(v) and one y1 step off by a DAC1 unit, which the loop_wrong_far and loop_y1_error rows forbid. The Schmitt triggers stay. Even with it the cost would be about 1.3 times lower, short of the 2.5 that the budgets need. The next runs should save the even comparators' StrongARM and SR latch nodes from 1.8 to 1.83 ms with the 2 uA stage, to find what moves qe7 at 2 us, and judge the stage with chgtol 1e-16, which costs 17 % less than the accepted settings on the copy.
