@@ -7,7 +7,7 @@ CONFIG := signoff/cunning_pair.toml
 LEAVES := bias ota1 ota2 integ1 dacunit integ2 comparator qslice quantizer ladder clkgen
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists logic layout layout-png sine dc-corners solver test logic-check model-sweep plots ota-plot clean
+.PHONY: all netlists logic layout layout-png sine solver test logic-check model-sweep plots ota-plot clean
 
 all: netlists logic
 
@@ -50,14 +50,7 @@ doc/integ1_layout.png: build/layout/integ1.gds layout/integ1_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/integ1_png.py
 
 sine: all
-	signoff sim $(CONFIG) sine_record --corner tt
-
-# the dc runs that signoff run leaves out (signoff/pending gives the reason): ss
-# and ff at -0.2 and +0.2 V, and the offset row's two mismatch samples at 0 V
-dc-corners: all
-	CUNNING_PAIR_ALL_DC=1 signoff sim $(CONFIG) dc --corner ss --at vin=-0.2,0.2
-	CUNNING_PAIR_ALL_DC=1 signoff sim $(CONFIG) dc --corner ff --at vin=-0.2,0.2
-	CUNNING_PAIR_ALL_DC=1 signoff sim $(CONFIG) dc --corner tt --samples 2 --at vin=0.0
+	signoff sim $(CONFIG) sine --corner tt
 
 # decisions off Q(v) at the whole-circuit solver settings and at a tight
 # reference, with the CPU time of each run

@@ -5,7 +5,7 @@ cunning-pair drawn first integrator: settling of the largest step within its pha
 .include ../build/ota1.spice
 
 .param tclk = 62.5u
-.param step_in = 0.566
+.param step_in = 0.8
 .param cycles = 22
 .param clear_time = {16 * tclk + 2u}
 .param step_time = {cycles * tclk + 2u}
@@ -90,7 +90,7 @@ cw_y1n y1n 0 8f
 
 * input
 * Held at the level of DAC1 code 0 (-0.8 V), so the released integrator stays
-* near zero, then stepped to the -3 dBFS peak in the last phase A.
+* near zero, then stepped to full scale in the last phase A.
 Vinp vinp_source 0 PWL(0 0.5 {step_time} 0.5 {step_time + 10n} {0.9 + step_in / 2})
 Rinp vinp_source vinp 1k
 Vinn vinn_source 0 PWL(0 1.3 {step_time} 1.3 {step_time + 10n} {0.9 - step_in / 2})

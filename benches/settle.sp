@@ -10,7 +10,7 @@ cunning-pair first integrator: settling of the largest step within its phase
 .include ../build/ladder.spice
 
 .param tclk = 62.5u
-.param step_in = 0.566
+.param step_in = 0.8
 .param cycles = 22
 .param clear_time = {16 * tclk + 2u}
 .param step_time = {cycles * tclk + 2u}
@@ -57,7 +57,7 @@ Crefn vrefn 0 100p
 
 * input
 * Held at the level of DAC1 code 0 (-0.8 V), so the released integrator stays
-* near zero, then stepped to the -3 dBFS peak in the last phase A.
+* near zero, then stepped to full scale in the last phase A.
 Vinp vinp_source 0 PWL(0 0.5 {step_time} 0.5 {step_time + 10n} {0.9 + step_in / 2})
 Rinp vinp_source vinp 1k
 Vinn vinn_source 0 PWL(0 1.3 {step_time} 1.3 {step_time + 10n} {0.9 - step_in / 2})

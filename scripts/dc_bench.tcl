@@ -11,25 +11,6 @@ if {![string is double -strict $vin] || abs($vin) > 0.8} {
     error "input $vin is outside full scale"
 }
 
-# What signoff run simulates on transistors: the two runs at tt at -0.2 and
-# +0.2 V; signoff/pending gives the reason for the rest. The same bench runs at
-# ss and ff, and the offset row's mismatch samples,
-# when CUNNING_PAIR_ALL_DC is set (make dc-corners, outside CI); the
-# agreement row's levels -0.5, 0 and +0.5 V are not simulated on transistors.
-set all [expr {[info exists env(CUNNING_PAIR_ALL_DC)] && $env(CUNNING_PAIR_ALL_DC) eq "1"}]
-if {abs(abs($vin) - 0.2) > 1e-9 && !($all && $env(SIGNOFF_SEED) ne "")} {
-    puts stderr "dc at $vin V is read only by the agreement row, whose transistor runs are not made"
-    exit 3
-}
-if {!$all && $env(SIGNOFF_SEED) ne ""} {
-    puts stderr "dc with mismatch is not simulated in signoff run (see signoff/pending); make dc-corners runs it"
-    exit 3
-}
-if {!$all && $env(SIGNOFF_CORNER) ne "tt"} {
-    puts stderr "dc at $env(SIGNOFF_CORNER) is not simulated in signoff run (see signoff/pending); make dc-corners runs it"
-    exit 3
-}
-
 # reset, 1 ms of clear, 24 codes to valid, then 256 codes and a margin
 set stop 10.0e-3
 set body [format {

@@ -6,7 +6,8 @@ source [file join [file dirname [info script]] whole_circuit.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-set amplitude [expr {0.8 * pow(10, -3 / 20.0) / 2}]
+source [file join [file dirname [info script]] model_sine.tcl]
+set amplitude [expr {[model_sine::amplitude] / 2}]
 
 # reset, 1 ms of clear, 24 codes to valid, then 512 codes and a margin
 set stop 18.2e-3
@@ -27,8 +28,23 @@ wrdata codes.txt v(code0) v(code1) v(code2) v(path) v(valid)
 .endc} $amplitude $amplitude $stop $stop]
 
 file delete -force [file join $folder codes.txt]
+# the model's block runs go on beside the whole-circuit run
+set blocks [open "|tclsh [file join [file dirname [info script]] model_corner.tcl] $folder 2>@1" r]
 set seconds [whole::run $folder sine [whole::deck "cunning-pair at -3 dBFS, 200 Hz" $body]]
 
 source [file join [file dirname [info script]] sine_post.tcl]
 puts [format "timepoints_per_period = %.1f" [whole::logged $folder sine timepoints_per_period]]
 puts [format "cpu_minutes = %.2f" [expr {$seconds / 60.0}]]
+
+# the model from the same start at the same input, without noise
+if {[catch {read $blocks} corner] || [catch {close $blocks} message]} {
+    puts stderr "model block runs failed: $corner $message"
+    exit 1
+}
+if {[catch {model_sine::levels $folder [string trim $corner]} model_levels]} {
+    puts stderr "model run failed: $model_levels"
+    exit 1
+}
+set model_sndr [codes::sndr_db $model_levels $model_sine::frequency]
+puts [format "model_sndr_db = %.3f" $model_sndr]
+puts [format "sndr_gap_db = %.3f" [expr {$model_sndr - $sndr}]]

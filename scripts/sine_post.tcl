@@ -10,7 +10,8 @@ foreach level $levels {
         incr extreme
     }
 }
-puts "sndr_db = [format %.3f [codes::sndr_db $levels 200.0]]"
+set sndr [codes::sndr_db $levels 200.0]
+puts "sndr_db = [format %.3f $sndr]"
 puts "amplitude_v = [format %.6f [dict get $fit amplitude]]"
 puts "offset_mv = [format %.4f [expr {1000.0 * [dict get $fit offset]}]]"
 puts "extreme_pct = [format %.2f [expr {100.0 * $extreme / [llength $levels]}]]"

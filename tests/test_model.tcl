@@ -1,5 +1,6 @@
 source $root/scripts/model_bench.tcl
 source $root/scripts/model_dc.tcl
+source $root/scripts/model_sine.tcl
 
 set model_folder [file join $root build tests model]
 file mkdir $model_folder
@@ -201,4 +202,24 @@ test blocks_noise_estimates {
     near [dict get $noise sample_noise] 278.49e-6 0.05e-6 "sampled input noise"
     near [dict get $noise y1_noise] 191.68e-6 0.05e-6 "y1 noise"
     near [dict get $noise y2_noise] 500.23e-6 0.05e-6 "y2 noise"
+}
+
+# the sine bench's model record on near-ideal blocks: 512 codes of the full
+# -3 dBFS amplitude, shaped like the ideal loop's
+test model_sine_record {
+    global model_folder
+    set corner [dict create gain1_db 120.0 gain2_db 120.0 settle_pct 0.0 clip 1.4]
+    set levels [model_sine::levels $model_folder $corner]
+    if {[llength $levels] != 512} {
+        error "[llength $levels] levels"
+    }
+    near [dict get [codes::sine_fit $levels 200.0] amplitude] [expr {0.8 * 10 ** (-3 / 20.0)}] 0.006 "fitted amplitude"
+    set sndr [codes::sndr_db $levels 200.0]
+    if {$sndr < 62.0 || $sndr > 80.0} {
+        error "the model's record reads $sndr dB"
+    }
+}
+test model_sine_missing_gain {
+    global model_folder
+    fails {model_sine::levels $model_folder [dict create gain2_db 120.0 settle_pct 0.0 clip 1.4]} "*gain1_db*"
 }
