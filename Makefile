@@ -7,7 +7,7 @@ CONFIG := signoff/cunning_pair.toml
 LEAVES := bias ota1 ota2 integ1 dacunit integ2 comparator qslice quantizer ladder clkgen
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists logic layout layout-png sine solver test logic-check model-sweep plots ota-plot clean
+.PHONY: all netlists logic layout layout-png sine dc-extra solver test logic-check model-sweep plots ota-plot clean
 
 all: netlists logic
 
@@ -50,7 +50,15 @@ doc/integ1_layout.png: build/layout/integ1.gds layout/integ1_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/integ1_png.py
 
 sine: all
-	signoff sim $(CONFIG) sine --corner tt
+	signoff sim $(CONFIG) sine_record --corner tt
+
+# the dc runs that signoff run leaves out (signoff/pending): the agreement
+# row's levels -0.5, 0 and +0.5 V at every corner and the offset samples
+dc-extra: all
+	signoff sim $(CONFIG) dc_extra --corner tt --samples 0 --at vin=-0.5,0.0,0.5
+	signoff sim $(CONFIG) dc_extra --corner ss --samples 0 --at vin=-0.5,0.0,0.5
+	signoff sim $(CONFIG) dc_extra --corner ff --samples 0 --at vin=-0.5,0.0,0.5
+	signoff sim $(CONFIG) dc_extra --corner tt --samples 2 --at vin=0.0
 
 # decisions off Q(v) at the whole-circuit solver settings and at a tight
 # reference, with the CPU time of each run

@@ -11,6 +11,20 @@ if {![string is double -strict $vin] || abs($vin) > 0.8} {
     error "input $vin is outside full scale"
 }
 
+# signoff run (bench dc) simulates -0.2 and +0.2 V at every corner; the other
+# levels of the agreement row and the offset row's mismatch samples cost as
+# much again twice over, so they run as bench dc_extra (make dc-extra), outside
+# CI, and stand in signoff/pending
+set extra [expr {$argv eq "extra"}]
+if {!$extra && abs(abs($vin) - 0.2) > 1e-9} {
+    puts stderr "dc at $vin V is not simulated in signoff run (see signoff/pending); make dc-extra runs it"
+    exit 3
+}
+if {!$extra && $env(SIGNOFF_SEED) ne ""} {
+    puts stderr "dc with mismatch is not simulated in signoff run (see signoff/pending); make dc-extra runs it"
+    exit 3
+}
+
 # reset, 1 ms of clear, 24 codes to valid, then 256 codes and a margin
 set stop 10.0e-3
 set body [format {
