@@ -74,6 +74,18 @@ Cin_en qen 0 560f
 XMt_ep qep rstt_e tap5 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=7
 XMt_en qen rstt_e tap5 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=7
 
+* rest of the quantizer's switch gates on the slot lines, estimated
+crst_e rst_e 0 50f
+crstb_e rstb_e 0 50f
+crstt_e rstt_e 0 50f
+cevl_e evl_e 0 50f
+cevlb_e evlb_e 0 50f
+crst_o rst_o 0 50f
+crstb_o rstb_o 0 50f
+crstt_o rstt_o 0 50f
+cevl_o evl_o 0 50f
+cevlb_o evlb_o 0 50f
+
 * odd path's quantizer: fourteen b and c units a side on y2 in its evaluation
 XMbr_pn bp rst_o tap7 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=8
 XMbr_pp bp rstb_o tap7 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=8
@@ -133,33 +145,101 @@ Ry1op y1op_source y1op 1k
 Vy1on y1on_source 0 PWL(0 0.9000 1063.500u 0.9000 1063.600u 1.2000 1126.000u 1.2000 1126.100u 1.1000 1188.500u 1.1000 1188.600u 0.5000 1251.000u 0.5000 1251.100u 0.7000 1313.500u 0.7000 1313.600u 1.2000 1376.000u 1.2000 1376.100u 1.0000 1438.500u 1.0000 1438.600u 0.4000 1501.000u 0.4000 1501.100u 1.3000)
 Ry1on y1on_source y1on 1k
 
-.tran 1u {25 * tclk} 0 1u uic
+.tran 1u {25 * tclk + 1u} 0 1u uic
 
 .control
 set num_threads=1
-set xtrtol=7
-save vdd rstt_e y2p y2n y1p y1n y2xp y2xn dacxp dacxn
+* trtol stays at the 1 that the chop registers give: at 7 the solver took
+* the whole stagger at the end of the reset slot in one step of 25 to 55 ns
+save vdd clk rstt_e rst_e rstb_e evl_e evlb_e y2p y2n y1p y1n y2xp y2xn dacxp dacxn
 run
-let vh = v(vdd)[length(v(vdd)) - 1] / 2
+let supply = v(vdd)[length(v(vdd)) - 1]
+let vh = supply / 2
+let vlow = supply / 10
+let vhigh = supply - vlow
 let tclk = 62.5e-6
+let y2d = v(y2p) - v(y2n)
 
-* held y2 before each strobe, inputs at the end of their sampling phase
+* clock events and reads of each period, from its rising clk edge
 let y2 = vector(9)
 let u = vector(9)
-let hold = vector(9)
+let before = vector(9)
+let after = vector(9)
+let gap = vector(9)
+let edges = vector(5)
+let previous = vector(5)
+
+* top plates open below 90 % of the supply, bottom plates off below 10 % and
+* above 90 % on their complement, evaluation on above 10 % and below 90 %
+let levels = vector(5)
+let direction = vector(5)
+let levels[0] = vhigh
+let direction[0] = 1
+let levels[1] = vlow
+let direction[1] = 1
+let levels[2] = vhigh
+let direction[2] = -1
+let levels[3] = vlow
+let direction[3] = -1
+let levels[4] = vhigh
+let direction[4] = 1
 let k = 0
 repeat 9
-  let t_end = (17 + k) * tclk - 0.5e-6
-  meas tran y2p_end find v(y2p) at=$&t_end
-  meas tran y2n_end find v(y2n) at=$&t_end
-  let y2[k] = y2p_end - y2n_end
-  let t_fall = (16 + k) * tclk + tclk / 2 - 0.1e-6
-  meas tran t_dr when v(rstt_e)=$&vh fall=1 from=$&t_fall
-  meas tran y2p_dr find v(y2p) at=$&t_dr
-  meas tran y2n_dr find v(y2n) at=$&t_dr
-  let hold[k] = abs(y2p_dr - y2n_dr - y2[k])
-  let t_sample = (16 + k) * tclk - 0.5e-6
-  let t_dac = t_sample + tclk / 2
+  let t_from = (16 + k - 0.25) * tclk
+  let t_rise = -1
+  let t_fall = -1
+  let t_next = -1
+  meas tran t_rise when v(clk)=$&vh rise=1 from=$&t_from
+  meas tran t_fall when v(clk)=$&vh fall=1 from=$&t_rise
+  meas tran t_next when v(clk)=$&vh rise=1 from=$&t_fall
+
+  * end of the reset slot after the falling edge: top plates, bottom plates,
+  * evaluation
+  let evl_up = -1
+  meas tran evl_up when v(evl_e)=$&vhigh rise=1 from=$&t_fall
+  let found = (t_rise gt t_from) * (t_fall gt t_rise) * (t_next gt t_fall)
+  let found = found * (evl_up gt t_fall) * (evl_up lt t_next)
+  if found eq 0
+    echo "error: clock events of period $&k not found"
+    quit 1
+  end
+
+  * Edge times are interpolated here between the two points around each edge,
+  * because meas snaps a crossing to the point before it where the points lie
+  * closer than about a millionth of the time, which at 1 ms is 1 ns.
+  let window = (time ge t_fall) * (time lt t_next)
+  let first = floor(mean(time lt t_fall) * length(time) + 0.5)
+  let j = 0
+  foreach line rstt_e rst_e rstb_e evl_e evlb_e
+    let w = direction[j] * v($line)
+    let level = direction[j] * levels[j]
+    let i = first + floor(mean(window * (w ge level)) * length(time) + 0.5)
+    if (w[i - 1] ge level) * (w[i] lt level) eq 0
+      echo "error: $line edge of period $&k not found"
+      quit 1
+    end
+    let edges[j] = time[i - 1] + (level - w[i - 1]) * (time[i] - time[i - 1]) / (w[i] - w[i - 1])
+    let previous[j] = i - 1
+    let j = j + 1
+  end
+  let gap[k] = min(edges[3], edges[4]) - max(edges[1], edges[2])
+
+  * The solver can take the whole stagger in one step, so y2 before D_r is the
+  * last point with the top plates still closed, not a point inside that step.
+  let y2_before = y2d[previous[0]]
+
+  * held y2 at the end of phase b, and halfway through the evaluation slot
+  let t_end = t_next - 0.5e-6
+  let t_after = (evl_up + t_next) / 2
+  meas tran y2_end find y2d at=$&t_end
+  meas tran y2_after find y2d at=$&t_after
+  let y2[k] = y2_end
+  let before[k] = abs(y2_before - y2_end)
+  let after[k] = abs(y2_after - y2_end)
+
+  * inputs at the end of their sampling phase
+  let t_sample = t_rise - 0.5e-6
+  let t_dac = t_fall - 0.5e-6
   meas tran y1p_s find v(y1p) at=$&t_sample
   meas tran y1n_s find v(y1n) at=$&t_sample
   meas tran y2xp_s find v(y2xp) at=$&t_sample
@@ -196,9 +276,13 @@ let residual_mv = 1000 * sqrt(mean(residual * residual))
 let gain_error_pct = 100 * abs(1 - a)
 let leak_pct = 100 * abs(1 - b)
 let offset_mv = 1000 * c
-let hold_error_mv = 1000 * vecmax(hold[1,8])
+let hold_before_mv = 1000 * vecmax(before[1,8])
+let hold_after_mv = 1000 * vecmax(after[1,8])
+let hold_error_mv = max(hold_before_mv, hold_after_mv)
+let rst_evl_gap_ns = 1e9 * vecmin(gap)
 print a b
 print offset_mv residual_mv
+print hold_before_mv hold_after_mv rst_evl_gap_ns
 print gain_error_pct leak_pct hold_error_mv
 .endc
 
