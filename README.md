@@ -42,7 +42,7 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV | preamp bench, tt | met |
 | clear_cm (project) | at most 10 mV | 5.64 mV at tt, 3.33 mV at ss; no figure at ff, where the dc run stops when valid falls | dc bench, clean-clone runs at commits 6c2900a (tt) and 539487b (ss) | pending: ss and ff are outside CI, and the loop fails at ff |
 | chop_gap, chop_lead, strobe_lead, pre_lead, pre_hold (project) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | 211.7 ns, 213.1 ns, 147.7 ns, 1.52 us, 147.6 ns | clkgen bench, ff | met |
-| integ2_gain_error, integ2_leak, integ2_hold (project) | 0.5 %, 0.5 %, 1 mV | 0.304 %, 0.243 %, 0.717 mV | integ2 bench, ss and tt | met |
+| integ2_gain_error, integ2_leak, integ2_hold (project) | 0.5 %, 0.5 %, 1 mV | 0.305 %, 0.246 % at ss, 0.582 mV at ff (0.422 at tt, 0.360 at ss) | integ2 bench at tt, ss and ff, commit dfdcc27, schematic | met; missed at a crossed corner (see Crossed corners) |
 | model_sndr_goal (stretch) | at least 65 dB | 66.61 dB, model | model bench, ff, clean-clone run | met |
 | model_sfdr (stretch) | at least 80 dBc | 76.26 dBc, model | model_mismatch bench, tt, five samples, clean-clone run | missed |
 
@@ -62,20 +62,20 @@ The flow bench takes rtl/ through the stock OpenROAD flow on sky130hd (flow/conf
 
 ### Crossed corners
 
-The shortest bench of every block was run once, outside CI, at four corners that cross the locked ones: ss at 1.98 V and 0 C with high R and C, ff at 1.62 V and 70 C with low R and C, ss at 1.62 V and 0 C with low R and C, and ff at 1.98 V and 70 C with high R and C (a scratch configuration with those corners and the locked rows, `signoff sim`, schematic). The OTA and bias runs were made on commit f87126d's circuits, the others on commit 0d5d664's, which has the same cells.
+The shortest bench of every block was run once, outside CI, at four corners that cross the locked ones: ss at 1.98 V and 0 C with high R and C, ff at 1.62 V and 70 C with low R and C, ss at 1.62 V and 0 C with low R and C, and ff at 1.98 V and 70 C with high R and C (a scratch configuration with those corners and the locked rows, `signoff sim`, schematic). The OTA and bias runs were made on commit f87126d's circuits, the clkgen runs on commit 22e8209's (the clock generator's D_r stage changed there), the integ2 runs on commit dfdcc27's, which has the cells of 22e8209 and the changed integ2 bench, and the others on commit 0d5d664's.
 
 | bench | worst figure over the four | limit | held |
 |---|---|---|---|
 | ota1 | gain 62.72 dB (ss, low R and C), phase margin 72.9 deg (ff, 1.62 V), CM margin 101.5 deg | 60 dB, 60 deg, 45 deg | yes |
 | ota2 | gain 62.72 dB (ss, low R and C), phase margin 68.4 deg (ff, 1.62 V), CM margin 101.7 deg | 60 dB, 60 deg, 45 deg | yes |
 | startup | 9.75 us (ss, low R and C) | 100 us | yes |
-| clkgen | chop_gap 186.2 ns, chop_lead 183.3 ns, strobe_lead 130.1 ns, pre_lead 1.33 us, pre_hold 129.9 ns (all ff, 1.62 V) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | yes |
+| clkgen | chop_gap 185.4 ns, chop_lead 182.6 ns, strobe_lead 129.4 ns, pre_lead 1.19 us, pre_hold 129.3 ns (all ff, 1.62 V) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | yes |
 | settle | 0.0018 % (ss, low R and C) | 0.05 % | yes |
 | quantizer (static ramp) | 8 codes, worst transition 0.076 LSB (ss, 1.98 V) | 8, 0.1 LSB | yes |
-| integ2 | gain error 0.312 %, leak 0.251 % (ss, low R and C) | 0.5 %, 0.5 % | yes |
-| integ2 hold | 1.206 mV (ss, low R and C), 1.089 mV (ff, 1.62 V), 0.847 mV (ff, high R and C), 0.387 mV (ss, 1.98 V) | 1 mV | no, at two corners |
+| integ2 | gain error 0.313 %, leak 0.255 % (ss, low R and C) | 0.5 %, 0.5 % | yes |
+| integ2 hold | 1.110 mV (ff, 1.62 V), 0.873 mV (ff, high R and C), 0.258 mV (ss, 1.98 V), 0.230 mV (ss, low R and C) | 1 mV | no, at ff and 1.62 V |
 
-The one miss is the project's integ2_hold row: y2 moves by up to 1.2 mV when the quantizer's own units leave it at D_r, against 1 mV, at ss with low R and C and at ff at 1.62 V. It is not mended. The loop at ff also shows the chopper integrator disturbed at the end of the reset slot (doc/failures/loop-ff-step-errors.md), so the two may share a cause, but that has not been shown, and the miss stays listed here until it is.
+The one miss is the project's integ2_hold row at ff with 1.62 V and low R and C. The integ2 bench now reads y2 at the last time point before the quantizer's top plates open and halfway through the evaluation slot, against its value at the end of phase B, and resolves the edges at the end of the reset slot (trtol 1), so the earlier readings, which fell inside one long solver step, no longer apply. At ff and 1.62 V, D_r comes 1.5 us after the falling edge, before ota2 has settled the kick that the feedback pair's return at D3 of phase B gives y2, and the A units take a y2 up to 1.1 mV from its held value. At ff with 1.98 V and high R and C the bottom-plate and evaluation lines start to move before the top-plate line, so y2 is disturbed before the top plates open. The bench also prints the gap from the bottom plates' release to the start of evaluation, which is negative at every corner run (-0.90 to -2.08 ns), since the clock generator staggers those edges by two inverter delays. None of this is mended yet (doc/failures/integ2-hold-read-at-d-r.md).
 
 ### Planted faults
 

@@ -101,7 +101,7 @@ The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lc
 | agreement | 0.89 mV at -0.2 and +0.2 V, tt and ss | the transistor runs at -0.5, 0 and +0.5 V are not made |
 | model_sfdr (stretch) | 76.26 dBc, model | not analysed yet |
 | dc_error, clear_cm and agreement at ss and ff | ss met in an earlier clean-clone run | CI makes the two dc runs at tt alone (27.8 and 26.6 CPU minutes, clean-clone run at commit 6c2900a) |
-| integ2 hold at crossed corners (project row) | 1.21 mV at ss with low R and C, 1.09 mV at ff and 1.62 V | against 1 mV; the cause is not found |
+| integ2 hold at crossed corners (project row) | 1.110 mV at ff with 1.62 V and low R and C (integ2 bench, commit dfdcc27, schematic) | against 1 mV; D_r comes before ota2 has settled the kick of the feedback pair's return at the start of phase B |
 | planted circuit fault carried by the model | written and shown on a copy (model_sndr 53.81 to 55.28 dB) | not a fault of signoff run yet |
 | dc_error with the drawn integ1 | about 13 mV input-referred at tt (loop bench estimate) | fails at tt, ss and ff; the pbt track couples 5.64 fF to tn and 2.10 fF to tp |
 

@@ -33,3 +33,5 @@ Each row comes from the integ2 testbench (`signoff sim` on the integ2 bench at e
 The remaining gain error and leak are the finite gain of ota2 (63 dB at a feedback factor of 0.23). The hold error is largest at ff, where D_r comes only 1.6 to 1.9 us after the clock edge, and its margin there is small. Most of what is left follows the reconnection of the feedback pair at D3 of phase B.
 
 With C2 at 0.4 pF and another 0.2 pF on each output, ota2 has a gain of 63.3, 62.8 and 63.7 dB, a phase margin of 72, 75 and 69 degrees and a common-mode margin of 103, 104 and 102 degrees at tt, ss and ff. Its loop gain in phase A crosses unity at 78 kHz at tt and 63 kHz at ss.
+
+The hold column above was read at the mid-supply crossing of rstt_e, inside a solver step that held the whole end of the reset slot. The testbench now reads the hold before and after D_r with the edges resolved (see the note on the hold of y2 at the end of the reset slot).
