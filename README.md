@@ -23,26 +23,27 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | row | limit | figure | run | status |
 |---|---|---|---|---|
 | model_sndr | at least 63 dB | 66.61 dB at ff (67.99 at tt, 68.20 at ss), model | model bench, lowest of three draws, clean-clone run | met |
-| dc_error | at most 8 mV | 1.79 mV at tt (-0.2 V; 0.89 mV at +0.2 V); 0.89 mV at ss; at ff valid falls and no mean is read | dc bench: tt from the clean-clone run at commit 6c2900a (27.8 and 26.6 CPU minutes, one thread a run), ss and ff from the clean-clone run at commit 539487b, since signoff run now simulates tt alone | fails with the drawn integ1 at tt, ss and ff (about 13 mV at tt, loop bench estimate); pending: ss and ff are outside CI, and the loop fails at ff |
-| agreement | at most 8 mV at five levels | 1.79 mV at tt and -0.2 V (0.0 mV at +0.2 V), 0.89 mV at worst at ss, model against schematic; the levels -0.5, 0 and +0.5 V are not simulated on transistors | dc bench, clean-clone runs at commits 6c2900a (tt) and 539487b (ss) | pending |
-| settling | at most 0.05 % | 0.035 % at ss, extracted integ1 between bench sources | settle bench, `signoff run signoff/integ1.toml` | met |
+| dc_error | at most 8 mV | 0 mV at ff and +0.2 V (87.71 CPU minutes); on earlier circuits 1.79 mV at tt (-0.2 V; 0.89 mV at +0.2 V) and 0.89 mV at ss | dc bench: ff by `signoff sim` at commit 22e8209; tt from the clean-clone run at commit 6c2900a and ss from the one at commit 539487b | in signoff run at tt, ss and ff at -0.2 and +0.2 V; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate), see integ1-layout in signoff/pending |
+| agreement | at most 8 mV at five levels | 0.89 mV at ff and +0.2 V; on earlier circuits 1.79 mV at tt and 0.89 mV at ss, model against schematic; the levels -0.5, 0 and +0.5 V are not simulated on transistors | dc bench, the runs of dc_error | pending: the three other levels run as bench dc_extra outside CI, for their cost |
+| settling | at most 0.05 % | 0.0351 % at ss, extracted integ1 between bench sources, full-scale step | settle bench of signoff/integ1.toml, `signoff sim` at ss, commit a6f2291 | met |
 | ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |
 | ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.7 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
 | ota1_cm_pm, ota2_cm_pm | at least 45 deg | 105.5 deg, 101.7 deg | ota1 and ota2 benches, ff | met |
 | power | at most 20 uW | 10.18 uW | power bench, tt, clean-clone run | met |
 | sine_sndr | at least 60 dB | 73.3 dB, 154.1 CPU minutes on the earlier machine (commit 0920480, before the comparator rework) | sine_record bench, tt, outside CI | pending: not in signoff run |
 | startup | at most 100 us | 9.70 us at ss | startup bench, clean-clone run | met |
-| settling, schematic (project configuration) | at most 0.05 % | 0.0031 % at ss | settle bench, clean-clone run | met |
+| settling, schematic (project configuration) | at most 0.05 % | 0.0037 % at ss, full-scale step | settle bench, `signoff sim` at ss, commit a6f2291 | met |
 | logic_bench, logic_reset | 0 | 0 failed checks over 4,000 lclk edges, 0 unknown outputs over 410 checks | logic bench (Icarus, RTL) | met |
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 28,237.9 ns, 0.211 ns | flow bench, ss_n40C_1v60 and ff_n40C_1v95 with 5 % derate | met |
-| loop_wrong_far, loop_y1_error, loop_y2_error (project) | 0, 10 mV, 30 mV rms | 0 (3 of 71 decisions off Q(v), each within 0.1 LSB), 0.49 mV, 0.66 mV | loop bench, tt, clean-clone run at commit 6c2900a, 10.8 CPU minutes | met |
+| loop_wrong_far, loop_y1_error, loop_y2_error (project) | 0, 10 mV, 30 mV rms | 0 (1 of 71 decisions off Q(v), within 0.1 LSB), 0.5 mV, 0.68 mV at tt (33.76 CPU minutes); 0, 7 mV, 0.6 mV at ss (34.52) | loop bench, `signoff sim` at tt and ss, commit 22e8209 (the row is bound at tt) | met |
 | quantizer_codes, quantizer_transitions (project) | 8, at most 0.1 LSB | 8, 0.064 LSB | quantizer bench (static ramp of v), tt and ss | met |
 | quantizer_clocked_codes, quantizer_clocked_transitions, quantizer_wrong_far (project) | 8, at most 0.1 LSB, 0 | 8, 0.151 LSB at ss (0.044 at tt and ff), 2 at ss (0 at tt and ff) | quantizer_clocked bench, clean-clone run | pending at ss |
 | comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 5.24 mV | comparator_summing bench, tt, clean-clone run | met |
 | preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV | preamp bench, tt | met |
-| clear_cm (project) | at most 10 mV | 5.64 mV at tt, 3.33 mV at ss; no figure at ff, where the dc run stops when valid falls | dc bench, clean-clone runs at commits 6c2900a (tt) and 539487b (ss) | pending: ss and ff are outside CI, and the loop fails at ff |
+| clear_cm (project) | at most 10 mV | 4.47 mV at ff and +0.2 V; on earlier circuits 5.64 mV at tt and 3.33 mV at ss | dc bench, the runs of dc_error | met where run; in signoff run at every corner |
 | chop_gap, chop_lead, strobe_lead, pre_lead, pre_hold (project) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | 211.7 ns, 213.1 ns, 147.7 ns, 1.52 us, 147.6 ns | clkgen bench, ff | met |
 | integ2_gain_error, integ2_leak, integ2_hold (project) | 0.5 %, 0.5 %, 1 mV | 0.305 %, 0.246 % at ss, 0.582 mV at ff (0.422 at tt, 0.360 at ss) | integ2 bench at tt, ss and ff, commit dfdcc27, schematic | met; missed at a crossed corner (see Crossed corners) |
+| slot_break (project) | at least 0 ns | -0.90 ns at ff (-1.11 at tt, -1.70 at ss) | integ2 bench at tt, ss and ff, commit dfdcc27, schematic | pending: the evaluation switches start to close before the bottom-plate reset has opened |
 | model_sndr_goal (stretch) | at least 65 dB | 66.61 dB, model | model bench, ff, clean-clone run | met |
 | model_sfdr (stretch) | at least 80 dBc | 76.26 dBc, model | model_mismatch bench, tt, five samples, clean-clone run | missed |
 
@@ -52,7 +53,7 @@ The comparator was reworked for the offset budget at v and for the solver (doc/f
 
 Clocked in the loop's own slots at the whole-circuit tolerance, the quantizer meets its rows at tt and ff (worst transition 0.044 LSB). At ss transitions 3, 4 and 5 sit 5.8 to 8.2 mV from their thresholds without mismatch, the worst transition reads 0.151 LSB and two decisions are off Q(v) by more than 0.1 LSB (doc/failures/quantizer-clocked-decisions.md).
 
-At ff the decisions of the loop bench now follow Q(v) (1 of 71 off, within 0.1 LSB), but its integrator steps still miss the loop equations, y1 by up to 796 mV and y2 by 446 mV rms, so dc_error is open there (doc/failures/loop-ff-step-errors.md). The common mode of both even-path OTAs, averaged over a path period, moves 5.16 mV (tt) and 6.29 mV (ss) from the release of the clear to 1.4 ms later. Sampled at single instants, as the dc bench did before, the quantizer's kicks within a period had read 17 to 38 mV (doc/failures/clear-cm-step.md).
+At ff the loop used to fail because two bistable stages changed state inside single long solver steps at the end of the reset slot: the Schmitt trigger of the D_r delay, which gave the logic an extra lclk edge, and the comparators' SR latches, which swapped a held decision after the logic had taken it. The D_r delay now ends in a second starved stage without hysteresis, and the SR latch is set and reset through inverters and held by keepers limited to about 25 nA (doc/failures/loop-ff-step-errors.md). With both changes the dc bench at ff and +0.2 V reads 0 mV (`signoff sim`, commit 22e8209). The common mode of both even-path OTAs, averaged over a path period, moves 5.16 mV (tt) and 6.29 mV (ss) from the release of the clear to 1.4 ms later. Sampled at single instants, as the dc bench did before, the quantizer's kicks within a period had read 17 to 38 mV (doc/failures/clear-cm-step.md).
 
 The real-number model (doc/model.md) runs the loop of the plan's signal-flow table around the RTL logic core, with the OTA gains, integ1's settling error, kT/C and OTA noise estimates from .noise, and three fixed-seed draws of comparator offsets, DAC1 units and ladder segments, all simulated at the corner by the model bench (2.8 to 3.3 CPU minutes a corner in the clean-clone run at commit 6c2900a). Without noise the draws read at least 71.35 dB (single model bench runs before the merge), so the noise estimates set model_sndr. The model stays clear of an overload up to -2.5 dBFS and trips its first overload clear at -2.25 dBFS (doc/model-sweep.txt). The dc bench runs the model from the same start and input after each transistor run and prints its mean and the difference (agree_mv).
 
@@ -97,14 +98,14 @@ About 12.6 Newton iterations are spent per time point, and each of the six event
 | quantity | figure | run |
 |---|---|---|
 | timepoints per path period | 240 at tt, 234.5 at ff | loop bench |
-| loop bench, 3.4 ms | 10.8 CPU minutes at tt (clean-clone run at commit 6c2900a); 29.0 at tt and 28.4 at ff on the earlier machine (clean-clone run at commit 20393b6) | loop bench |
-| dc bench, 10 ms, 256 codes from valid, then the model | 27.8 and 26.6 CPU minutes at tt, one thread a run (clean-clone run at commit 6c2900a); 99 to 104 CPU minutes on the earlier machine (clean-clone run at commit 539487b) | dc bench, tt |
+| loop bench, 3.4 ms | 33.76 CPU minutes at tt and 34.52 at ss (`signoff sim` at commit 22e8209); 10.8 at tt on the faster machine (clean-clone run at commit 6c2900a) | loop bench |
+| dc bench, 10 ms, 256 codes from valid, then the model | 87.71 CPU minutes at ff (`signoff sim` at commit 22e8209); 27.8 and 26.6 at tt on the faster machine (clean-clone run at commit 6c2900a) | dc bench |
 | sine record, 18.2 ms, 512 codes from valid | 154.1 CPU minutes on the earlier machine (commit 0920480); not timed since | sine_record bench, tt |
 | comparator_summing, one sample | about 3 CPU minutes | comparator_summing bench |
 
 In the clean-clone run at commit 6c2900a, on a machine of 8 cores, a whole-circuit run cost 2.7 to 3.2 minutes of one core per simulated millisecond, so a 256-code run sits about 11 % over the 25-minute budget. The earlier figures in the table came from a slower machine, on which the same runs cost about 7 minutes per simulated millisecond; the decisions below were made there.
 
-`signoff run` therefore simulates the dc bench on transistors at tt alone, at -0.2 and +0.2 V. The runs at ss and ff and the offset row's two mismatch samples exit at once with a message, so dc_error, clear_cm and agreement stand in signoff/pending, and `make dc-corners` runs them outside CI. Each run, the two tt runs included, is one ngspice thread at the default priority, and the two tt runs set the length of CI. The model's block runs for the agreement row go on beside the transistor run. CPU time is taken from bash's `times` around ngspice, because ngspice 45's own rusage prints no CPU time. The sine record therefore does not run in `signoff run`, and sine_sndr stands in signoff/pending.
+The machine of the runs made at commits 22e8209 to dfdcc27 was about three times slower than that of the clean-clone run at commit 6c2900a: the loop bench at tt cost 33.76 CPU minutes against 10.8 for the same 237.5 time points per path period, and the dc bench at ff 87.71 CPU minutes (`signoff sim`, schematic, with two to three other workers' runs beside it). `signoff run` simulates the dc bench at -0.2 and +0.2 V at tt, ss and ff, for dc_error, clear_cm and the agreement row at those levels. The agreement row's levels -0.5, 0 and +0.5 V and the offset row's two mismatch samples would add eleven runs of that size, and the 512-code sine record about 160 CPU minutes, so they run outside CI as the benches dc_extra (`make dc-extra`) and sine_record (`make sine`), and their rows stand in signoff/pending with that reason. The dc bench exits with a message at the levels and samples it leaves to dc_extra. Each run is one ngspice thread at the default priority. The model's block runs for the agreement row go on beside the transistor run. CPU time is taken from bash's `times` around ngspice, because ngspice 45's own rusage prints no CPU time.
 
 ### Verification
 
@@ -154,7 +155,7 @@ DAC1 takes the code two decisions old, and its DWA pointer advances by that same
 
 The first integrator of the even path is drawn by layout/integ1.tcl, a Magic script that places the kit's own device generators (MOSFETs, cap_mim_m3_1 and res_high_po_0p35) and the kit's inv_1 and tap cells, and wires them, by coordinates. `make layout` writes build/layout/integ1.gds and integ1.mag, and `make layout-png` draws doc/integ1_layout.png. The devices stand in rows. Each pin is carried up on metal2 (metal4 from a capacitor) into a channel above its row, where each net has one metal3 track, and the nets that reach more than one channel, and every port, are joined by metal2 trunks at the left edge, where the ports are labelled. Tracks and trunks stand 1.4 um apart. The Cs and DAC1 units of both sides (sixteen a side with the fixed unit) are interleaved as a checkerboard in an array of 4 by 8, inside a ring of 28 dummy units tied to vss. Ci of each side is two halves of equal area (14.03 um square), placed ABBA. Each device of the ota1 input pair is two 5 um halves, placed ABBA in their own well between dummies, and the NMOS loads are mirrored about the centre between dummies. The CMFB capacitors and gate resistor stand beside their switches, and each Miller nulling resistor is ten 20 um segments in series. LVS merges the halves and segments. Drawing integ1 took the estimated wire loads out of the schematics of integ1, ota1 and dacunit (doc/failures/layout-wire-loads.md), so the schematic benches of ota1 and integ1 now run without those loads, while the ota1 and settling figures in the Results table were measured with them.
 
-signoff/integ1.toml, of kind analog, includes the locked signoff/integ1.limits.toml and judges the drawn integ1 by DRC, LVS, extraction and the settling row. A row of that kind counts only where its bench holds laid-out cells alone, so the settle bench of integ1 (benches/integ1_settle.sp) holds the extracted integ1 between bench sources, while the project configuration keeps benches/settle.sp with the schematics of the blocks around it. Both take the same 0.68 V differential step after the OTA's common-mode loop has settled and read the error from one history. In the bench of integ1 the phases are pulse sources with 1 ns edges through 5 kohm at the clock generator's edge times at ss (D1, D2 and D3 426, 683 and 942 ns after the clock edge), whose late D3 gives the shortest phase B of the three corners. The OTA's 100 nA bias comes through a kit NMOS mirror, vcm and vcmi are taps 7 and 3 of fourteen kit res_high_po segments between the references, each with 100 ohm source resistance, and y1 is loaded by integ2's C1 with its switches and by the seven quantizer summing capacitors a side. The whole circuit still simulates the schematic of integ1 (signoff/pending).
+signoff/integ1.toml, of kind analog, includes the locked signoff/integ1.limits.toml and judges the drawn integ1 by DRC, LVS, extraction and the settling row. A row of that kind counts only where its bench holds laid-out cells alone, so the settle bench of integ1 (benches/integ1_settle.sp) holds the extracted integ1 between bench sources, while the project configuration keeps benches/settle.sp with the schematics of the blocks around it. Both step the input from the level of DAC1 code 0 (-0.8 V differential) to full scale (+0.8 V), the largest step, after the OTA's common-mode loop has settled, and read the error from one history. In the bench of integ1 the phases are pulse sources with 1 ns edges through 5 kohm at the clock generator's edge times at ss (D1, D2 and D3 426, 683 and 942 ns after the clock edge), whose late D3 gives the shortest phase B of the three corners. The OTA's 100 nA bias comes through a kit NMOS mirror, vcm and vcmi are taps 7 and 3 of fourteen kit res_high_po segments between the references, each with 100 ohm source resistance, and y1 is loaded by integ2's C1 with its switches and by the seven quantizer summing capacitors a side. The whole circuit still simulates the schematic of integ1 (signoff/pending).
 
 | item | figure | run |
 |---|---|---|
@@ -162,7 +163,7 @@ signoff/integ1.toml, of kind analog, includes the locked signoff/integ1.limits.t
 | LVS | match | `--only lvs` |
 | area | 81,672 um2 | `--only lvs` |
 | wiring capacitance | 2,916 fF, of which 124 and 129 fF on the top plates, 104 and 108 fF on the OTA inputs, 155 and 158 fF on the outputs | `--only pex` |
-| settling, extracted | 0.00049 % at tt, 0.035 % at ss, 0.00060 % at ff (limit 0.05 %) | `signoff sim signoff/integ1.toml settle`, one run a corner, and the same figures in one `signoff run signoff/integ1.toml`, SIGNOFF PASS |
+| settling, extracted | 0.0351 % at ss with the full-scale step (limit 0.05 %); with the earlier step to the -3 dBFS peak, 0.00049 % at tt, 0.035 % at ss and 0.00060 % at ff | `signoff sim signoff/integ1.toml settle` at ss, commit a6f2291; the earlier figures from one `signoff run signoff/integ1.toml`, SIGNOFF PASS |
 | output common mode before the step, extracted | 0.809 V at tt, 0.807 V at ss, 0.812 V at ff (0.867, 0.863 and 0.869 V on the schematic) | the same runs, and `--schematic` |
 | planted fault (a Cs unit left off the array) | caught by LVS, Cs of 162.24 um2 against 189.28 um2 a side | `--only faults` |
 
