@@ -314,7 +314,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=C4 model=cap_mim_m3_1 W=5 L=
 C {lab_pin.sym} 200 170 0 0 {name=l39 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 200 230 0 0 {name=l40 sig_type=std_logic lab=pn}
 T {matches c3} 230 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M30
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M30
 L=0.15
 W=0.42
 nf=1
@@ -325,7 +325,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 420 170 0 0 {name=l41 sig_type=std_logic lab=ga}
@@ -333,7 +333,8 @@ C {lab_pin.sym} 380 200 0 0 {name=l42 sig_type=std_logic lab=az}
 C {lab_pin.sym} 420 230 0 0 {name=l43 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 420 200 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {minimum, small charge on c3} 430 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M31
+T {lvt, as a standard nfet at vcm reads about 0.9 MOhm at ss and 0 C} 430 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M31
 L=0.15
 W=0.42
 nf=1
@@ -344,7 +345,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 620 170 0 0 {name=l45 sig_type=std_logic lab=gb}

@@ -181,7 +181,7 @@ C {lab_pin.sym} 200 230 0 0 {name=l36 sig_type=std_logic lab=bp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=Cc_p model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l37 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 400 230 0 0 {name=l38 sig_type=std_logic lab=cp}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=Mt_p
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=Mt_p
 L=0.15
 W=0.42
 nf=1
@@ -192,7 +192,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 620 170 0 0 {name=l39 sig_type=std_logic lab=sp}
@@ -200,6 +200,7 @@ C {lab_pin.sym} 580 200 0 0 {name=l40 sig_type=std_logic lab=rstt}
 C {lab_pin.sym} 620 230 0 0 {name=l41 sig_type=std_logic lab=vcmq}
 C {lab_pin.sym} 620 200 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {top plate, opens before the bottoms} 630 240 0 0 0.2 0.2 {}
+T {minimum lvt, about 59k at ss} 630 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=Ca_n model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 0 {name=l43 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 800 230 0 0 {name=l44 sig_type=std_logic lab=an}
@@ -209,7 +210,7 @@ C {lab_pin.sym} 1000 230 0 0 {name=l46 sig_type=std_logic lab=bn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=Cc_n model=cap_mim_m3_1 W=3.4 L=3.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l47 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1200 230 0 0 {name=l48 sig_type=std_logic lab=cn}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=Mt_n
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=Mt_n
 L=0.15
 W=0.42
 nf=1
@@ -220,13 +221,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1420 170 0 0 {name=l49 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1380 200 0 0 {name=l50 sig_type=std_logic lab=rstt}
 C {lab_pin.sym} 1420 230 0 0 {name=l51 sig_type=std_logic lab=vcmq}
 C {lab_pin.sym} 1420 200 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {matches mt_p} 1430 240 0 0 0.2 0.2 {}
 C {comparator.sym} 1600 200 0 0 {name=x1}
 C {lab_pin.sym} 1560 200 0 0 {name=l53 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1640 210 0 0 {name=l54 sig_type=std_logic lab=sn}
@@ -253,3 +255,6 @@ T {b plate wiring} 430 440 0 0 0.2 0.2 {}
 C {capa.sym} 600 400 0 0 {name=cw4 value=1f m=1}
 C {lab_pin.sym} 600 370 0 0 {name=l67 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 600 430 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {The top-plate switches are lvt. A standard nfet at vcmq reads about 0.9 MOhm at ss and 0 C, so a DAC2 step of the other path was} 0 500 0 0 0.2 0.2 {}
+T {still on the summing nodes when the preamplifier stored its offset, and the comparator kept it. The minimum width keeps the charge} 0 520 0 0 0.2 0.2 {}
+T {and clock feedthrough that the summing nodes store at the release small, and the load on rstt as it was.} 0 540 0 0 0.2 0.2 {}
