@@ -37,7 +37,7 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 28,237.9 ns, 0.211 ns | flow bench, ss_n40C_1v60 and ff_n40C_1v95 with 5 % derate | met |
 | loop_wrong_far, loop_y1_error, loop_y2_error (project) | 0, 10 mV, 30 mV rms | 0 (1 of 71 decisions off Q(v), within 0.1 LSB), 0.5 mV, 0.68 mV at tt (33.76 CPU minutes); 0, 7 mV, 0.6 mV at ss (34.52) | loop bench, `signoff sim` at tt and ss, commit 22e8209 (the row is bound at tt) | met |
 | quantizer_codes, quantizer_transitions (project) | 8, at most 0.1 LSB | 8, 0.064 LSB | quantizer bench (static ramp of v), tt and ss | met |
-| quantizer_clocked_codes, quantizer_clocked_transitions, quantizer_wrong_far (project) | 8, at most 0.1 LSB, 0 | 8, 0.151 LSB at ss (0.044 at tt and ff), 2 at ss (0 at tt and ff) | quantizer_clocked bench, clean-clone run | pending at ss |
+| quantizer_clocked_codes, quantizer_clocked_transitions, quantizer_wrong_far (project) | 8, at most 0.1 LSB, 0 | 8, 0.045 LSB at ff (0.041 at tt, 0.040 at ss), 0 | quantizer_clocked bench, `signoff sim` at tt, ss and ff, commit d2ccf32 | met |
 | comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 5.24 mV | comparator_summing bench, tt, clean-clone run | met |
 | preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV | preamp bench, tt | met |
 | clear_cm (project) | at most 10 mV | 4.47 mV at ff and +0.2 V; on earlier circuits 5.64 mV at tt and 3.33 mV at ss | dc bench, the runs of dc_error | met where run; in signoff run at every corner |
@@ -51,7 +51,7 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 
 The comparator was reworked for the offset budget at v and for the solver (doc/failures/comparator-offset-at-v.md). Its preamplifier stores its offset on two coupling capacitors in the reset slot, has unit loads with a fixed positive-feedback ratio of 2/3 and a 100 nA tail, and each StrongARM output carries a 3 by 3 um MIM capacitor, so the regeneration takes about 44 ns and the truncation-error test follows it. Through the summing capacitors the offset of comparator 4 is 5.24 mV sigma at v over 20 samples against 6 mV, and the loop bench at tt makes no decision off Q(v).
 
-Clocked in the loop's own slots at the whole-circuit tolerance, the quantizer meets its rows at tt and ff (worst transition 0.044 LSB). At ss transitions 3, 4 and 5 sit 5.8 to 8.2 mV from their thresholds without mismatch, the worst transition reads 0.151 LSB and two decisions are off Q(v) by more than 0.1 LSB (doc/failures/quantizer-clocked-decisions.md).
+Clocked in the loop's own slots at the whole-circuit tolerance, the quantizer meets its rows at every corner (worst transition 0.045 LSB at ff, 0.040 LSB at ss, quantizer_clocked bench at commit d2ccf32). At ss the summing nodes' top-plate reset switches and the preamplifier's auto-zero switches used to be standard nfets at about 0.79 V, which read about 0.9 Mohm at ss and 0 C, so a DAC2 step of the other path was still on the summing nodes when the offset storage released, and the coupling capacitors kept it as offset (0.151 LSB, two decisions far from Q(v)). They are now minimum lvt devices (doc/failures/quantizer-clocked-decisions.md).
 
 At ff the loop used to fail because two bistable stages changed state inside single long solver steps at the end of the reset slot: the Schmitt trigger of the D_r delay, which gave the logic an extra lclk edge, and the comparators' SR latches, which swapped a held decision after the logic had taken it. The D_r delay now ends in a second starved stage without hysteresis, and the SR latch is set and reset through inverters and held by keepers limited to about 25 nA (doc/failures/loop-ff-step-errors.md). With both changes the dc bench at ff and +0.2 V reads 0 mV (`signoff sim`, commit 22e8209). The common mode of both even-path OTAs, averaged over a path period, moves 5.16 mV (tt) and 6.29 mV (ss) from the release of the clear to 1.4 ms later. Sampled at single instants, as the dc bench did before, the quantizer's kicks within a period had read 17 to 38 mV (doc/failures/clear-cm-step.md).
 
@@ -85,9 +85,9 @@ The one miss is the project's integ2_hold row at ff with 1.62 V and low R and C.
 | dac1_newest_code (logic) | the even DAC1 takes the newest code | `make logic-check`, 1,555 failed checks |
 | ota2_miller_copied (circuit) | ota2's Miller capacitors drawn at the 4.5 um size of its sense capacitors | ota2_pm, 22.9 deg at tt in a trial on a copy |
 | cs_unit_left_off (layout, signoff/integ1.toml) | one Cs unit a side left off the array | LVS, Cs of 162.24 um2 against 189.28 um2 a side |
-| ota2_diode_loads_short_drivers (circuit, carried by the model; not in signoff run) | ota2's cross-coupled load units (M4, M14) drawn as diodes and its output devices (M6, M7) at 0.15 um | model_sndr, 53.81 dB at ff (55.28 at tt, 54.92 at ss) with ota2 at 25.78 dB of gain (27.12, 27.31), model bench on a patched copy by `signoff sim`, one run a corner |
+| ota2_diode_loads_short_drivers (circuit, carried by the model) | ota2's cross-coupled load units (M4, M14) drawn as diodes and its output devices (M6, M7) at 0.15 um | model_sndr, 53.81 dB at ff (55.28 at tt, 54.92 at ss) with ota2 at 25.78 dB of gain (27.12, 27.31), model bench on a patched copy by `signoff sim`, one run a corner; a [[fault]] of signoff/cunning_pair.toml since commit a6f2291 |
 
-The model is far more sensitive to the gain of ota2 than to that of ota1, so the fault that the model must carry is placed in ota2. On the typical parameters (model/parameters_tt.txt, model runs alone) the SNDR holds 66.7 dB with ota1 at 15 dB of gain and falls under 63 dB only below about 9 dB, while ota2 at 34 dB already gives 62.3 dB. None of the single slips that were tried qualified. One StrongARM input device at half width moved model_sndr only to 67.56 dB at tt, because it shifts every threshold alike, and the preamplifier's cross-coupled load units drawn as diodes made the model overload, so the bench ended in an error. In ota2 the cross-coupled load units drawn as diodes leave 41.0 dB of gain, and the output current sources drawn as diodes leave 23.6 dB at tt but no common-mode crossing at ss, where the deck and so the model bench would end in an error. The planted fault therefore combines the diode loads with output devices at the minimum length (doc/failures/model-fault-sensitivity.md). It is not listed as a [[fault]] of signoff/cunning_pair.toml yet, so `signoff run` does not check it: signoff runs its faults after every bench has finished, and on the earlier machine the three model bench runs of this fault (10 to 14 CPU minutes each) would have followed the two dc runs at tt and taken CI past its time. A model bench run now costs about 3 CPU minutes (clean-clone run at commit 6c2900a), so the fault would fit; it stands in signoff/pending until it is added.
+The model is far more sensitive to the gain of ota2 than to that of ota1, so the fault that the model must carry is placed in ota2. On the typical parameters (model/parameters_tt.txt, model runs alone) the SNDR holds 66.7 dB with ota1 at 15 dB of gain and falls under 63 dB only below about 9 dB, while ota2 at 34 dB already gives 62.3 dB. None of the single slips that were tried qualified. One StrongARM input device at half width moved model_sndr only to 67.56 dB at tt, because it shifts every threshold alike, and the preamplifier's cross-coupled load units drawn as diodes made the model overload, so the bench ended in an error. In ota2 the cross-coupled load units drawn as diodes leave 41.0 dB of gain, and the output current sources drawn as diodes leave 23.6 dB at tt but no common-mode crossing at ss, where the deck and so the model bench would end in an error. The planted fault therefore combines the diode loads with output devices at the minimum length (doc/failures/model-fault-sensitivity.md). It is a [[fault]] of signoff/cunning_pair.toml, so `signoff run` reruns model_sndr at every corner on the patched copy after its benches.
 
 ### Solver settings and simulation cost
 

@@ -50,4 +50,4 @@ The loop bench itself, `signoff sim signoff/cunning_pair.toml loop` at commit c9
 
 The ff run repeats the diagnostic run with both changes exactly. The power bench at tt reads 10.84 uW (10.18 uW before), of which the quantizers draw 2.20 uA and the clock generator 0.30 uA.
 
-The block benches of the comparator, quantizer and clock generator at every corner, and the loop bench at ss, are still to be run on this circuit.
+On the committed circuit (commit 22e8209, `signoff sim`, schematic) the loop bench reads 0 decisions far from Q(v), y1 0.5 mV and y2 0.68 mV rms at tt (33.76 CPU minutes) and 0, 7 mV and 0.6 mV at ss (34.52), and the dc bench at ff and +0.2 V reads an error of 0 mV, agreement 0.89 mV and clear_cm 4.47 mV (87.71 CPU minutes). The clkgen bench meets its rows at the four crossed corners. The clocked quantizer still missed at ss with this latch (0.111 LSB, one far decision) until its reset switches were changed (see the note on the clocked quantizer).
