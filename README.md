@@ -38,8 +38,8 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | loop_wrong_far, loop_y1_error, loop_y2_error (project) | 0, 10 mV, 30 mV rms | 0 (1 of 71 decisions off Q(v), within 0.1 LSB), 0.5 mV, 0.68 mV at tt (33.76 CPU minutes); 0, 7 mV, 0.6 mV at ss (34.52) | loop bench, `signoff sim` at tt and ss, commit 22e8209 (the row is bound at tt) | met |
 | quantizer_codes, quantizer_transitions (project) | 8, at most 0.1 LSB | 8, 0.064 LSB | quantizer bench (static ramp of v), tt and ss | met |
 | quantizer_clocked_codes, quantizer_clocked_transitions, quantizer_wrong_far (project) | 8, at most 0.1 LSB, 0 | 8, 0.045 LSB at ff (0.041 at tt, 0.040 at ss), 0 | quantizer_clocked bench, `signoff sim` at tt, ss and ff, commit d2ccf32 | met |
-| comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 5.24 mV | comparator_summing bench, tt, clean-clone run | met |
-| preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV | preamp bench, tt | met |
+| comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 4.50 mV | comparator_summing bench, tt, `signoff sim` at commit d2ccf32 | met |
+| preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV | preamp bench, tt, `signoff sim` at commit d2ccf32 | met |
 | clear_cm (project) | at most 10 mV | 4.47 mV at ff and +0.2 V; on earlier circuits 5.64 mV at tt and 3.33 mV at ss | dc bench, the runs of dc_error | met where run; in signoff run at every corner |
 | chop_gap, chop_lead, strobe_lead, pre_lead, pre_hold (project) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | 211.7 ns, 213.1 ns, 147.7 ns, 1.52 us, 147.6 ns | clkgen bench, ff | met |
 | integ2_gain_error, integ2_leak, integ2_hold (project) | 0.5 %, 0.5 %, 1 mV | 0.305 %, 0.246 % at ss, 0.582 mV at ff (0.422 at tt, 0.360 at ss) | integ2 bench at tt, ss and ff, commit dfdcc27, schematic | met; missed at a crossed corner (see Crossed corners) |
@@ -49,7 +49,7 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 
 ### The modulator
 
-The comparator was reworked for the offset budget at v and for the solver (doc/failures/comparator-offset-at-v.md). Its preamplifier stores its offset on two coupling capacitors in the reset slot, has unit loads with a fixed positive-feedback ratio of 2/3 and a 100 nA tail, and each StrongARM output carries a 3 by 3 um MIM capacitor, so the regeneration takes about 44 ns and the truncation-error test follows it. Through the summing capacitors the offset of comparator 4 is 5.24 mV sigma at v over 20 samples against 6 mV, and the loop bench at tt makes no decision off Q(v).
+The comparator was reworked for the offset budget at v and for the solver (doc/failures/comparator-offset-at-v.md). Its preamplifier stores its offset on two coupling capacitors in the reset slot, has unit loads with a fixed positive-feedback ratio of 2/3 and a 100 nA tail, and each StrongARM output carries a 3 by 3 um MIM capacitor, so the regeneration takes about 44 ns and the truncation-error test follows it. Through the summing capacitors the offset of comparator 4 is 4.50 mV sigma at v over 20 samples against 6 mV (comparator_summing bench at commit d2ccf32), and the loop bench at tt makes no decision off Q(v).
 
 Clocked in the loop's own slots at the whole-circuit tolerance, the quantizer meets its rows at every corner (worst transition 0.045 LSB at ff, 0.040 LSB at ss, quantizer_clocked bench at commit d2ccf32). At ss the summing nodes' top-plate reset switches and the preamplifier's auto-zero switches used to be standard nfets at about 0.79 V, which read about 0.9 Mohm at ss and 0 C, so a DAC2 step of the other path was still on the summing nodes when the offset storage released, and the coupling capacitors kept it as offset (0.151 LSB, two decisions far from Q(v)). They are now minimum lvt devices (doc/failures/quantizer-clocked-decisions.md).
 

@@ -46,8 +46,8 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 | OTA phase margin, ota1 and ota2 | integrator feedback factor and load | 73.7 and 68.7 deg at least | worst of tt, ss, ff | met |
 | OTA common-mode loop phase margin | | 105.5 and 101.7 deg at least | worst of tt, ss, ff | met |
 | first-integrator settling, extracted | full-scale step with DAC1 at code 0, end of phase, between bench sources | 0.0351 % | ss (0.00049 % tt, 0.00060 % ff) | met (at most 0.05 %) |
-| comparator offset at v, comparator 4 | 20 mismatch samples, through the summing capacitors | 5.24 mV sigma | tt | met (at most 6 mV) |
-| quantizer in the loop's slots, worst transition | no mismatch | 0.044 LSB; 0.151 LSB at ss | tt and ff; ss | not met at ss |
+| comparator offset at v, comparator 4 | 20 mismatch samples, through the summing capacitors | 4.50 mV sigma | tt | met (at most 6 mV) |
+| quantizer in the loop's slots, worst transition | no mismatch | 0.045 LSB | worst of tt, ss and ff | met (at most 0.1 LSB) |
 | logic power | flow's default activity | 0.35 uW | ss_n40C_1v60 cells, routed | estimate, not in the power row |
 
 ![OTA loop gain and phase at tt](ota-loop-gain.png)
@@ -96,7 +96,6 @@ The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lc
 | row | best figure | reason |
 |---|---|---|
 | sine_sndr in CI | 73.3 dB at tt outside CI, before the comparator rework | the record is not in signoff run; it cost 154 CPU minutes on an earlier, slower machine |
-| quantizer in the loop's slots at ss | 0.151 LSB, 2 decisions far from Q(v) | a systematic offset of 6 to 8 mV at v at ss |
 | agreement | 0.89 mV at +0.2 V, ff | the transistor runs at -0.5, 0 and +0.5 V run outside CI for their cost and were not made |
 | reset-slot break before make (project row) | -0.90 ns at ff, -2.08 ns at worst over the crossed corners (integ2 bench, commit dfdcc27) | the evaluation switches start to close before the bottom-plate reset has opened |
 | model_sfdr (stretch) | 76.26 dBc, model | not analysed yet |

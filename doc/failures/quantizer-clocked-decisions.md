@@ -32,4 +32,4 @@ At ss transitions 3, 4 and 5 read -106.5, -8.2 and 108.5 mV against thresholds o
 
 ## Cause and fix at ss
 
-The top-plate reset switches of each slice (Mt_p, Mt_n) and the preamplifier's auto-zero switches were standard nfets of 0.42/0.15 um at vcmq, about 0.79 V, with the gate at the supply. At ss and 0 C they read about 0.9 Mohm against 12.7 kohm at tt, so the kick that a DAC2 step of the other path gives the summing nodes was still there when the offset storage released at D_r, and the coupling capacitors kept it as offset. Every wrong decision followed its sign. The switches are now minimum nfet_01v8_lvt devices. With them the quantizer_clocked bench reads 0.041, 0.040 and 0.045 LSB at tt, ss and ff with no decision far from Q(v), where the same bench with the standard switches and the rebuilt latch read 0.036, 0.111 and 0.047 LSB and one far decision at ss (`signoff sim`, schematic, commits d2ccf32 and 22e8209). comparator_offset read 4.86 mV sigma over the first 16 of its 20 samples at tt with the lvt switches.
+The top-plate reset switches of each slice (Mt_p, Mt_n) and the preamplifier's auto-zero switches were standard nfets of 0.42/0.15 um at vcmq, about 0.79 V, with the gate at the supply. At ss and 0 C they read about 0.9 Mohm against 12.7 kohm at tt, so the kick that a DAC2 step of the other path gives the summing nodes was still there when the offset storage released at D_r, and the coupling capacitors kept it as offset. Every wrong decision followed its sign. The switches are now minimum nfet_01v8_lvt devices. With them the quantizer_clocked bench reads 0.041, 0.040 and 0.045 LSB at tt, ss and ff with no decision far from Q(v), where the same bench with the standard switches and the rebuilt latch read 0.036, 0.111 and 0.047 LSB and one far decision at ss (`signoff sim`, schematic, commits d2ccf32 and 22e8209). With the lvt switches comparator_offset reads 4.50 mV sigma over its 20 samples at tt (4.63 mV with the standard switches and the rebuilt latch), and preamp_hysteresis 0.0001 mV.
