@@ -198,8 +198,8 @@ comparing every integrator step of a whole-circuit run with the loop equations.
      - Rows pre_lead and pre_hold (clkgen bench, every corner). The loop
        bench. Rows quantizer_clocked_codes, quantizer_clocked_transitions and
        quantizer_wrong_far (the quantizer clocked in the loop's slots at the
-       whole-circuit tolerance, every corner), met at tt and ff and missed
-       at ss.
+       whole-circuit tolerance, every corner), met at every corner since
+       the summing-node reset and auto-zero switches became lvt devices.
    * - R15
      - Latched comparators flipped against their inputs in one solver step
        while the strobe, which lasted until D_r, was still high at the phase
