@@ -62,10 +62,10 @@ The block benches were run on commit 22e8209 (schematic, `signoff sim` at each c
 | clkgen | pre_lead | 1.61 us | 1.77 us | 1.50 us |
 | clkgen | pre_hold | 168.9 ns | 193.8 ns | 146.1 ns |
 | clkgen | CPU minutes | 4.0 | 3.2 | 4.7 |
-| comparator | offset_mv (no row) | -0.35 mV | CMPSS | CMPFF |
-| comparator | CPU minutes | 0.3 | CMPSSCPU | CMPFFCPU |
-| preamp | preamp_hysteresis, 20 samples | 0.0002 mV | PRESS | PREFF |
-| preamp | CPU minutes | 1.3 | PRESSCPU | PREFFCPU |
+| comparator | offset_mv (no row) | -0.35 mV | 0.45 mV | -0.15 mV |
+| comparator | CPU minutes | 0.3 | 0.6 | 0.6 |
+| preamp | preamp_hysteresis, 20 samples | 0.0002 mV | 0.110 mV | 0.0004 mV |
+| preamp | CPU minutes | 1.3 | 2.0 | 2.1 |
 | quantizer | quantizer_codes | 8 | 8 | 8 |
 | quantizer | quantizer_transitions | 0.064 LSB | 0.049 LSB | 0.049 LSB |
 | quantizer | CPU minutes | 16.1 | 17.7 | 20.0 |
@@ -73,7 +73,7 @@ The block benches were run on commit 22e8209 (schematic, `signoff sim` at each c
 | quantizer_clocked | quantizer_clocked_transitions | 0.036 LSB | 0.111 LSB (missed) | 0.047 LSB |
 | quantizer_clocked | quantizer_wrong_far | 0 | 1 (missed) | 0 |
 | quantizer_clocked | CPU minutes | 14.4 | 13.8 | 13.2 |
-| comparator_summing | comparator_offset, sigma of 20 samples | 4.63 mV | 4.02 mV | CSFF |
-| comparator_summing | CPU minutes | 55.2 | 58.5 | CSFFCPU |
+| comparator_summing | comparator_offset, sigma of 20 samples | 4.63 mV | 4.02 mV | no figure |
+| comparator_summing | CPU minutes | 55.2 | 58.5 | |
 
-The only rows missed are the clocked quantizer's at ss, which the note on the clocked quantizer's decisions covers. The clock generator testbench on this commit reads D_r at 2.63, 2.84 and 2.25 us after the rising edge, as above, but at 2.43, 2.64 and 2.59 us after the falling edge, and pre_lead at 1.61, 1.77 and 1.50 us, not the 1.57 to 1.75 us and 0.74 to 0.97 us given in the fix above. It also reads rstt 0.06 to 0.10 ns ahead of rst and slot_gap_ns between -0.23 and -0.33 ns, so the top plates open together with the bottom plates and the reset and evaluation switches of a slot overlap by a fraction of a nanosecond. No row reads those two figures. The loop bench at ss is still to be run on this circuit.
+The run of comparator_summing at ff was stopped twice before its 20 samples were done and has no figure. The only rows missed are the clocked quantizer's at ss, which the note on the clocked quantizer's decisions covers. The clock generator testbench on this commit reads D_r at 2.63, 2.84 and 2.25 us after the rising edge, as above, but at 2.43, 2.64 and 2.59 us after the falling edge, and pre_lead at 1.61, 1.77 and 1.50 us, not the 1.57 to 1.75 us and 0.74 to 0.97 us given in the fix above. It also reads rstt 0.06 to 0.10 ns ahead of rst and slot_gap_ns between -0.23 and -0.33 ns, so the top plates open together with the bottom plates and the reset and evaluation switches of a slot overlap by a fraction of a nanosecond. No row reads those two figures. The loop bench at ss is still to be run on this circuit.

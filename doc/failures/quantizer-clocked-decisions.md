@@ -76,5 +76,7 @@ The rows that read the offset storage and the static transfer, on the same commi
 |---|---|---|
 | comparator_offset (comparator_summing, tt, 20 samples) | 4.63 mV sigma, 55.2 CPU min | 4.50 mV sigma, 58.1 CPU min |
 | preamp_hysteresis (preamp, tt, 20 samples) | 0.0002 mV, 1.3 CPU min | 0.0001 mV, 1.3 CPU min |
-| quantizer_transitions (quantizer, tt) | 0.064 LSB, 16.1 CPU min | QTT |
-| quantizer_transitions (quantizer, ss) | 0.049 LSB, 17.7 CPU min | QSS |
+| quantizer_transitions (quantizer, tt) | 0.064 LSB, 16.1 CPU min | not run |
+| quantizer_transitions (quantizer, ss) | 0.049 LSB, 17.7 CPU min | 0.064 LSB, 15.4 CPU min |
+
+The static ramp moves v in steps of 3.125 mV, so it places a transition to within about 1.6 mV. At ss the lvt switches move transitions 2 and 6 one step outward (-235.9 and 235.9 mV against -232.8 and 232.8 mV, thresholds at 228.6 mV), which is the whole change of the row. The quantizer testbench at tt has not been run on the lvt switches, because that run was stopped before it finished.
