@@ -30,7 +30,7 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.7 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
 | ota1_cm_pm, ota2_cm_pm | at least 45 deg | 105.5 deg, 101.7 deg | ota1 and ota2 benches, ff | met |
 | power | at most 20 uW | 10.18 uW | power bench, tt, clean-clone run | met |
-| sine_sndr | at least 60 dB | 73.3 dB, 154.1 CPU minutes on the earlier machine (commit 0920480, before the comparator rework) | sine_record bench, tt, outside CI | pending: not in signoff run |
+| sine_sndr | at least 60 dB | no figure on the present circuit (a record at tt on commit 22e8209 timed out after 180 CPU minutes); 73.3 dB before the comparator rework (commit 0920480) | sine_record bench, tt, outside CI | pending: not in signoff run, for its cost |
 | startup | at most 100 us | 9.70 us at ss | startup bench, clean-clone run | met |
 | settling, schematic (project configuration) | at most 0.05 % | 0.0037 % at ss, full-scale step | settle bench, `signoff sim` at ss, commit a6f2291 | met |
 | logic_bench, logic_reset | 0 | 0 failed checks over 4,000 lclk edges, 0 unknown outputs over 410 checks | logic bench (Icarus, RTL) | met |
@@ -100,7 +100,7 @@ About 12.6 Newton iterations are spent per time point, and each of the six event
 | timepoints per path period | 240 at tt, 234.5 at ff | loop bench |
 | loop bench, 3.4 ms | 33.76 CPU minutes at tt and 34.52 at ss (`signoff sim` at commit 22e8209); 10.8 at tt on the faster machine (clean-clone run at commit 6c2900a) | loop bench |
 | dc bench, 10 ms, 256 codes from valid, then the model | 87.71 CPU minutes at ff (`signoff sim` at commit 22e8209); 27.8 and 26.6 at tt on the faster machine (clean-clone run at commit 6c2900a) | dc bench |
-| sine record, 18.2 ms, 512 codes from valid | 154.1 CPU minutes on the earlier machine (commit 0920480); not timed since | sine_record bench, tt |
+| sine record, 18.2 ms, 512 codes from valid | over 180 CPU minutes at tt: a record on commit 22e8209 reached the bench's time-out, then 180 minutes, unfinished (`make sine`); 154.1 CPU minutes on the earlier machine (commit 0920480) | sine_record bench, tt |
 | comparator_summing, one sample | about 3 CPU minutes | comparator_summing bench |
 
 In the clean-clone run at commit 6c2900a, on a machine of 8 cores, a whole-circuit run cost 2.7 to 3.2 minutes of one core per simulated millisecond, so a 256-code run sits about 11 % over the 25-minute budget. The earlier figures in the table came from a slower machine, on which the same runs cost about 7 minutes per simulated millisecond; the decisions below were made there.

@@ -36,7 +36,7 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 
 | parameter | condition | value | corner | status |
 |---|---|---|---|---|
-| SNDR over 1 kHz | -3 dBFS, 200 Hz, 512 codes | 73.3 dB | tt | met outside CI, before the comparator rework; not in signoff run |
+| SNDR over 1 kHz | -3 dBFS, 200 Hz, 512 codes | 73.3 dB (before the comparator rework) | tt | no figure on the present circuit; not in signoff run |
 | DC error, mean of 256 codes | +0.2 V and -0.2 V | 1.79 mV (circuit before the ff repair) | tt | met with the schematic integ1; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate) |
 | DC error, mean of 256 codes | +0.2 V and -0.2 V | 0.89 mV (circuit before the ff repair) | ss | met with the schematic integ1; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate) |
 | DC error, mean of 256 codes | +0.2 V | 0 mV | ff | met with the schematic integ1 (dc bench, commit 22e8209); fails with the drawn integ1 |
@@ -95,7 +95,7 @@ The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lc
 
 | row | best figure | reason |
 |---|---|---|
-| sine_sndr in CI | 73.3 dB at tt outside CI, before the comparator rework | the record is not in signoff run; it cost 154 CPU minutes on an earlier, slower machine |
+| sine_sndr | 73.3 dB at tt outside CI, before the comparator rework | the record is not in signoff run; on the present circuit it ran past a 180-minute time-out unfinished |
 | agreement | 0.89 mV at +0.2 V, ff | the transistor runs at -0.5, 0 and +0.5 V run outside CI for their cost and were not made |
 | reset-slot break before make (project row) | -0.90 ns at ff, -2.08 ns at worst over the crossed corners (integ2 bench, commit dfdcc27) | the evaluation switches start to close before the bottom-plate reset has opened |
 | model_sfdr (stretch) | 76.26 dBc, model | not analysed yet |
