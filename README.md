@@ -29,7 +29,7 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |
 | ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.7 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
 | ota1_cm_pm, ota2_cm_pm | at least 45 deg | 105.5 deg, 101.7 deg | ota1 and ota2 benches, ff | met |
-| power | at most 20 uW | 10.18 uW | power bench, tt, clean-clone run | met |
+| power | at most 20 uW | 10.83 uW | power bench, tt, clean-clone run at commit 3f5e022 | met |
 | sine_sndr | at least 60 dB | no figure on the present circuit (a record at tt on commit 22e8209 timed out after 180 CPU minutes); 73.3 dB before the comparator rework (commit 0920480) | sine_record bench, tt, outside CI | pending: not in signoff run, for its cost |
 | startup | at most 100 us | 9.70 us at ss | startup bench, clean-clone run | met |
 | settling, schematic (project configuration) | at most 0.05 % | 0.0037 % at ss, full-scale step | settle bench, `signoff sim` at ss, commit a6f2291 | met |
@@ -109,13 +109,14 @@ The machine of the runs made at commits 22e8209 to dfdcc27 was about three times
 
 ### Verification
 
-The last clean-clone run of `.ci/run` whose figures this README quotes was made on commit 6c2900a, in a clone with a read-only copy of the shared folder beside it (so the lock check ran and passed) and an empty HOME, on a machine of 8 cores (AMD EPYC) with nothing else running. Every ngspice run was one thread at the default priority. The run took 1,741 s (29 minutes) and ended with exit status 0.
+The last clean-clone run of `.ci/run` was made on commit 3f5e022, in a clone with a read-only copy of the shared folder beside it (so the lock check ran) and an empty HOME, on a machine of 8 cores (AMD EPYC). Each ngspice run was one thread at the default priority. For its first 40 minutes the run shared the machine with a sine record and up to three block runs of other work. The run took 8,889 s (148 minutes), over the 100-minute aim, and ended with exit status 0.
 
-- signoff/integ1.toml ended SIGNOFF PASS: DRC, LVS, the extraction, the settling row at tt, ss and ff on the extraction, and the planted layout fault.
-- signoff/cunning_pair.toml ended SIGNOFF OPEN: 31 of 37 spec items passed and both listed faults were caught. The six open items are the rows of signoff/pending (dc_error, clear_cm and agreement, whose ss, ff and extra-level runs are not made; sine_sndr; quantizer_clocked_transitions and quantizer_wrong_far at ss). Its spec stage took 1,712 s, set by the two dc runs at tt (27.8 and 26.6 CPU minutes).
-- `make test` gave 74 passed, 0 failed.
+- dc bench in signoff run, schematic: dc_error 0.89 mV at worst (0 mV at tt and +0.2 V), clear_cm 6.69 mV at worst (tt, +0.2 V), and agreement 0.89 mV at worst at -0.2 and +0.2 V. The six runs cost 84.72 to 99.82 CPU minutes each and set the length of the run.
+- signoff/integ1.toml ended SIGNOFF PASS: DRC, LVS, the extraction, the settling row on the extraction with the full-scale step, and the planted layout fault.
+- signoff/cunning_pair.toml ended SIGNOFF OPEN: 35 of 38 spec items passed, and all three faults were caught, the model-carried one included. The three open items are the rows of signoff/pending: sine_sndr (no bench of that name in signoff run), agreement (its three other levels are left to dc_extra) and slot_break (-1.70 ns at ss). Power read 10.83 uW, the loop at tt 0 far decisions, 0.47 mV and 0.70 mV, the clocked quantizer 0.045 LSB at worst, and integ2_hold 0.582 mV at worst.
+- `make test` gave 78 passed, 0 failed.
 
-The figures of that run that this README quotes equal those of the clean-clone run at commit 20393b6, which ran the dc bench on two threads; only the CPU times differ. The commits after 6c2900a change documents, the reasons in signoff/pending, the comments of the Makefile and the dc bench, and the dc bench's messages for the runs it leaves out, and no circuit or measurement. A second clean-clone run of `.ci/run` on commit 0866ca4, which holds those changes, in the same setting, took 1,724 s and ended the same way: SIGNOFF PASS for integ1, SIGNOFF OPEN for cunning_pair with the same 31 of 37 items and both faults caught, the dc runs at tt at 27.5 and 26.0 CPU minutes with the same figures, and 74 passed, 0 failed.
+The commits after 3f5e022 change only documents, the reasons in signoff/pending, and the time-out of the sine_record bench, which signoff run does not simulate.
 
 ## Use
 
