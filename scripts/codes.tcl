@@ -6,6 +6,15 @@ namespace eval codes {
     variable band 1000.0
 }
 
+# the differential input amplitude in volts of a sine at dbfs against full scale
+proc codes::amplitude {dbfs} {
+    variable full_scale
+    if {![string is double -strict $dbfs]} {
+        error "level $dbfs is not a number of dBFS"
+    }
+    return [expr {$full_scale * 10 ** ($dbfs / 20.0)}]
+}
+
 # code to input-referred level, L(c) = (2c - 7)/7 x full scale
 proc codes::level {code} {
     variable full_scale

@@ -58,7 +58,7 @@ wrdata codes.txt v(code0) v(code1) v(code2) v(path) v(valid)
 
 file delete -force [file join $folder codes.txt]
 # the model's block runs go on beside the whole-circuit run
-set blocks [open "|tclsh [file join [file dirname [info script]] model_corner.tcl] $folder 2>@1" r]
+set blocks [whole::model_blocks_start $folder]
 set seconds [whole::run $folder dc [whole::deck "cunning-pair at a DC input of $vin V" $body]]
 
 set stream [codes::read_stream [file join $folder codes.txt] $vdd]
@@ -83,11 +83,8 @@ puts [format "cpu_minutes = %.2f" [expr {$seconds / 60.0}]]
 
 # the model from the same start at the same input, for the agreement row
 source [file join [file dirname [info script]] model_dc.tcl]
-if {[catch {read $blocks} corner] || [catch {close $blocks} message]} {
-    puts stderr "model block runs failed: $corner $message"
-    exit 1
-}
-if {[catch {model_dc::mean $folder $vin [string trim $corner]} model_mean]} {
+set corner [whole::model_blocks_corner $blocks]
+if {[catch {model_dc::mean $folder $vin $corner} model_mean]} {
     puts stderr "model run failed: $model_mean"
     exit 1
 }

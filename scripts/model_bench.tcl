@@ -13,14 +13,10 @@ namespace eval model_bench {
     variable record 16384
 }
 
-proc model_bench::amplitude {dbfs} {
-    return [expr {$codes::full_scale * 10 ** ($dbfs / 20.0)}]
-}
-
 # one sine record from valid; returns {levels figures}
 proc model_bench::record {binary folder name parameters dbfs count} {
     variable frequency
-    dict set parameters amplitude [amplitude $dbfs]
+    dict set parameters amplitude [codes::amplitude $dbfs]
     dict set parameters frequency $frequency
     dict set parameters decisions [expr {$count + 100}]
     set result [model::run $binary $folder $name $parameters]

@@ -13,7 +13,7 @@ namespace eval model_sine {
 
 # the input in volts, differential, of the model and of the sine bench
 proc model_sine::amplitude {} {
-    return [expr {$codes::full_scale * 10 ** (-3 / 20.0)}]
+    return [codes::amplitude -3]
 }
 
 # the model's sample k is taken at the clock edge at 15 us + k x 31.25 us, so

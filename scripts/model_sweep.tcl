@@ -41,7 +41,7 @@ proc model_sweep::read_parameters {file} {
 proc model_sweep::point {binary folder parameters dbfs clear} {
     variable record
     variable stuck
-    dict set parameters amplitude [model_bench::amplitude $dbfs]
+    dict set parameters amplitude [codes::amplitude $dbfs]
     dict set parameters frequency $model_bench::frequency
     dict set parameters decisions [expr {$record + 100}]
     set result [model::run $binary $folder sweep $parameters]

@@ -29,7 +29,7 @@ wrdata codes.txt v(code0) v(code1) v(code2) v(path) v(valid)
 
 file delete -force [file join $folder codes.txt]
 # the model's block runs go on beside the whole-circuit run
-set blocks [open "|tclsh [file join [file dirname [info script]] model_corner.tcl] $folder 2>@1" r]
+set blocks [whole::model_blocks_start $folder]
 set seconds [whole::run $folder sine [whole::deck "cunning-pair at -3 dBFS, 200 Hz" $body]]
 
 source [file join [file dirname [info script]] sine_post.tcl]
@@ -37,11 +37,8 @@ puts [format "timepoints_per_period = %.1f" [whole::logged $folder sine timepoin
 puts [format "cpu_minutes = %.2f" [expr {$seconds / 60.0}]]
 
 # the model from the same start at the same input, without noise
-if {[catch {read $blocks} corner] || [catch {close $blocks} message]} {
-    puts stderr "model block runs failed: $corner $message"
-    exit 1
-}
-if {[catch {model_sine::levels $folder [string trim $corner]} model_levels]} {
+set corner [whole::model_blocks_corner $blocks]
+if {[catch {model_sine::levels $folder $corner} model_levels]} {
     puts stderr "model run failed: $model_levels"
     exit 1
 }

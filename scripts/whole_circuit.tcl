@@ -96,3 +96,19 @@ proc whole::logged {folder name figure} {
     }
     return $value
 }
+
+# the model's block runs at the corner, started beside the whole-circuit run;
+# model_blocks_corner waits for them and returns the corner they print, or
+# stops the bench, since a bench without its model figure can't be judged
+proc whole::model_blocks_start {folder} {
+    variable root
+    return [open "|tclsh [file join $root scripts model_corner.tcl] $folder 2>@1" r]
+}
+
+proc whole::model_blocks_corner {blocks} {
+    if {[catch {read $blocks} corner] || [catch {close $blocks} message]} {
+        puts stderr "model block runs failed: $corner $message"
+        exit 1
+    }
+    return [string trim $corner]
+}

@@ -25,6 +25,14 @@ test level_ends {
     near [codes::level 7] 0.8 1e-12 "L(7)"
     near [codes::level 4] [expr {0.8 / 7}] 1e-12 "L(4)"
 }
+test amplitude_known {
+    near [codes::amplitude 0] 0.8 1e-12 "0 dBFS"
+    near [codes::amplitude -6.0206] 0.4 1e-5 "-6.02 dBFS"
+    near [codes::amplitude -3] 0.56635 1e-5 "-3 dBFS"
+}
+test amplitude_refuses_text {
+    fails {codes::amplitude -3dB} "*not a number*"
+}
 test level_refuses_range {
     fails {codes::level 8} "*not 0..7*"
 }
