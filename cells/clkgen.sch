@@ -230,7 +230,7 @@ C {lab_pin.sym} 1480 800 0 0 {name=l_Md3s6g lab=c3}
 C {lab_pin.sym} 1520 770 0 0 {name=l_Md3s6s lab=w_d3}
 C {lab_pin.sym} 1520 800 0 0 {name=l_Md3s6b lab=vdd}
 
-T {starved delay dr, d_r about 2.5 us at 100 na; the charging source is longer, so that the rising ramp reaches the single threshold as late as the falling one} 0 950 0 0 0.25 0.25 {}
+T {starved delay dr, d_r about 3.2 us at 100 na (tt), 2 us at ff, 1.62 v and low c, where ota2 needs 1.8 us to settle the kick of the feedback pair's return at d3; the charging source is longer, so that the rising ramp reaches the single threshold as late as the falling one} 0 950 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1050 0 0 {name=Mdrps W=1 L=6 model=pfet_01v8}
 C {lab_pin.sym} 20 1080 0 0 {name=l_Mdrpsd lab=sp_dr}
 C {lab_pin.sym} -20 1050 0 0 {name=l_Mdrpsg lab=ibias}
@@ -251,7 +251,7 @@ C {lab_pin.sym} 470 1020 0 0 {name=l_Mdrnsd lab=sn_dr}
 C {lab_pin.sym} 430 1050 0 0 {name=l_Mdrnsg lab=vbn}
 C {lab_pin.sym} 470 1080 0 0 {name=l_Mdrnss lab=vss}
 C {lab_pin.sym} 470 1050 0 0 {name=l_Mdrnsb lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1050 0 0 {name=Cdr W=10.5 L=10.5 MF=1 model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1050 0 0 {name=Cdr W=12.1 L=12.1 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} 600 1020 0 0 {name=l_Cdrt lab=rr}
 C {lab_pin.sym} 600 1080 0 0 {name=l_Cdrb lab=vss}
 T {second starved stage and two inverters, no hysteresis} 750 950 0 0 0.2 0.2 {}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 1040 1300 0 0 {name=l_xc3by lab=c3b}
 C {sky130_stdcells/inv_1.sym} 1200 1300 0 0 {name=xcrb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1160 1300 0 0 {name=l_xcrba lab=cr}
 C {lab_pin.sym} 1240 1300 0 0 {name=l_xcrby lab=crb}
-T {gate-delay stagger of the reset-slot end: top plates, then bottom plates, then evaluation} 0 1400 0 0 0.25 0.25 {}
+T {delayed copies of d_r for the bottom-plate reset lines} 0 1400 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 0 1500 0 0 {name=xd1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 1500 0 0 {name=l_xd1a lab=cr}
 C {lab_pin.sym} 40 1500 0 0 {name=l_xd1y lab=crn}
@@ -319,12 +319,6 @@ C {lab_pin.sym} 240 1500 0 0 {name=l_xd2y lab=cr_d}
 C {sky130_stdcells/inv_1.sym} 400 1500 0 0 {name=xd3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 360 1500 0 0 {name=l_xd3a lab=cr_d}
 C {lab_pin.sym} 440 1500 0 0 {name=l_xd3y lab=crb_d}
-C {sky130_stdcells/inv_1.sym} 600 1500 0 0 {name=xd4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 1500 0 0 {name=l_xd4a lab=crb_d}
-C {lab_pin.sym} 640 1500 0 0 {name=l_xd4y lab=cr_dd}
-C {sky130_stdcells/inv_1.sym} 800 1500 0 0 {name=xd5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 760 1500 0 0 {name=l_xd5a lab=cr_dd}
-C {lab_pin.sym} 840 1500 0 0 {name=l_xd5y lab=crb_dd}
 T {phases, top plates open at d1, bottom plates at d2, both close at d3} 0 1600 0 0 0.25 0.25 {}
 C {sky130_stdcells/nand2_1.sym} 0 1700 0 0 {name=xna VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -60 1680 0 0 {name=l_xnaa lab=c3}
@@ -390,38 +384,109 @@ C {sky130_stdcells/or2_1.sym} 0 2300 0 0 {name=xrte VGND=vss VNB=vss VPB=vdd VPW
 C {lab_pin.sym} -60 2280 0 0 {name=l_xrtea lab=c2}
 C {lab_pin.sym} -60 2320 0 0 {name=l_xrteb lab=cr}
 C {lab_pin.sym} 60 2300 0 0 {name=l_xrtey lab=rstt_e}
-C {sky130_stdcells/or2_1.sym} 200 2300 0 0 {name=xre VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 140 2280 0 0 {name=l_xrea lab=c2}
-C {lab_pin.sym} 140 2320 0 0 {name=l_xreb lab=cr_d}
-C {lab_pin.sym} 260 2300 0 0 {name=l_xrey lab=rst_e}
-C {sky130_stdcells/nor2_1.sym} 400 2300 0 0 {name=xee VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 340 2280 0 0 {name=l_xeea lab=c1}
-C {lab_pin.sym} 340 2320 0 0 {name=l_xeeb lab=cr_dd}
-C {lab_pin.sym} 460 2300 0 0 {name=l_xeey lab=evl_e}
-C {sky130_stdcells/inv_1.sym} 600 2300 0 0 {name=xrbe VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 2300 0 0 {name=l_xrbea lab=rst_e}
-C {lab_pin.sym} 640 2300 0 0 {name=l_xrbey lab=rstb_e}
-C {sky130_stdcells/inv_1.sym} 800 2300 0 0 {name=xebe VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 760 2300 0 0 {name=l_xebea lab=evl_e}
-C {lab_pin.sym} 840 2300 0 0 {name=l_xebey lab=evlb_e}
+C {sky130_stdcells/nor3_1.sym} 200 2300 0 0 {name=xre VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 140 2260 0 0 {name=l_xrea lab=c2}
+C {lab_pin.sym} 140 2300 0 0 {name=l_xreb lab=cr_d}
+C {lab_pin.sym} 140 2340 0 0 {name=l_xrec lab=rstt_e}
+C {lab_pin.sym} 260 2300 0 0 {name=l_xrey lab=rsn_e}
+C {sky130_stdcells/inv_2.sym} 400 2300 0 0 {name=xrde VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 360 2300 0 0 {name=l_xrdea lab=rsn_e}
+C {lab_pin.sym} 440 2300 0 0 {name=l_xrdey lab=rst_e}
+C {sky130_stdcells/buf_2.sym} 400 2360 0 0 {name=xrbe VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 360 2360 0 0 {name=l_xrbea lab=rsn_e}
+C {lab_pin.sym} 440 2360 0 0 {name=l_xrbey lab=rstb_e}
+C {sky130_stdcells/inv_1.sym} 600 2300 0 0 {name=xrne VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 2300 0 0 {name=l_xrnea lab=rst_e}
+C {lab_pin.sym} 640 2300 0 0 {name=l_xrney lab=rstn_e}
+C {sky130_stdcells/nand2_1.sym} 800 2300 0 0 {name=xsne VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 740 2280 0 0 {name=l_xsnea lab=rstb_e}
+C {lab_pin.sym} 740 2320 0 0 {name=l_xsneb lab=rstn_e}
+C {lab_pin.sym} 860 2300 0 0 {name=l_xsney lab=son_e}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2260 0 0 {name=Mdle1p W=0.84 L=1 model=pfet_01v8}
+C {lab_pin.sym} 980 2290 0 0 {name=l_Mdle1pd lab=sm_e}
+C {lab_pin.sym} 940 2260 0 0 {name=l_Mdle1pg lab=son_e}
+C {lab_pin.sym} 980 2230 0 0 {name=l_Mdle1ps lab=vdd}
+C {lab_pin.sym} 980 2260 0 0 {name=l_Mdle1pb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2340 0 0 {name=Mdle1n W=0.42 L=1 model=nfet_01v8}
+C {lab_pin.sym} 980 2310 0 0 {name=l_Mdle1nd lab=sm_e}
+C {lab_pin.sym} 940 2340 0 0 {name=l_Mdle1ng lab=son_e}
+C {lab_pin.sym} 980 2370 0 0 {name=l_Mdle1ns lab=vss}
+C {lab_pin.sym} 980 2340 0 0 {name=l_Mdle1nb lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1010 2360 0 0 {name=Cdle W=3.2 L=3.2 MF=1 model=cap_mim_m3_1}
+C {lab_pin.sym} 1010 2330 0 0 {name=l_Cdlet lab=sm_e}
+C {lab_pin.sym} 1010 2390 0 0 {name=l_Cdleb lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 2260 0 0 {name=Mdle2p W=0.84 L=1 model=pfet_01v8}
+C {lab_pin.sym} 1080 2290 0 0 {name=l_Mdle2pd lab=sond_e}
+C {lab_pin.sym} 1040 2260 0 0 {name=l_Mdle2pg lab=sm_e}
+C {lab_pin.sym} 1080 2230 0 0 {name=l_Mdle2ps lab=vdd}
+C {lab_pin.sym} 1080 2260 0 0 {name=l_Mdle2pb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 2340 0 0 {name=Mdle2n W=0.42 L=1 model=nfet_01v8}
+C {lab_pin.sym} 1080 2310 0 0 {name=l_Mdle2nd lab=sond_e}
+C {lab_pin.sym} 1040 2340 0 0 {name=l_Mdle2ng lab=sm_e}
+C {lab_pin.sym} 1080 2370 0 0 {name=l_Mdle2ns lab=vss}
+C {lab_pin.sym} 1080 2340 0 0 {name=l_Mdle2nb lab=vss}
+C {sky130_stdcells/nor2_1.sym} 1200 2300 0 0 {name=xee VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1140 2280 0 0 {name=l_xeea lab=c1}
+C {lab_pin.sym} 1140 2320 0 0 {name=l_xeeb lab=sond_e}
+C {lab_pin.sym} 1260 2300 0 0 {name=l_xeey lab=evl_e}
+C {sky130_stdcells/inv_1.sym} 1400 2300 0 0 {name=xebe VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1360 2300 0 0 {name=l_xebea lab=evl_e}
+C {lab_pin.sym} 1440 2300 0 0 {name=l_xebey lab=evlb_e}
 C {sky130_stdcells/or2_1.sym} 0 2500 0 0 {name=xrto VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -60 2480 0 0 {name=l_xrtoa lab=c2b}
 C {lab_pin.sym} -60 2520 0 0 {name=l_xrtob lab=crb}
 C {lab_pin.sym} 60 2500 0 0 {name=l_xrtoy lab=rstt_o}
-C {sky130_stdcells/or2_1.sym} 200 2500 0 0 {name=xro VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 140 2480 0 0 {name=l_xroa lab=c2b}
-C {lab_pin.sym} 140 2520 0 0 {name=l_xrob lab=crb_d}
-C {lab_pin.sym} 260 2500 0 0 {name=l_xroy lab=rst_o}
-C {sky130_stdcells/nor2_1.sym} 400 2500 0 0 {name=xeo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 340 2480 0 0 {name=l_xeoa lab=c1b}
-C {lab_pin.sym} 340 2520 0 0 {name=l_xeob lab=crb_dd}
-C {lab_pin.sym} 460 2500 0 0 {name=l_xeoy lab=evl_o}
-C {sky130_stdcells/inv_1.sym} 600 2500 0 0 {name=xrbo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 560 2500 0 0 {name=l_xrboa lab=rst_o}
-C {lab_pin.sym} 640 2500 0 0 {name=l_xrboy lab=rstb_o}
-C {sky130_stdcells/inv_1.sym} 800 2500 0 0 {name=xebo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 760 2500 0 0 {name=l_xeboa lab=evl_o}
-C {lab_pin.sym} 840 2500 0 0 {name=l_xeboy lab=evlb_o}
+C {sky130_stdcells/nor3_1.sym} 200 2500 0 0 {name=xro VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 140 2460 0 0 {name=l_xroa lab=c2b}
+C {lab_pin.sym} 140 2500 0 0 {name=l_xrob lab=crb_d}
+C {lab_pin.sym} 140 2540 0 0 {name=l_xroc lab=rstt_o}
+C {lab_pin.sym} 260 2500 0 0 {name=l_xroy lab=rsn_o}
+C {sky130_stdcells/inv_2.sym} 400 2500 0 0 {name=xrdo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 360 2500 0 0 {name=l_xrdoa lab=rsn_o}
+C {lab_pin.sym} 440 2500 0 0 {name=l_xrdoy lab=rst_o}
+C {sky130_stdcells/buf_2.sym} 400 2560 0 0 {name=xrbo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 360 2560 0 0 {name=l_xrboa lab=rsn_o}
+C {lab_pin.sym} 440 2560 0 0 {name=l_xrboy lab=rstb_o}
+C {sky130_stdcells/inv_1.sym} 600 2500 0 0 {name=xrno VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 560 2500 0 0 {name=l_xrnoa lab=rst_o}
+C {lab_pin.sym} 640 2500 0 0 {name=l_xrnoy lab=rstn_o}
+C {sky130_stdcells/nand2_1.sym} 800 2500 0 0 {name=xsno VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 740 2480 0 0 {name=l_xsnoa lab=rstb_o}
+C {lab_pin.sym} 740 2520 0 0 {name=l_xsnob lab=rstn_o}
+C {lab_pin.sym} 860 2500 0 0 {name=l_xsnoy lab=son_o}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2460 0 0 {name=Mdlo1p W=0.84 L=1 model=pfet_01v8}
+C {lab_pin.sym} 980 2490 0 0 {name=l_Mdlo1pd lab=sm_o}
+C {lab_pin.sym} 940 2460 0 0 {name=l_Mdlo1pg lab=son_o}
+C {lab_pin.sym} 980 2430 0 0 {name=l_Mdlo1ps lab=vdd}
+C {lab_pin.sym} 980 2460 0 0 {name=l_Mdlo1pb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 960 2540 0 0 {name=Mdlo1n W=0.42 L=1 model=nfet_01v8}
+C {lab_pin.sym} 980 2510 0 0 {name=l_Mdlo1nd lab=sm_o}
+C {lab_pin.sym} 940 2540 0 0 {name=l_Mdlo1ng lab=son_o}
+C {lab_pin.sym} 980 2570 0 0 {name=l_Mdlo1ns lab=vss}
+C {lab_pin.sym} 980 2540 0 0 {name=l_Mdlo1nb lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1010 2560 0 0 {name=Cdlo W=3.2 L=3.2 MF=1 model=cap_mim_m3_1}
+C {lab_pin.sym} 1010 2530 0 0 {name=l_Cdlot lab=sm_o}
+C {lab_pin.sym} 1010 2590 0 0 {name=l_Cdlob lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 2460 0 0 {name=Mdlo2p W=0.84 L=1 model=pfet_01v8}
+C {lab_pin.sym} 1080 2490 0 0 {name=l_Mdlo2pd lab=sond_o}
+C {lab_pin.sym} 1040 2460 0 0 {name=l_Mdlo2pg lab=sm_o}
+C {lab_pin.sym} 1080 2430 0 0 {name=l_Mdlo2ps lab=vdd}
+C {lab_pin.sym} 1080 2460 0 0 {name=l_Mdlo2pb lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1060 2540 0 0 {name=Mdlo2n W=0.42 L=1 model=nfet_01v8}
+C {lab_pin.sym} 1080 2510 0 0 {name=l_Mdlo2nd lab=sond_o}
+C {lab_pin.sym} 1040 2540 0 0 {name=l_Mdlo2ng lab=sm_o}
+C {lab_pin.sym} 1080 2570 0 0 {name=l_Mdlo2ns lab=vss}
+C {lab_pin.sym} 1080 2540 0 0 {name=l_Mdlo2nb lab=vss}
+C {sky130_stdcells/nor2_1.sym} 1200 2500 0 0 {name=xeo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1140 2480 0 0 {name=l_xeoa lab=c1b}
+C {lab_pin.sym} 1140 2520 0 0 {name=l_xeob lab=sond_o}
+C {lab_pin.sym} 1260 2500 0 0 {name=l_xeoy lab=evl_o}
+C {sky130_stdcells/inv_1.sym} 1400 2500 0 0 {name=xebo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1360 2500 0 0 {name=l_xeboa lab=evl_o}
+C {lab_pin.sym} 1440 2500 0 0 {name=l_xeboy lab=evlb_o}
+T {slot end, break before make: the bottom-plate lines (rst and its complement, each from its own x2 driver, so both edges are sharp under the switch loads) move only once the top-plate line rstt has crossed the nor3 threshold,} 0 2600 0 0 0.2 0.2 {}
+T {and evaluation starts only once rst is below and rstb above mid-supply, sensed on the lines themselves, then two long-channel inverters, the first loaded with 20 ff,} 0 2620 0 0 0.2 0.2 {}
+T {for about 1 ns at tt (more at ss) that covers the rest of those edges under the switch loads; standard-vt devices, as in the delays above} 0 2640 0 0 0.2 0.2 {}
 T {preamplifiers: on from d3 into the reset slot until d1 after their strobe} 1400 1800 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} 1400 1900 0 0 {name=xpree VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1360 1900 0 0 {name=l_xpreea lab=nbt}
@@ -549,10 +614,10 @@ C {capa.sym} 900 3520 0 0 {name=cw20 value=1f}
 C {lab_pin.sym} 900 3490 0 0 {name=lw20p lab=crb_d}
 C {lab_pin.sym} 900 3550 0 0 {name=lw20m lab=vss}
 C {capa.sym} 0 3670 0 0 {name=cw21 value=1f}
-C {lab_pin.sym} 0 3640 0 0 {name=lw21p lab=cr_dd}
+C {lab_pin.sym} 0 3640 0 0 {name=lw21p lab=son_e}
 C {lab_pin.sym} 0 3700 0 0 {name=lw21m lab=vss}
 C {capa.sym} 100 3670 0 0 {name=cw22 value=1f}
-C {lab_pin.sym} 100 3640 0 0 {name=lw22p lab=crb_dd}
+C {lab_pin.sym} 100 3640 0 0 {name=lw22p lab=son_o}
 C {lab_pin.sym} 100 3700 0 0 {name=lw22m lab=vss}
 C {capa.sym} 200 3670 0 0 {name=cw23 value=1f}
 C {lab_pin.sym} 200 3640 0 0 {name=lw23p lab=csb}
@@ -569,3 +634,27 @@ C {lab_pin.sym} 500 3700 0 0 {name=lw26m lab=vss}
 C {capa.sym} 600 3670 0 0 {name=cw27 value=2f}
 C {lab_pin.sym} 600 3640 0 0 {name=lw27p lab=dqn_dr}
 C {lab_pin.sym} 600 3700 0 0 {name=lw27m lab=vss}
+C {capa.sym} 700 3670 0 0 {name=cw28 value=1f}
+C {lab_pin.sym} 700 3640 0 0 {name=lw28p lab=rstn_e}
+C {lab_pin.sym} 700 3700 0 0 {name=lw28m lab=vss}
+C {capa.sym} 800 3670 0 0 {name=cw29 value=1f}
+C {lab_pin.sym} 800 3640 0 0 {name=lw29p lab=rstn_o}
+C {lab_pin.sym} 800 3700 0 0 {name=lw29m lab=vss}
+C {capa.sym} 900 3670 0 0 {name=cw30 value=1f}
+C {lab_pin.sym} 900 3640 0 0 {name=lw30p lab=sond_e}
+C {lab_pin.sym} 900 3700 0 0 {name=lw30m lab=vss}
+C {capa.sym} 1000 3670 0 0 {name=cw31 value=1f}
+C {lab_pin.sym} 1000 3640 0 0 {name=lw31p lab=sond_o}
+C {lab_pin.sym} 1000 3700 0 0 {name=lw31m lab=vss}
+C {capa.sym} 1100 3670 0 0 {name=cw32 value=1f}
+C {lab_pin.sym} 1100 3640 0 0 {name=lw32p lab=rsn_e}
+C {lab_pin.sym} 1100 3700 0 0 {name=lw32m lab=vss}
+C {capa.sym} 1200 3670 0 0 {name=cw33 value=1f}
+C {lab_pin.sym} 1200 3640 0 0 {name=lw33p lab=rsn_o}
+C {lab_pin.sym} 1200 3700 0 0 {name=lw33m lab=vss}
+C {capa.sym} 1300 3670 0 0 {name=cw34 value=1f}
+C {lab_pin.sym} 1300 3640 0 0 {name=lw34p lab=sm_e}
+C {lab_pin.sym} 1300 3700 0 0 {name=lw34m lab=vss}
+C {capa.sym} 1400 3670 0 0 {name=cw35 value=1f}
+C {lab_pin.sym} 1400 3640 0 0 {name=lw35p lab=sm_o}
+C {lab_pin.sym} 1400 3700 0 0 {name=lw35m lab=vss}

@@ -129,11 +129,11 @@ Vdd vdd 0 PWL(0 0 10u {vdd})
 * slots of the even quantizer around the clk rise at tfirst + n tclk
 Vstrobe strobe_source 0 PULSE(0 {vdd} {tfirst} 5n 5n 0.16u {tclk})
 Vpre pre_source 0 PULSE(0 {vdd} {tfirst - tclk/2 + 0.83u} 5n 5n {tclk/2 - 0.46u} {tclk})
-Vrstt rstt_source 0 PULSE({vdd} 0 {tfirst - tclk/2 + 2.5u} 5n 5n {tclk/2 - 1.9u} {tclk})
-Vrst rst_source 0 PULSE({vdd} 0 {tfirst - tclk/2 + 2.505u} 5n 5n {tclk/2 - 1.905u} {tclk})
-Vrstb rstb_source 0 PULSE(0 {vdd} {tfirst - tclk/2 + 2.505u} 5n 5n {tclk/2 - 1.905u} {tclk})
-Vevl evl_source 0 PULSE(0 {vdd} {tfirst - tclk/2 + 2.51u} 5n 5n {tclk/2 - 2.14u} {tclk})
-Vevlb evlb_source 0 PULSE({vdd} 0 {tfirst - tclk/2 + 2.51u} 5n 5n {tclk/2 - 2.14u} {tclk})
+Vrstt rstt_source 0 PULSE({vdd} 0 {tfirst - tclk/2 + 3.2u} 5n 5n {tclk/2 - 2.6u} {tclk})
+Vrst rst_source 0 PULSE({vdd} 0 {tfirst - tclk/2 + 3.205u} 5n 5n {tclk/2 - 2.605u} {tclk})
+Vrstb rstb_source 0 PULSE(0 {vdd} {tfirst - tclk/2 + 3.205u} 5n 5n {tclk/2 - 2.605u} {tclk})
+Vevl evl_source 0 PULSE(0 {vdd} {tfirst - tclk/2 + 3.21u} 5n 5n {tclk/2 - 2.84u} {tclk})
+Vevlb evlb_source 0 PULSE({vdd} 0 {tfirst - tclk/2 + 3.21u} 5n 5n {tclk/2 - 2.84u} {tclk})
 Rstrobe strobe_source strobe 2k
 Rpre pre_source pre 2k
 Rrstt rstt_source rstt 2k
