@@ -83,7 +83,7 @@ Each path has phase A while its clock half is high and phase B while it is low. 
 | D2, lclk and chop | 596 | 683 | 535 | ns |
 | D3, phases close | 830 | 942 | 750 | ns |
 
-The chop reaches the second integrator at least 213 ns before its integrating top plates close, and the strobe ends at least 148 ns before the first phase edge, at every corner (clkgen bench).
+The chop reaches the second integrator at least 213 ns before its integrating top plates close, and the strobe ends at least 148 ns before the first phase edge, at every corner (clkgen bench). At the end of the reset slot the bottom-plate reset is off at least 1.48 ns before the evaluation switches begin to close (ff; 2.25 ns at tt, 3.97 ns at ss; integ2 bench, `signoff sim` on commit 7bfc407, schematic), and D_r falls 3.19 us after the falling clk edge at tt (clkgen bench, same commit).
 
 After rst_n rises, the logic holds both integrators in a clear for 32 lclk edges (1 ms), with the code registers and DAC selects at codes 4 (even) and 3 (odd). The first 24 codes after any clear are not valid. Eight extreme codes (0 or 7) in a row while valid is high start an overload clear of two lclk edges.
 
@@ -96,10 +96,9 @@ The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lc
 | row | best figure | reason |
 |---|---|---|
 | sine_sndr | 73.3 dB at tt outside CI, before the comparator rework | the record is not in signoff run; on the present circuit it ran past a 180-minute time-out unfinished |
+| model against transistors on the sine record (project row) | no figure | the record is not in signoff run and has not been made since the sine bench began to print the gap; the design review read about 8 dB on an earlier circuit |
 | agreement | 0.89 mV at +0.2 V, ff | the transistor runs at -0.5, 0 and +0.5 V run outside CI for their cost and were not made |
-| reset-slot break before make (project row) | -0.90 ns at ff, -2.08 ns at worst over the crossed corners (integ2 bench, commit dfdcc27) | the evaluation switches start to close before the bottom-plate reset has opened |
 | model_sfdr (stretch) | 76.26 dBc, model | not analysed yet |
-| integ2 hold at crossed corners (project row) | 1.110 mV at ff with 1.62 V and low R and C (integ2 bench, commit dfdcc27, schematic) | against 1 mV; D_r comes before ota2 has settled the kick of the feedback pair's return at the start of phase B |
 | dc_error with the drawn integ1 | about 13 mV input-referred at tt (loop bench estimate) | fails at tt, ss and ff; the pbt track couples 5.64 fF to tn and 2.10 fF to tp |
 
 The DC transfer of the transistors against the model is not plotted yet, because the transistor runs at -0.5, 0 and +0.5 V are not made.

@@ -41,7 +41,7 @@ The model prints the valid codes recorded, the share of codes 0 and 7, the large
 
 scripts/model_blocks.tcl builds every deck from $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The ota1, ota2 and settle decks are the block benches of benches/ with their cell includes dropped. The ota decks get one more analysis, a .noise of the differential output in the integrating phase from 10 Hz to 10 MHz. Below 10 Hz the deck's 1 Tohm bias resistors would dominate it.
 
-The offset deck holds 14 qslice instances (seven a path), each with its own summing capacitors, and servoes each threshold pin by the successive approximation of the comparator_summing testbench to within 0.4 mV at v. The slots come from bench sources with 5 ns edges behind 2 kohm, at the tt delays of the clock generator (D1 0.37 us, D2 0.6 us, D3 0.83 us, D_r 2.5 us), and every loop term sits at the common mode behind 3 kohm. The same deck holds the 18 DAC1 unit pairs, read by an AC analysis at 1 MHz, and the 14 ladder segments, read at the operating point, each its own instance so that each draws its own mismatch. Mismatch is switched on and the seed set in the deck's header. Every other block deck runs without mismatch, because with it the OTA decks' measure of the common-mode loop's unity-gain frequency fails (four of five samples at tt). It runs at reltol 1e-3 with trtol 1, which gave the same 14 decisions as reltol 1e-4 on seed 1 at 60 % of the CPU time. Without mismatch every slice reads 0.39 mV, within the resolution of the search.
+The offset deck holds 14 qslice instances (seven a path), each with its own summing capacitors, and servoes each threshold pin by the successive approximation of the comparator_summing testbench to within 0.4 mV at v. The slots come from bench sources with 5 ns edges behind 2 kohm, at the tt delays of the clock generator (D1 0.37 us, D2 0.6 us, D3 0.83 us, D_r 3.2 us after the falling edge), and every loop term sits at the common mode behind 3 kohm. The same deck holds the 18 DAC1 unit pairs, read by an AC analysis at 1 MHz, and the 14 ladder segments, read at the operating point, each its own instance so that each draws its own mismatch. Mismatch is switched on and the seed set in the deck's header. Every other block deck runs without mismatch, because with it the OTA decks' measure of the common-mode loop's unity-gain frequency fails (four of five samples at tt). It runs at reltol 1e-3 with trtol 1, which gave the same 14 decisions as reltol 1e-4 on seed 1 at 60 % of the CPU time. Without mismatch every slice reads 0.39 mV, within the resolution of the search.
 
 ## Noise estimates
 

@@ -36,3 +36,11 @@ integ2 testbench on commit dfdcc27, schematic, `signoff sim`, one corner a run.
 | ff, 1.62 V, 70 C, low R and C | 1.110 | 0.000 | 1.110 | 0.288 | 0.231 | -1.29 | 13.7 |
 | ss, 1.62 V, 0 C, low R and C | 0.230 | 0.002 | 0.230 | 0.313 | 0.255 | -1.79 | 13.4 |
 | ff, 1.98 V, 70 C, high R and C | 0.873 | 0.000 | 0.873 | 0.279 | 0.222 | -0.93 | 13.2 |
+
+## Mend in the clock generator
+
+Both causes were mended in the clock generator.
+
+- **D_r later.** The D_r ramp capacitor grew from 10.5 by 10.5 um to 12.1 by 12.1 um, so D_r after the falling edge went from 2.43 to 3.19 us at tt. In the clkgen testbench it reads 2.42 us at ff with 1.62 V and low R and C and 4.35 us at worst (ff with 1.98 V and high R and C). Every clkgen row still holds there. ota2 then has about 1.8 us after D3 to settle the kick of the feedback pair's return before the top plates open.
+- **Slot end made by sensing.** The first try kept gate delays and the kit delay cell dlygate4sd3_1. rst came from an or3 and rstb from a nor3, each with rstt as an input, and evaluation waited for both rst lines through the delay cell. The integ2 testbench still read rst_evl_gap_ns from -0.69 ns (ff) to -2.26 ns (ss), because the nor3's three stacked pull-ups drive the rstb line so slowly that it reached 90 % of the supply well after the sense had fired at mid-supply. A standalone ngspice run of the clkgen deck outside signoff also stopped at ss on the BSIM4 parameter check of the delay cell's 0.42/0.5 um high-Vt pfet (Dsub negative). signoff's own run of the same deck did not stop, and the cause of that difference was not found. That cell is no longer used.
+- **The circuit that landed.** A nor3 of (c2, the delayed D_r, rstt) drives rst through an x2 inverter and rstb through an x2 buffer, so both bottom-plate lines have sharp edges and move only after rstt has crossed the nor3's threshold. Evaluation waits for a nand2 of rstb and the inverse of rst, followed by two long-channel inverters (nfet 0.42/1, pfet 0.84/1 um, the first loaded with 20 fF). In the clkgen testbench with 50 fF on each line, the gap from the later of rst at 10 % and rstb at 90 % to the earlier of evl at 10 % and evlb at 90 % reads 2.3 ns at tt and 4.0 ns at ss. These are extra reads added to a copy of the deck and run outside signoff.
