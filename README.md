@@ -74,9 +74,9 @@ The shortest bench of every block was run once, outside CI, at four corners that
 | clkgen | chop_gap 185.6 ns, chop_lead 182.6 ns, strobe_lead 129.4 ns, pre_lead 1.77 us, pre_hold 129.2 ns (all ff, 1.62 V) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | yes |
 | settle | 0.0018 % (ss, low R and C) | 0.05 % | yes |
 | quantizer (static ramp) | 8 codes, worst transition 0.076 LSB (ff, 1.98 V; 0.064 at ss, 1.98 V, 0.049 at the two low corners) | 8, 0.1 LSB | yes |
-| integ2 | integ2_hold 0.136 mV (ff, 1.62 V), 0.045 mV (ss, low R and C), 0.028 mV (ff, 1.98 V); slot_break 1.74 ns (ff, 1.98 V), 2.41 ns (ff, 1.62 V), 3.35 ns (ss, low R and C) | 1 mV, at least 0 ns | yes |
+| integ2 | integ2_hold 0.136 mV (ff, 1.62 V), 0.068 mV (ss, 1.98 V), 0.045 mV (ss, low R and C), 0.028 mV (ff, 1.98 V); slot_break 1.74 ns (ff, 1.98 V), 2.10 ns (ss, 1.98 V), 2.41 ns (ff, 1.62 V), 3.35 ns (ss, low R and C) | 1 mV, at least 0 ns | yes |
 
-The integ2 run at ss with 1.98 V and high R and C had not ended when this was written. At ff with 1.98 V, signoff called integ2_hold "not measured", because 0.028 mV lies so far under the 1 mV limit that it suspected the unit. The bench prints the figure in mV, so the integ2 bench now declares it with as_printed. Before the mend in the clock generator at commit 7bfc407, integ2_hold missed at ff with 1.62 V and low R and C (1.110 mV, commit dfdcc27), and slot_break was negative at every corner run (-0.90 to -2.08 ns). D_r is now later, 2.42 us after the falling edge at that corner, so ota2 has settled the kick of the feedback pair's return before the top plates open. The end of the reset slot is now made by sensing the slot lines themselves, so the bottom plates are off before evaluation begins (doc/failures/integ2-hold-read-at-d-r.md).
+At ff with 1.98 V, signoff called integ2_hold "not measured", because 0.028 mV lies so far under the 1 mV limit that it suspected the unit. The bench prints the figure in mV, so the integ2 bench now declares it with as_printed. Before the mend in the clock generator at commit 7bfc407, integ2_hold missed at ff with 1.62 V and low R and C (1.110 mV, commit dfdcc27), and slot_break was negative at every corner run (-0.90 to -2.08 ns). D_r is now later, 2.42 us after the falling edge at that corner, so ota2 has settled the kick of the feedback pair's return before the top plates open. The end of the reset slot is now made by sensing the slot lines themselves, so the bottom plates are off before evaluation begins (doc/failures/integ2-hold-read-at-d-r.md).
 
 ### Planted faults
 

@@ -17,7 +17,7 @@ With the edges resolved, integ2_hold still misses at ff with 1.62 V, 70 C and lo
 | ff, 1.62 V, low R and C | The feedback pair opens from D2 to D3 at the start of phase B as well (the break is made without a latch), and its return at D3 kicks y2 by 10 to 14 mV about 0.6 us after the falling edge. ota2 settles the kick with a time constant of about 0.35 us, and D_r comes only 1.5 us after the edge, so y2 is still 0.4 to 1.1 mV from its held value, in proportion to y2, when the top plates open. 0.3 us after D_r it is within 0.07 mV. | testbench deck with y2, the phases and ota2's inputs saved, commit dfdcc27 |
 | ff, 1.98 V, high R and C | D_r comes 3.75 us after the edge and y2 has settled, but rst_e and evl_e start to move about 0.1 ns before rstt_e, whose line carries the fourteen top-plate switches. The bottom-plate switches pull y2 by 0.87 mV before rstt_e falls below 90 % and by up to 1.7 mV before it reaches mid-supply, so the A units take a y2 that is already disturbed. The read before D_r sees only the first part of this. | same deck |
 
-Neither is mended yet. The first needs y2 held through the start of phase B, which the feedback pair can do if it opens only into phase A, or a later D_r at ff. The second needs a stagger at the slot end of about a nanosecond or more between the top-plate, bottom-plate and evaluation edges, where the clock generator gives two inverter delays. Both D_r and the stagger are made in the clock generator.
+Neither was mended at commit dfdcc27; both are mended at commit 7bfc407 (below). The first needs y2 held through the start of phase B, which the feedback pair can do if it opens only into phase A, or a later D_r at ff. The second needs a stagger at the slot end of about a nanosecond or more between the top-plate, bottom-plate and evaluation edges, where the clock generator gives two inverter delays. Both D_r and the stagger are made in the clock generator.
 
 ## Bottom plates against evaluation
 
@@ -44,3 +44,19 @@ Both causes were mended in the clock generator.
 - **D_r later.** The D_r ramp capacitor grew from 10.5 by 10.5 um to 12.1 by 12.1 um, so D_r after the falling edge went from 2.43 to 3.19 us at tt. In the clkgen testbench it reads 2.42 us at ff with 1.62 V and low R and C and 4.35 us at worst (ff with 1.98 V and high R and C). Every clkgen row still holds there. ota2 then has about 1.8 us after D3 to settle the kick of the feedback pair's return before the top plates open.
 - **Slot end made by sensing.** The first try kept gate delays and the kit delay cell dlygate4sd3_1. rst came from an or3 and rstb from a nor3, each with rstt as an input, and evaluation waited for both rst lines through the delay cell. The integ2 testbench still read rst_evl_gap_ns from -0.69 ns (ff) to -2.26 ns (ss), because the nor3's three stacked pull-ups drive the rstb line so slowly that it reached 90 % of the supply well after the sense had fired at mid-supply. A standalone ngspice run of the clkgen deck outside signoff also stopped at ss on the BSIM4 parameter check of the delay cell's 0.42/0.5 um high-Vt pfet (Dsub negative). signoff's own run of the same deck did not stop, and the cause of that difference was not found. That cell is no longer used.
 - **The circuit that landed.** A nor3 of (c2, the delayed D_r, rstt) drives rst through an x2 inverter and rstb through an x2 buffer, so both bottom-plate lines have sharp edges and move only after rstt has crossed the nor3's threshold. Evaluation waits for a nand2 of rstb and the inverse of rst, followed by two long-channel inverters (nfet 0.42/1, pfet 0.84/1 um, the first loaded with 20 fF). In the clkgen testbench with 50 fF on each line, the gap from the later of rst at 10 % and rstb at 90 % to the earlier of evl at 10 % and evlb at 90 % reads 2.3 ns at tt and 4.0 ns at ss. These are extra reads added to a copy of the deck and run outside signoff.
+
+## Figures after the mend
+
+integ2 testbench, `signoff sim` on commit 7bfc407, schematic, one corner a run. The crossed corners ran on a scratch configuration that holds those corners and this testbench's rows.
+
+| corner | before D_r (mV) | after D_r (mV) | integ2_hold (mV) | gain error (%) | leak (%) | rst_evl_gap_ns |
+|---|---|---|---|---|---|---|
+| tt | 0.045 | 0.000 | 0.045 | 0.286 | 0.223 | 2.25 |
+| ss | 0.169 | 0.003 | 0.169 | 0.305 | 0.246 | 3.97 |
+| ff | 0.044 | 0.000 | 0.044 | 0.281 | 0.227 | 1.48 |
+| ss, 1.98 V, 0 C, high R and C | 0.068 | 0.000 | 0.068 | 0.294 | 0.221 | 2.10 |
+| ff, 1.62 V, 70 C, low R and C | 0.136 | 0.000 | 0.136 | 0.289 | 0.234 | 2.41 |
+| ss, 1.62 V, 0 C, low R and C | 0.045 | 0.002 | 0.045 | 0.313 | 0.255 | 3.35 |
+| ff, 1.98 V, 70 C, high R and C | 0.028 | 0.000 | 0.028 | 0.276 | 0.221 | 1.74 |
+
+At ff with 1.98 V, signoff called integ2_hold "not measured", because it suspected the unit of a figure so far under its limit. The testbench prints mV, so the integ2 bench in signoff/cunning_pair.toml now declares it with as_printed.
