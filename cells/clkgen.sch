@@ -230,7 +230,7 @@ C {lab_pin.sym} 1480 800 0 0 {name=l_Md3s6g lab=c3}
 C {lab_pin.sym} 1520 770 0 0 {name=l_Md3s6s lab=w_d3}
 C {lab_pin.sym} 1520 800 0 0 {name=l_Md3s6b lab=vdd}
 
-T {starved delay dr, d_r about 3.2 us at 100 na (tt), 2 us at ff, 1.62 v and low c, where ota2 needs 1.8 us to settle the kick of the feedback pair's return at d3; the charging source is longer, so that the rising ramp reaches the single threshold as late as the falling one} 0 950 0 0 0.25 0.25 {}
+T {starved delay dr, d_r about 3.2 us at 100 na (tt), 2.4 us at ff, 1.62 v and low c (clkgen bench), where ota2 needs 1.8 us to settle the kick of the feedback pair's return at d3; the charging source is longer, so that the rising ramp reaches the single threshold as late as the falling one} 0 950 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1050 0 0 {name=Mdrps W=1 L=6 model=pfet_01v8}
 C {lab_pin.sym} 20 1080 0 0 {name=l_Mdrpsd lab=sp_dr}
 C {lab_pin.sym} -20 1050 0 0 {name=l_Mdrpsg lab=ibias}

@@ -114,7 +114,7 @@ A clean-clone run of `.ci/run` started on commit 8447cfd. It ran in a clone with
 - signoff/integ1.toml ended SIGNOFF PASS (6 passed): DRC, LVS, the extraction, the settling row on the extraction and the planted layout fault.
 - signoff/cunning_pair.toml ended SIGNOFF OPEN. The spec check passed 36 of 39 items, and all three planted faults were caught. The three open items are the pending rows sine_sndr, sine_model_gap (there is no bench named sine in signoff run) and agreement (its other levels are left to dc_extra). slot_break passed, and the lock check passed.
 - dc bench in signoff run, schematic: dc_error 0.89 mV at worst. The six runs cost 97.0 to 116.9 CPU minutes each.
-- Also from the run: power 10.86 uW at tt, clocked quantizer 0.009 LSB at tt, integ2_hold 0.045 mV at tt and 0.044 mV at ff, slot_break 1.48 ns at ff and 2.25 ns at tt, and the clkgen bench's slot_gap_ns 1.7 to 4.45 ns.
+- Also from the run, all on the schematic: power 10.86 uW at tt, clocked quantizer 0.009 LSB at tt, integ2_hold 0.045 mV at tt and 0.044 mV at ff, slot_break 1.48 ns at ff and 2.25 ns at tt, and the clkgen bench's slot_gap_ns 1.7 to 4.45 ns.
 
 The run before, on commit 3f5e022, ended with exit status 0 after 8,889 s. There integ1 was SIGNOFF PASS, cunning_pair SIGNOFF OPEN (35 of 38 spec items, 3 of 3 faults) and `make test` gave 78 passed, 0 failed.
 
