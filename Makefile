@@ -7,7 +7,7 @@ CONFIG := signoff/cunning_pair.toml
 LEAVES := bias ota1 ota2 integ1 dacunit integ2 comparator qslice quantizer ladder clkgen
 NETLISTS := $(addprefix build/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlists logic layout layout-png sine dc-extra solver test logic-check model-sweep plots ota-plot clean
+.PHONY: all netlists logic layout layout-png sine dc-extra solver test logic-check model-sweep plots ota-plot dc-plot clean
 
 all: netlists logic
 
@@ -91,6 +91,12 @@ plots: doc/model-spectrum.png doc/model-sndr.png
 
 doc/model-spectrum.png doc/model-sndr.png &: doc/model-sweep.txt scripts/model_plots.tcl
 	tclsh scripts/model_plots.tcl $(MODEL_PARAMETERS) doc/model-sweep.txt doc
+
+# DC transfer of the transistors and the model, from the table of the dc runs
+dc-plot: doc/dc-transfer.png
+
+doc/dc-transfer.png: doc/dc-transfer.txt scripts/dc_transfer_plot.tcl
+	tclsh scripts/dc_transfer_plot.tcl doc/dc-transfer.txt $@ build/dc-plot
 
 # the logic bench as a test of its own, for the planted logic fault
 logic-check:

@@ -24,14 +24,14 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 |---|---|---|---|---|
 | model_sndr | at least 63 dB | 66.61 dB at ff (67.99 at tt, 68.20 at ss), model | model bench, lowest of three draws, clean-clone run | met |
 | dc_error | at most 8 mV | 0 mV at ff and +0.2 V (87.71 CPU minutes); on earlier circuits 1.79 mV at tt (-0.2 V; 0.89 mV at +0.2 V) and 0.89 mV at ss | dc bench: ff by `signoff sim` at commit 22e8209; tt from the clean-clone run at commit 6c2900a and ss from the one at commit 539487b | in signoff run at tt, ss and ff at -0.2 and +0.2 V; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate), see integ1-layout in signoff/pending |
-| agreement | at most 8 mV at five levels | 0.89 mV at ff and +0.2 V; on earlier circuits 1.79 mV at tt and 0.89 mV at ss, model against schematic; the levels -0.5, 0 and +0.5 V are not simulated on transistors | dc bench, the runs of dc_error | pending: the three other levels run as bench dc_extra outside CI, for their cost |
+| agreement | at most 8 mV at five levels | 1.79 mV at tt and -0.5 V (0 mV at 0 V, 0.89 mV at +0.5 V), model against schematic; at -0.2 and +0.2 V at every corner in the clean-clone run under Verification | dc_extra bench, tt, `signoff sim` at commit f6b30f0, outside CI; dc bench, the runs of dc_error | pending: the three other levels run as bench dc_extra outside CI, for their cost |
 | settling | at most 0.05 % | 0.0351 % at ss, extracted integ1 between bench sources, full-scale step | settle bench of signoff/integ1.toml, `signoff sim` at ss, commit a6f2291 | met |
 | ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |
 | ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.7 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
 | ota1_cm_pm, ota2_cm_pm | at least 45 deg | 105.5 deg, 101.7 deg | ota1 and ota2 benches, ff | met |
 | power | at most 20 uW | 10.83 uW | power bench, tt, clean-clone run at commit 3f5e022 | met |
-| sine_sndr | at least 60 dB | no figure on the present circuit (a record at tt on commit 22e8209 timed out after 180 CPU minutes); 73.3 dB before the comparator rework (commit 0920480) | sine_record bench, tt, outside CI | pending: not in signoff run, for its cost |
-| sine_model_gap (project) | at most 3 dB | no figure: no sine record has been made since the sine bench began to print sndr_gap_db; the design review read about 8 dB on an earlier circuit (63.47 dB against at least 71.35 dB) | sine_record bench, tt, outside CI | pending: not in signoff run, for its cost |
+| sine_sndr | at least 60 dB | 75.88 dB (85.4 CPU minutes) | sine_record bench, tt, `signoff sim` at commit f6b30f0, outside CI | met outside CI; pending: not in signoff run, for its cost |
+| sine_model_gap (project) | at most 3 dB | 1.02 dB (noiseless model 76.91 dB against 75.88 dB); the design review read about 8 dB on an earlier circuit (63.47 dB against at least 71.35 dB) | sine_record bench, tt, `signoff sim` at commit f6b30f0, outside CI | met outside CI; pending: not in signoff run, for its cost |
 | startup | at most 100 us | 9.70 us at ss | startup bench, clean-clone run | met |
 | settling, schematic (project configuration) | at most 0.05 % | 0.0037 % at ss, full-scale step | settle bench, `signoff sim` at ss, commit a6f2291 | met |
 | logic_bench, logic_reset | 0 | 0 failed checks over 4,000 lclk edges, 0 unknown outputs over 410 checks | logic bench (Icarus, RTL) | met |
@@ -91,21 +91,21 @@ The model is far more sensitive to the gain of ota2 than to that of ota1, so the
 
 ### Solver settings and simulation cost
 
-Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass, KLU and xtrtol 7 (benches/harness.inc). Trapezoidal integration made comparator latches flip in single time steps, and reltol 5e-3, reltol 1e-2 and xtrtol 20 each put decisions off Q(v) by more than 0.1 LSB. `make solver` runs the loop bench at these settings and at a tight reference (Gear, reltol 1e-4, no bypass, trtol 1, 0.5 us step). The reference has never run to completion, so the comparison that the settings must pass is still open.
+Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass, KLU and xtrtol 7 (benches/harness.inc). Trapezoidal integration made comparator latches flip in single time steps. Since the SR latches were given current-limited keepers, the loop bench at tt keeps every decision within 0.1 LSB of Q(v) at reltol 5e-3 and 1e-2 as well, for 16 and 22 % less CPU, but the integrators' step errors grow with the tolerance (y2 0.65, 0.86 and 1.07 mV rms), so the setting stays at 3e-3 (doc/failures/whole-circuit-cost.md). `make solver` runs the loop bench at these settings and at a tight reference (Gear, reltol 1e-4, no bypass, trtol 1, 0.5 us step). @REFERENCE
 
-About 12.6 Newton iterations are spent per time point, and each of the six events of a half period (the clock edge with the decisions, D_s, D1, D2, D3 and D_r) costs 210 to 350 iterations. The Schmitt triggers of the clock generator cause most of the failed Newton solves at D_s to D_r. Second starved stages in their place cut the iterations of a 0.6 ms copy by 28 % and the loop bench's CPU by 22 %, but the loop bench then had two decisions off Q(v) by more than 0.1 LSB, so the change was not kept (doc/failures/whole-circuit-cost.md).
+About 12.6 Newton iterations are spent per time point, and each of the six events of a half period (the clock edge with the decisions, D_s, D1, D2, D3 and D_r) costs 210 to 350 iterations. The Schmitt triggers of the clock generator cause most of the failed Newton solves at D_s to D_r. Second starved stages in place of the four Schmitt triggers keep every clkgen row and every decision of the loop bench on the present circuit, but cut its CPU by only 10 % and its time points by 7 %, so the Schmitt triggers stay.
 
 | quantity | figure | run |
 |---|---|---|
-| timepoints per path period | 240 at tt, 234.5 at ff | loop bench |
-| loop bench, 3.4 ms | 33.76 CPU minutes at tt and 34.52 at ss (`signoff sim` at commit 22e8209); 10.8 at tt on the faster machine (clean-clone run at commit 6c2900a) | loop bench |
-| dc bench, 10 ms, 256 codes from valid, then the model | 87.71 CPU minutes at ff (`signoff sim` at commit 22e8209); 27.8 and 26.6 at tt on the faster machine (clean-clone run at commit 6c2900a) | dc bench |
-| sine record, 18.2 ms, 512 codes from valid | over 180 CPU minutes at tt: a record on commit 22e8209 reached the bench's time-out, then 180 minutes, unfinished (`make sine`); 154.1 CPU minutes on the earlier machine (commit 0920480) | sine_record bench, tt |
+| timepoints per path period | 249.2 at tt | loop bench, `signoff sim` at commit f6b30f0 |
+| loop bench, 3.4 ms | 15.09 CPU minutes at tt alone, 14.47 to 16.83 beside five to eight other ngspice runs | loop bench, `signoff sim` at commit f6b30f0 |
+| dc bench, 10 ms, 256 codes from valid, then the model | 46.8 to 48.7 CPU minutes at tt beside six to eight other ngspice runs | dc_extra bench at -0.5, 0 and +0.5 V, `signoff sim` at commit f6b30f0 |
+| sine record, 18.2 ms, 512 codes from valid | 85.4 CPU minutes at tt beside six to eight other ngspice runs | sine_record bench, `signoff sim` at commit f6b30f0 |
 | comparator_summing, one sample | about 3 CPU minutes | comparator_summing bench |
 
-In the clean-clone run at commit 6c2900a, on a machine of 8 cores, a whole-circuit run cost 2.7 to 3.2 minutes of one core per simulated millisecond, so a 256-code run sits about 11 % over the 25-minute budget. The earlier figures in the table came from a slower machine, on which the same runs cost about 7 minutes per simulated millisecond; the decisions below were made there.
+CPU figures depend on the machine. The one of the runs at commit f6b30f0 (8 cores) ran the loop bench in 15.09 CPU minutes, against 10.8 in the clean-clone run at commit 6c2900a and 33.76 at commit 22e8209 on two other machines, for the same time points per path period within 4 %. The budgets of 25 CPU minutes for a 256-code run and 50 for the sine record are therefore missed by about a factor of 2 on the present machine.
 
-The machine of the runs made at commits 22e8209 to dfdcc27 was about three times slower than that of the clean-clone run at commit 6c2900a: the loop bench at tt cost 33.76 CPU minutes against 10.8 for the same 237.5 time points per path period, and the dc bench at ff 87.71 CPU minutes (`signoff sim`, schematic, with two to three other workers' runs beside it). `signoff run` simulates the dc bench at -0.2 and +0.2 V at tt, ss and ff, for dc_error, clear_cm and the agreement row at those levels. The agreement row's levels -0.5, 0 and +0.5 V and the offset row's two mismatch samples would add eleven runs of that size, and the 512-code sine record about 160 CPU minutes, so they run outside CI as the benches dc_extra (`make dc-extra`) and sine_record (`make sine`), and their rows stand in signoff/pending with that reason. The dc bench exits with a message at the levels and samples it leaves to dc_extra. Each run is one ngspice thread at the default priority. The model's block runs for the agreement row go on beside the transistor run. CPU time is taken from bash's `times` around ngspice, because ngspice 45's own rusage prints no CPU time.
+`signoff run` simulates the dc bench at -0.2 and +0.2 V at tt, ss and ff, for dc_error, clear_cm and the agreement row at those levels. The agreement row's levels -0.5, 0 and +0.5 V and the offset row's two mismatch samples would add eleven runs of about 48 CPU minutes, and the 512-code sine record one of 85, which would be the longest run of CI by almost half. They run outside CI as the benches dc_extra (`make dc-extra`) and sine_record (`make sine`), and their rows stand in signoff/pending with that reason. The dc bench exits with a message at the levels and samples it leaves to dc_extra. Each run is one ngspice thread at the default priority. The model's block runs for the agreement row go on beside the transistor run. CPU time is taken from bash's `times` around ngspice, because ngspice 45's own rusage prints no CPU time.
 
 ### Verification
 
@@ -120,7 +120,7 @@ The run before, on commit 3f5e022, ended with exit status 0 after 8,889 s. There
 
 ## Use
 
-The first command runs the real-number model at -3 dBFS and draws its spectrum and its SNDR against input level into doc/ (a few seconds for the -3 dBFS record, about four minutes of CPU with the sweep that the second plot needs). The transistor record of the same input is `make sine`, which took about two and a half hours of one core on the earlier machine and has not been timed on the faster one. The second command runs the tests of the measurement scripts and the model.
+The first command runs the real-number model at -3 dBFS and draws its spectrum and its SNDR against input level into doc/ (a few seconds for the -3 dBFS record, about four minutes of CPU with the sweep that the second plot needs). The transistor record of the same input is `make sine`, which took 85.4 CPU minutes at commit f6b30f0 and read 75.88 dB. `make dc-plot` draws the DC transfer of the transistors and the model (doc/dc-transfer.png) from the table doc/dc-transfer.txt, whose rows are copied from the dc runs that they name. The second command runs the tests of the measurement scripts and the model.
 
 ```
 make plots

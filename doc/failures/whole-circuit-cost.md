@@ -168,3 +168,41 @@ The 2 uA stage was judged by the loop bench at tt (3.4 ms, +0.3 V), and the unch
 The one y1 step off its equation is one DAC1 unit (114 mV), two decisions after the even decision at 1.8275 ms, which the check reads as code 7 where Q(v) is 6. The saved outputs show why. The even comparators held code 6 through the strobe and at lclk, where the logic took it. qe7 then rose from 0 to 1.5 V within one solver step from 1.96 to 2.29 us after the clk edge, and on to 1.8 V over the next 130 ns, with no clock generator edge in that interval (the odd path left its reset slot at 2.6 us). DAC1 used code 6 and the check used code 7. A held decision thus changed state well after the logic had sampled it. The other decision farther than 0.1 LSB (even path, 3.39 ms, read as code 3 where Q(v) is 4) is of the same kind: the logic took code 4, and qe3 fell in one step 2.56 us after the edge, as the odd path left its reset slot. The unchanged circuit had no decision off Q(v), so these late flips came with the change, although no clock generator edge falls where the first of them happened. Their cause is not found. They were later explained by the loop at ff (see the note on the loop at ff): an SR latch whose outputs are held only by its own full-strength feedback can swap within any long solver step, with or without a clock edge in it, and the second starved stages changed where the long steps fell. The latch has since been rebuilt with current-limited keepers, and the D_r delay now ends in a second starved stage of this kind, but the other four delays keep their Schmitt triggers and the trial above was not repeated.
 
 Not kept. The 2 uA second starved stage cut the copy's iterations by 28 % and the loop bench's CPU by 22 % (26.23 against 33.51 minutes) and time points by 11 %, met every clkgen row at tt, ss and ff, and lowered the clock generator's current, but it put two decisions 0.33 and 0.38 LSB off Q(v) and one y1 step off by a DAC1 unit, which the loop_wrong_far and loop_y1_error rows forbid. The Schmitt triggers stay. Even with it the cost would be about 1.3 times lower, short of the 2.5 that the budgets need. The next runs should save the even comparators' StrongARM and SR latch nodes from 1.8 to 1.83 ms with the 2 uA stage, to find what moves qe7 at 2 us, and judge the stage with chgtol 1e-16, which costs 17 % less than the accepted settings on the copy.
+
+### Second starved stages after the latch rebuild
+
+With the SR latches held by current-limited keepers, the trial was repeated on the present circuit. D1, D2, D3 and D_s each end in a second starved stage of the D_r kind followed by two kit inverters, with long switches (L 1 um), a pmos switch of W 1.26 um and an nmos switch of W 0.42 um, and starving devices of about 2 uA (pmos W 2 L 0.5 from ibias) and 3 uA (nmos W 4 L 0.5 from vbn). With the switch sizes of the D_r stage itself (pmos 0.42, nmos 1.26) the threshold sat near 0.53 V, and the falling clk edge gave D1 to D2 and D2 to D3 gaps of only 131 ns at tt, so the wider pmos of the first trial was used. Cd2 and Cd3 were enlarged from 2.2 by 2.2 um to 2.4 by 2.4 um, as in that trial.
+
+| clkgen bench | tt before | tt | ss | ff | row |
+|---|---|---|---|---|---|
+| chop_gap | 228.1 ns | 185.7 ns | 189.3 ns | 204.4 ns | positive |
+| chop_lead | 226.2 ns | 183.8 ns | 185.8 ns | 205.3 ns | at least 100 ns |
+| strobe_lead | 169.0 ns | 110.6 ns | 119.6 ns | 117.6 ns | at least 20 ns |
+| pre_lead | 2.369 us | 2.552 us | 2.801 us | 2.225 us | at least 0.5 us |
+| pre_hold | 168.9 ns | 110.5 ns | 119.5 ns | 117.6 ns | at least 20 ns |
+| slot_gap_ns | 2.5 ns | 2.5 ns | 4.4 ns | 1.7 ns | positive |
+| D1, D2, D3 after the rising edge | 366, 597, 830 ns | 338, 566, 798 ns | 382, 637, 895 ns | 292, 496, 703 ns | |
+| D1, D2, D3 after the falling edge | 364, 592, 819 ns | 267, 452, 637 ns | 278, 466, 654 ns | 301, 519, 740 ns | |
+| clock generator supply current | 0.356 uA | 0.292 uA | 0.259 uA | 0.401 uA | |
+
+The loop bench at tt was run on both circuits at the same time, under the same machine load (five to six other ngspice runs), and once before that on the changed circuit under a similar load.
+
+| loop bench, tt | decisions | off Q(v) | farther than 0.1 LSB | y1 error | y2 error rms (worst) | time points per path period | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| Schmitt triggers | 71 | 1 | 0 (worst 0.004 LSB) | 0.48 mV | 0.65 mV (1.15 mV) | 249.2 | 16.83 |
+| second starved stages | 71 | 1 | 0 (worst 0.001 LSB) | 0.45 mV | 0.74 mV (1.25 mV) | 232.0 | 15.13 |
+| second starved stages, earlier run | 71 | 1 | 0 (worst 0.001 LSB) | 0.45 mV | 0.74 mV (1.25 mV) | 232.0 | 14.97 |
+
+Decisions and integrator steps match those of the Schmitt triggers, and no held decision changed late. The cost fell by only 10 % in CPU and 7 % in time points, against 22 % and 11 % in the first trial, and the cause of the smaller cut was not measured. Not kept, because a 10 % cut does not pay for a new threshold stage in four delays and the reruns of every clocked bench at every corner that it needs. The integ2 and quantizer_clocked benches were not run on it. The trial is not part of the design.
+
+## Looser relative tolerance on the present circuit
+
+The loop bench at tt was run at reltol 5e-3 and 1e-2 (benches/harness.inc changed in a copy of the project at commit f6b30f0), side by side with the accepted setting and under the same load (three loop runs and a sine record).
+
+| loop bench, tt | decisions | off Q(v) | farther than 0.1 LSB | y1 error | y2 error rms (worst) | time points per path period | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| reltol 3e-3 (accepted) | 71 | 1 | 0 (worst 0.004 LSB) | 0.48 mV | 0.65 mV (1.15 mV) | 249.2 | 14.47 |
+| reltol 5e-3 | 71 | 0 | 0 | 0.54 mV | 0.86 mV (1.61 mV) | 205.0 | 12.12 |
+| reltol 1e-2 | 71 | 2 | 0 (worst 0.029 LSB) | 0.64 mV | 1.07 mV (2.51 mV) | 174.1 | 11.32 |
+
+With the rebuilt latches neither setting puts a decision far from Q(v), unlike the trial on 2.6 ms above, but the CPU falls by only 16 and 22 %, because the iterations per point rise as the points thin. The integrators' step errors grow with the tolerance, and the error on y2 is shaped by only one order before it reaches the output, so it adds to the in-band noise of the sine record, whose gap to the model is not explained. The accepted setting therefore stays.
