@@ -24,7 +24,7 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 |---|---|---|---|---|
 | model_sndr | at least 63 dB | 66.61 dB at ff (67.99 at tt, 68.20 at ss), model | model bench, lowest of three draws, clean-clone run | met |
 | dc_error | at most 8 mV | 0 mV at ff and +0.2 V (87.71 CPU minutes); on earlier circuits 1.79 mV at tt (-0.2 V; 0.89 mV at +0.2 V) and 0.89 mV at ss | dc bench: ff by `signoff sim` at commit 22e8209; tt from the clean-clone run at commit 6c2900a and ss from the one at commit 539487b | in signoff run at tt, ss and ff at -0.2 and +0.2 V; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate), see integ1-layout in signoff/pending |
-| agreement | at most 8 mV at five levels | 1.79 mV at tt and -0.5 V (0 mV at 0 V, 0.89 mV at +0.5 V), model against schematic; at -0.2 and +0.2 V at every corner in the clean-clone run under Verification | dc_extra bench, tt, `signoff sim` at commit f6b30f0, outside CI; dc bench, the runs of dc_error | pending: the three other levels run as bench dc_extra outside CI, for their cost |
+| agreement | at most 8 mV at five levels | 1.79 mV at worst at -0.5, 0 and +0.5 V (tt at -0.5 V and ss at +0.5 V), model against schematic; at -0.2 and +0.2 V at every corner in the clean-clone run under Verification | dc_extra bench, tt, ss and ff, `signoff sim` at commit f6b30f0, outside CI; dc bench, the runs of dc_error | met outside CI at the three other levels; pending: they run as bench dc_extra outside CI, for their cost |
 | settling | at most 0.05 % | 0.0351 % at ss, extracted integ1 between bench sources, full-scale step | settle bench of signoff/integ1.toml, `signoff sim` at ss, commit a6f2291 | met |
 | ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |
 | ota1_pm, ota2_pm | at least 60 deg, lower phase | 73.7 deg, 68.7 deg | ota1 and ota2 benches, ff | met |
@@ -91,7 +91,7 @@ The model is far more sensitive to the gain of ota2 than to that of ota1, so the
 
 ### Solver settings and simulation cost
 
-Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass, KLU and xtrtol 7 (benches/harness.inc). Trapezoidal integration made comparator latches flip in single time steps. Since the SR latches were given current-limited keepers, the loop bench at tt keeps every decision within 0.1 LSB of Q(v) at reltol 5e-3 and 1e-2 as well, for 16 and 22 % less CPU, but the integrators' step errors grow with the tolerance (y2 0.65, 0.86 and 1.07 mV rms), so the setting stays at 3e-3 (doc/failures/whole-circuit-cost.md). `make solver` runs the loop bench at these settings and at a tight reference (Gear, reltol 1e-4, no bypass, trtol 1, 0.5 us step). @REFERENCE
+Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass, KLU and xtrtol 7 (benches/harness.inc). Trapezoidal integration made comparator latches flip in single time steps. Since the SR latches were given current-limited keepers, the loop bench at tt keeps every decision within 0.1 LSB of Q(v) at reltol 5e-3 and 1e-2 as well, for 16 and 22 % less CPU, but the integrators' step errors grow with the tolerance (y2 0.65, 0.86 and 1.07 mV rms), so the setting stays at 3e-3 (doc/failures/whole-circuit-cost.md). `make solver` runs the loop bench at these settings and at a tight reference (Gear, reltol 1e-4, no bypass, trtol 1, 0.5 us step). The reference has not yet run to completion (a run on commit f6b30f0 was still going after 110 CPU minutes), so the comparison that the settings must pass is still open.
 
 About 12.6 Newton iterations are spent per time point, and each of the six events of a half period (the clock edge with the decisions, D_s, D1, D2, D3 and D_r) costs 210 to 350 iterations. The Schmitt triggers of the clock generator cause most of the failed Newton solves at D_s to D_r. Second starved stages in place of the four Schmitt triggers keep every clkgen row and every decision of the loop bench on the present circuit, but cut its CPU by only 10 % and its time points by 7 %, so the Schmitt triggers stay.
 

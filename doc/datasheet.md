@@ -98,8 +98,10 @@ The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lc
 |---|---|---|
 | sine_sndr | 75.88 dB at tt, outside CI | met, but not signed off: the record costs 85 CPU minutes and is not in signoff run |
 | model against transistors on the sine record (project row) | 1.02 dB at tt, outside CI | met, but not signed off, for the same reason |
-| agreement | 1.79 mV at -0.5 V, tt, outside CI | the transistor runs at -0.5, 0 and +0.5 V run outside CI for their cost |
+| agreement | 1.79 mV at -0.5 V (tt) and +0.5 V (ss), outside CI | met at every level and corner, but not signed off: the transistor runs at -0.5, 0 and +0.5 V run outside CI for their cost |
 | model_sfdr (stretch) | 76.26 dBc, model | not analysed yet |
 | dc_error with the drawn integ1 | about 13 mV input-referred at tt (loop bench estimate) | fails at tt, ss and ff; the pbt track couples 5.64 fF to tn and 2.10 fF to tp |
 
-The DC transfer of the transistors against the model is not plotted yet, because the transistor runs at -0.5, 0 and +0.5 V are not made.
+The DC transfer below gives the mean of the 256 codes from valid minus the input, for the transistors (schematic, dc_extra runs on commit f6b30f0) and for the model from the same start. A 256-code mean moves in steps of 0.893 mV, so every point lies within two steps of the input.
+
+![DC transfer error of the transistors and the model](dc-transfer.png)
