@@ -40,8 +40,9 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | quantizer_codes, quantizer_transitions (project) | 8, at most 0.1 LSB | 8, 0.064 LSB | quantizer bench (static ramp of v), tt and ss | met |
 | quantizer_clocked_codes, quantizer_clocked_transitions, quantizer_wrong_far (project) | 8, at most 0.1 LSB, 0 | 8, 0.045 LSB at ff (0.041 at tt, 0.040 at ss), 0; 0.009 LSB at tt on commit 7bfc407 | quantizer_clocked bench, `signoff sim` at tt, ss and ff, commit d2ccf32, and at tt on 7bfc407 | met |
 | comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 4.50 mV | comparator_summing bench, tt, `signoff sim` at commit d2ccf32 | met |
+| offset (stretch) | reported, two mismatch samples at 0 V | -0.89 and +16.96 mV | dc_extra bench, tt, `signoff sim` at commit f6b30f0, outside CI | reported; pending: the samples run outside CI, for their cost |
 | preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV | preamp bench, tt, `signoff sim` at commit d2ccf32 | met |
-| clear_cm (project) | at most 10 mV | 4.47 mV at ff and +0.2 V; on earlier circuits 5.64 mV at tt and 3.33 mV at ss | dc bench, the runs of dc_error | met where run; in signoff run at every corner |
+| clear_cm (project) | at most 10 mV at -0.2 and +0.2 V | 4.47 mV at ff and +0.2 V; on earlier circuits 5.64 mV at tt and 3.33 mV at ss; outside the row's levels 66.78 mV at ss and +0.5 V (57.61 mV at -0.5 V, 6.44 mV at worst at tt and ff), not examined (failure note on the clear) | dc bench, the runs of dc_error; dc_extra, `signoff sim` at commit f6b30f0 | met where run; in signoff run at every corner |
 | chop_gap, chop_lead, strobe_lead, pre_lead, pre_hold (project) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | 211.7 ns, 213.1 ns, 147.7 ns, 1.52 us, 147.6 ns | clkgen bench, ff | met |
 | integ2_gain_error, integ2_leak, integ2_hold (project) | 0.5 %, 0.5 %, 1 mV | 0.305 %, 0.246 % at ss, 0.169 mV at ss (0.045 at tt, 0.044 at ff) | integ2 bench at tt, ss and ff, `signoff sim` on commit 7bfc407, schematic | met, and at the crossed corners |
 | slot_break (project) | at least 0 ns | 1.48 ns at ff (2.25 at tt, 3.97 at ss) | integ2 bench at tt, ss and ff, `signoff sim` on commit 7bfc407, schematic | met |
@@ -91,7 +92,7 @@ The model is far more sensitive to the gain of ota2 than to that of ota1, so the
 
 ### Solver settings and simulation cost
 
-Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass, KLU and xtrtol 7 (benches/harness.inc). Trapezoidal integration made comparator latches flip in single time steps. Since the SR latches were given current-limited keepers, the loop bench at tt keeps every decision within 0.1 LSB of Q(v) at reltol 5e-3 and 1e-2 as well, for 16 and 22 % less CPU, but the integrators' step errors grow with the tolerance (y2 0.65, 0.86 and 1.07 mV rms), so the setting stays at 3e-3 (doc/failures/whole-circuit-cost.md). `make solver` runs the loop bench at these settings and at a tight reference (Gear, reltol 1e-4, no bypass, trtol 1, 0.5 us step). The reference has not yet run to completion (a run on commit f6b30f0 was still going after 110 CPU minutes), so the comparison that the settings must pass is still open.
+Every whole-circuit run uses Gear integration at reltol 3e-3 with device bypass, KLU and xtrtol 7 (benches/harness.inc). Trapezoidal integration made comparator latches flip in single time steps. Since the SR latches were given current-limited keepers, the loop bench at tt keeps every decision within 0.1 LSB of Q(v) at reltol 5e-3 and 1e-2 as well, for 16 and 22 % less CPU, but the integrators' step errors grow with the tolerance (y2 0.65, 0.86 and 1.07 mV rms), so the setting stays at 3e-3 (doc/failures/whole-circuit-cost.md). `make solver` runs the loop bench at these settings and at a tight reference (Gear, reltol 1e-4, no bypass, trtol 1, 0.5 us step). The reference has not yet run to completion (a run on commit f6b30f0 was stopped unfinished after about 120 CPU minutes, to leave the machine to the clean-clone run), so the comparison that the settings must pass is still open.
 
 About 12.6 Newton iterations are spent per time point, and each of the six events of a half period (the clock edge with the decisions, D_s, D1, D2, D3 and D_r) costs 210 to 350 iterations. The Schmitt triggers of the clock generator cause most of the failed Newton solves at D_s to D_r. Second starved stages in place of the four Schmitt triggers keep every clkgen row and every decision of the loop bench on the present circuit, but cut its CPU by only 10 % and its time points by 7 %, so the Schmitt triggers stay.
 

@@ -41,7 +41,7 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 | DC error, mean of 256 codes | +0.2 V and -0.2 V | 1.79 mV (circuit before the ff repair) | tt | met with the schematic integ1; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate) |
 | DC error, mean of 256 codes | +0.2 V and -0.2 V | 0.89 mV (circuit before the ff repair) | ss | met with the schematic integ1; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate) |
 | DC error, mean of 256 codes | +0.2 V | 0 mV | ff | met with the schematic integ1 (dc bench, commit 22e8209); fails with the drawn integ1 |
-| offset, two mismatch samples | 0 V | -4.46 mV (first-cut comparator) | tt | reported, not bound |
+| offset, two mismatch samples | 0 V | -0.89 and +16.96 mV | tt | reported, not bound; outside CI |
 | power, supply and references | mid-scale input | 10.18 uW | tt | met (at most 20 uW) |
 | OTA DC gain, ota1 and ota2 | | 62.87 dB at least | worst of tt, ss, ff | met |
 | OTA phase margin, ota1 and ota2 | integrator feedback factor and load | 73.7 and 68.7 deg at least | worst of tt, ss, ff | met |

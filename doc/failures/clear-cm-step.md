@@ -15,3 +15,15 @@ The quantizer's A units and the integ2 feedback pair kick the OTA outputs at eve
 | loop bench at ff and +0.3 V, 3.4 ms, the same averages read from its saved nodes | 0.8704, 0.8761 V | 0.8741, 0.8719 V | 5.7 |
 
 The point samples of the clean-clone run at commit 7aea243 had read 17.5 and 22.4 mV at tt and 34.0 and 38.3 mV at ss. The 90 to 110 mV at ff above came from the first-cut comparator and the same point samples, and the averaged figure at ff has so far been read only from the loop bench. The clear itself is unchanged.
+
+## Outside the row's levels
+
+The dc_extra runs on commit f6b30f0 print the same figure at -0.5, 0 and +0.5 V, where the row does not bind it.
+
+| corner | -0.5 V | 0 V | +0.5 V |
+|---|---|---|---|
+| tt | 2.88 mV | 2.06 mV | 3.16 mV |
+| ss | 57.61 mV | 4.99 mV | 66.78 mV |
+| ff | 6.44 mV | 2.89 mV | 4.81 mV |
+
+At ss and ±0.5 V the difference is six to seven times the 10 mV that the row allows at ±0.2 V. The figure compares the common mode over the period before the release with that over the last period of the run, so it cannot tell a start transient from a common mode that moves with the size of the swing, and neither was examined. The DC figures of the same runs are within one 0.893 mV step of the input, so the loop is not disturbed. Not fixed and not a row; listed here and in the README.
