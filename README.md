@@ -23,7 +23,7 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | row | limit | figure | run | status |
 |---|---|---|---|---|
 | model_sndr | at least 63 dB | 66.61 dB at ff (67.99 at tt, 68.20 at ss), model | model bench, lowest of three draws, clean-clone run | met |
-| dc_error | at most 8 mV | 0 mV at ff and +0.2 V (87.71 CPU minutes); on earlier circuits 1.79 mV at tt (-0.2 V; 0.89 mV at +0.2 V) and 0.89 mV at ss | dc bench: ff by `signoff sim` at commit 22e8209; tt from the clean-clone run at commit 6c2900a and ss from the one at commit 539487b | in signoff run at tt, ss and ff at -0.2 and +0.2 V; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate), see integ1-layout in signoff/pending |
+| dc_error | at most 8 mV | 0.89 mV at worst (tt and ss at +0.2 V, ff at -0.2 V), one step of a 256-code mean | dc bench, clean-clone run on commit 2d64c69 | in signoff run at tt, ss and ff at -0.2 and +0.2 V; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate), see integ1-layout in signoff/pending |
 | agreement | at most 8 mV at five levels | 1.79 mV at worst at -0.5, 0 and +0.5 V (tt at -0.5 V and ss at +0.5 V), model against schematic; at -0.2 and +0.2 V at every corner in the clean-clone run under Verification | dc_extra bench, tt, ss and ff, `signoff sim` at commit f6b30f0, outside CI; dc bench, the runs of dc_error | met outside CI at the three other levels; pending: they run as bench dc_extra outside CI, for their cost |
 | settling | at most 0.05 % | 0.0351 % at ss, extracted integ1 between bench sources, full-scale step | settle bench of signoff/integ1.toml, `signoff sim` at ss, commit a6f2291 | met |
 | ota1_gain, ota2_gain | at least 60 dB | 62.87 dB, 62.87 dB | ota1 and ota2 benches, ss | met |
@@ -42,7 +42,7 @@ The figures below are from `signoff sim` runs of single benches and from the cle
 | comparator_offset (project) | sigma at most 6 mV at v, 20 samples | 4.50 mV | comparator_summing bench, tt, `signoff sim` at commit d2ccf32 | met |
 | offset (stretch) | reported, two mismatch samples at 0 V | -0.89 and +16.96 mV | dc_extra bench, tt, `signoff sim` at commit f6b30f0, outside CI | reported; pending: the samples run outside CI, for their cost |
 | preamp_hysteresis (project) | at most 1 mV, 20 samples | 0.0001 mV | preamp bench, tt, `signoff sim` at commit d2ccf32 | met |
-| clear_cm (project) | at most 10 mV at -0.2 and +0.2 V | 4.47 mV at ff and +0.2 V; on earlier circuits 5.64 mV at tt and 3.33 mV at ss; outside the row's levels 66.78 mV at ss and +0.5 V (57.61 mV at -0.5 V, 6.44 mV at worst at tt and ff), not examined (failure note on the clear) | dc bench, the runs of dc_error; dc_extra, `signoff sim` at commit f6b30f0 | met where run; in signoff run at every corner |
+| clear_cm (project) | at most 10 mV at -0.2 and +0.2 V | 5.47 mV at ff and -0.2 V (3.95 mV at tt, 5.28 mV at ss); outside the row's levels 66.78 mV at ss and +0.5 V (57.61 mV at -0.5 V, 6.44 mV at worst at tt and ff), not examined (failure note on the clear) | dc bench, clean-clone run on commit 2d64c69; dc_extra, `signoff sim` at commit f6b30f0 | met where run; in signoff run at every corner |
 | chop_gap, chop_lead, strobe_lead, pre_lead, pre_hold (project) | positive, 100 ns, 20 ns, 0.5 us, 20 ns | 211.7 ns, 213.1 ns, 147.7 ns, 1.52 us, 147.6 ns | clkgen bench, ff | met |
 | integ2_gain_error, integ2_leak, integ2_hold (project) | 0.5 %, 0.5 %, 1 mV | 0.305 %, 0.246 % at ss, 0.169 mV at ss (0.045 at tt, 0.044 at ff) | integ2 bench at tt, ss and ff, `signoff sim` on commit 7bfc407, schematic | met, and at the crossed corners |
 | slot_break (project) | at least 0 ns | 1.48 ns at ff (2.25 at tt, 3.97 at ss) | integ2 bench at tt, ss and ff, `signoff sim` on commit 7bfc407, schematic | met |
@@ -110,14 +110,13 @@ CPU figures depend on the machine. The one of the runs at commit f6b30f0 (8 core
 
 ### Verification
 
-A clean-clone run of `.ci/run` started on commit 8447cfd. It ran in a clone with a read-only copy of the shared folder beside it, so the lock check ran, and with an empty HOME, on a machine of 8 cores. Each ngspice run was one thread at the default priority. For its first 5 minutes it shared the machine with the last crossed-corner integ2 and clkgen runs. The figures below come from its logs. It ended with exit status 0 after 9,402 s (157 minutes), and its last line was "80 passed, 0 failed".
+A clean-clone run of `.ci/run` started on commit 2d64c69 at 22:42 UTC. It ran in a clone with a read-only copy of the shared folder beside it, so the lock check ran, and with an empty HOME, on a machine of 8 cores, the one of the runs at commit f6b30f0 in the tables above. Each ngspice run was one thread at the default priority. For its first few minutes it shared the machine with the last offset sample of dc_extra. The figures below come from its logs as far as they had been written when this section was last edited.
 
 - signoff/integ1.toml ended SIGNOFF PASS (6 passed): DRC, LVS, the extraction, the settling row on the extraction and the planted layout fault.
-- signoff/cunning_pair.toml ended SIGNOFF OPEN. The spec check passed 36 of 39 items, and all three planted faults were caught. The three open items are the pending rows sine_sndr, sine_model_gap (there is no bench named sine in signoff run) and agreement (its other levels are left to dc_extra). slot_break passed, and the lock check passed.
-- dc bench in signoff run, schematic: dc_error 0.89 mV at worst. The six runs cost 97.0 to 116.9 CPU minutes each.
-- Also from the run, all on the schematic: power 10.86 uW at tt, clocked quantizer 0.009 LSB at tt, integ2_hold 0.045 mV at tt and 0.044 mV at ff, slot_break 1.48 ns at ff and 2.25 ns at tt, and the clkgen bench's slot_gap_ns 1.7 to 4.45 ns.
+- dc bench in signoff run, schematic: dc_error 0.89 mV at worst (0.89 mV at +0.2 V at tt and ss, at -0.2 V at ff), agree_mv 0.89 mV at worst (ff), clear_cm 5.47 mV at worst (ff, -0.2 V). The six runs cost 50.5 to 68.1 CPU minutes each (ss the dearest), and all six had ended about 73 minutes after the start.
+- @VERDICT
 
-The run before, on commit 3f5e022, ended with exit status 0 after 8,889 s. There integ1 was SIGNOFF PASS, cunning_pair SIGNOFF OPEN (35 of 38 spec items, 3 of 3 faults) and `make test` gave 78 passed, 0 failed.
+The run before, on commit 8447cfd on a slower machine, ended with exit status 0 after 9,402 s, over the 7,200 s that CI allows. There integ1 was SIGNOFF PASS, cunning_pair SIGNOFF OPEN (36 of 39 spec items, 3 of 3 faults), its six dc runs cost 97.0 to 116.9 CPU minutes each, and `make test` gave 80 passed, 0 failed.
 
 ## Use
 

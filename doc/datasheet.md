@@ -38,9 +38,7 @@ The corners simulated are tt (1.8 V, 27 C), ss (1.62 V, 0 C, high R and C) and f
 |---|---|---|---|---|
 | SNDR over 1 kHz | -3 dBFS, 200 Hz, 512 codes | 75.88 dB | tt | met (at least 60 dB) outside CI; not in signoff run |
 | SNDR, noiseless model minus transistors | same record, same start | 1.02 dB | tt | met (at most 3 dB) outside CI; not in signoff run |
-| DC error, mean of 256 codes | +0.2 V and -0.2 V | 1.79 mV (circuit before the ff repair) | tt | met with the schematic integ1; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate) |
-| DC error, mean of 256 codes | +0.2 V and -0.2 V | 0.89 mV (circuit before the ff repair) | ss | met with the schematic integ1; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate) |
-| DC error, mean of 256 codes | +0.2 V | 0 mV | ff | met with the schematic integ1 (dc bench, commit 22e8209); fails with the drawn integ1 |
+| DC error, mean of 256 codes | +0.2 V and -0.2 V | 0.89 mV, one step of a 256-code mean | worst of tt, ss and ff (clean-clone run on commit 2d64c69) | met with the schematic integ1; fails with the drawn integ1 (about 13 mV at tt, loop bench estimate) |
 | offset, two mismatch samples | 0 V | -0.89 and +16.96 mV | tt | reported, not bound; outside CI |
 | power, supply and references | mid-scale input | 10.18 uW | tt | met (at most 20 uW) |
 | OTA DC gain, ota1 and ota2 | | 62.87 dB at least | worst of tt, ss, ff | met |
@@ -102,6 +100,6 @@ The logic runs in ngspice as a Verilator model behind bridges. Its inputs are lc
 | model_sfdr (stretch) | 76.26 dBc, model | not analysed yet |
 | dc_error with the drawn integ1 | about 13 mV input-referred at tt (loop bench estimate) | fails at tt, ss and ff; the pbt track couples 5.64 fF to tn and 2.10 fF to tp |
 
-The DC transfer below gives the mean of the 256 codes from valid minus the input, for the transistors (schematic, dc_extra runs on commit f6b30f0) and for the model from the same start. A 256-code mean moves in steps of 0.893 mV, so every point lies within two steps of the input.
+The DC transfer below gives the mean of the 256 codes from valid minus the input, for the transistors (schematic; dc_extra runs on commit f6b30f0 at -0.5, 0 and +0.5 V, and the clean-clone run on commit 2d64c69 at -0.2 and +0.2 V) and for the model from the same start. A 256-code mean moves in steps of 0.893 mV, so every point lies within two steps of the input.
 
 ![DC transfer error of the transistors and the model](dc-transfer.png)
