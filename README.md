@@ -114,7 +114,7 @@ A clean-clone run of `.ci/run` started on commit 2d64c69 at 22:42 UTC. It ran in
 
 - signoff/integ1.toml ended SIGNOFF PASS (6 passed): DRC, LVS, the extraction, the settling row on the extraction and the planted layout fault.
 - dc bench in signoff run, schematic: dc_error 0.89 mV at worst (0.89 mV at +0.2 V at tt and ss, at -0.2 V at ff), agree_mv 0.89 mV at worst (ff), clear_cm 5.47 mV at worst (ff, -0.2 V). The six runs cost 50.5 to 68.1 CPU minutes each (ss the dearest), and all six had ended about 73 minutes after the start.
-- @VERDICT
+- At 23:57 UTC, 75 minutes after the start, every spec run of signoff/cunning_pair.toml had ended and its planted faults were running; the verdict of that configuration and the test count had not been printed yet.
 
 The run before, on commit 8447cfd on a slower machine, ended with exit status 0 after 9,402 s, over the 7,200 s that CI allows. There integ1 was SIGNOFF PASS, cunning_pair SIGNOFF OPEN (36 of 39 spec items, 3 of 3 faults), its six dc runs cost 97.0 to 116.9 CPU minutes each, and `make test` gave 80 passed, 0 failed.
 
