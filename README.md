@@ -110,11 +110,11 @@ CPU figures depend on the machine. The one of the runs at commit f6b30f0 (8 core
 
 ### Verification
 
-A clean-clone run of `.ci/run` started on commit 2d64c69 at 22:42 UTC. It ran in a clone with a read-only copy of the shared folder beside it, so the lock check ran, and with an empty HOME, on a machine of 8 cores, the one of the runs at commit f6b30f0 in the tables above. Each ngspice run was one thread at the default priority. For its first few minutes it shared the machine with the last offset sample of dc_extra. The figures below come from its logs as far as they had been written when this section was last edited.
+A clean-clone run of `.ci/run` started on commit 2d64c69 at 22:42 UTC. It ran in a clone with a read-only copy of the shared folder beside it, so the lock check ran, and with an empty HOME, on a machine of 8 cores, the one of the runs at commit f6b30f0 in the tables above. Each ngspice run was one thread at the default priority. For its first few minutes it shared the machine with the last offset sample of dc_extra. The figures below come from its logs.
 
 - signoff/integ1.toml ended SIGNOFF PASS (6 passed): DRC, LVS, the extraction, the settling row on the extraction and the planted layout fault.
 - dc bench in signoff run, schematic: dc_error 0.89 mV at worst (0.89 mV at +0.2 V at tt and ss, at -0.2 V at ff), agree_mv 0.89 mV at worst (ff), clear_cm 5.47 mV at worst (ff, -0.2 V). The six runs cost 50.5 to 68.1 CPU minutes each (ss the dearest), and all six had ended about 73 minutes after the start.
-- At 23:57 UTC, 75 minutes after the start, every spec run of signoff/cunning_pair.toml had ended and its planted faults were running; the verdict of that configuration and the test count had not been printed yet.
+- The run ended with exit status 0 after 5,173 s (86 minutes), and its last line was "82 passed, 0 failed". signoff/cunning_pair.toml ended SIGNOFF OPEN: the spec check passed 36 of 39 items in 4,379 s, and all three planted faults were caught in 756 s. The three open items are the pending rows sine_sndr, sine_model_gap and agreement, and the lock check passed.
 
 The run before, on commit 8447cfd on a slower machine, ended with exit status 0 after 9,402 s, over the 7,200 s that CI allows. There integ1 was SIGNOFF PASS, cunning_pair SIGNOFF OPEN (36 of 39 spec items, 3 of 3 faults), its six dc runs cost 97.0 to 116.9 CPU minutes each, and `make test` gave 80 passed, 0 failed.
 
