@@ -2,6 +2,8 @@
 # 256-code mean against the input from the table that the dc runs fill in.
 # Usage: tclsh scripts/dc_transfer_plot.tcl TABLE PNG FOLDER
 
+source [file join [file dirname [info script]] gnuplot.tcl]
+
 namespace eval dc_transfer {}
 
 # rows of corner | vin (V) | transistor mean (mV) | model mean (mV) | run
@@ -57,9 +59,6 @@ proc dc_transfer::errors {rows} {
 }
 
 proc dc_transfer::plot {table png folder} {
-    if {[auto_execok gnuplot] eq ""} {
-        error "gnuplot is not installed"
-    }
     set errors [errors [read_table $table]]
     file mkdir $folder
     set plots {}
@@ -86,9 +85,7 @@ set key outside right
 set grid
 plot @plots
 }]
-    if {[catch {exec gnuplot << $script 2>@1} message]} {
-        error "gnuplot failed: $message"
-    }
+    gnuplot::draw $script
 }
 
 if {[info script] eq $argv0} {

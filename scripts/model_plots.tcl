@@ -3,17 +3,9 @@
 # Usage: tclsh scripts/model_plots.tcl PARAMETERS TABLE FOLDER
 
 source [file join [file dirname [info script]] model_sweep.tcl]
+source [file join [file dirname [info script]] gnuplot.tcl]
 
 namespace eval model_plots {}
-
-proc model_plots::gnuplot {script} {
-    if {[auto_execok gnuplot] eq ""} {
-        error "gnuplot is not installed"
-    }
-    if {[catch {exec gnuplot << $script 2>@1} message]} {
-        error "gnuplot failed: $message"
-    }
-}
 
 proc model_plots::spectrum {parameters folder png} {
     set count 8192
@@ -29,7 +21,7 @@ proc model_plots::spectrum {parameters folder png} {
         incr k
     }
     close $channel
-    gnuplot [string map [list @data $data @png $png] {
+    gnuplot::draw [string map [list @data $data @png $png] {
 set terminal png size 640,400
 set output "@png"
 set logscale x
@@ -68,7 +60,7 @@ proc model_plots::sndr {table folder png} {
     if {$rows == 0} {
         error "sweep table $table has no rows"
     }
-    gnuplot [string map [list @data $data @png $png @count $model_sweep::record] {
+    gnuplot::draw [string map [list @data $data @png $png @count $model_sweep::record] {
 set terminal png size 640,400
 set output "@png"
 set datafile missing "?"
